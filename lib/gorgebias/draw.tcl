@@ -1,0 +1,77 @@
+namespace eval gorgebias {}
+
+# drawing helpers, all coordinates in um
+
+proc gorgebias::um {value} {
+    return [format %.3fum $value]
+}
+
+proc gorgebias::rect {type x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $type
+}
+
+proc gorgebias::pin {name type x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $type
+    label $name c $type
+    port make
+}
+
+# square via pads between two metal levels, centred on x y.  Magic puts via
+# cuts on a fixed 0.41 um lattice, so a via area under 0.62 um can hold none.
+proc gorgebias::via_stack {x y from to {size 0.62}} {
+    set half [expr {$size / 2.0}]
+    set pad [expr {$half + 0.06}]
+    for {set level $from} {$level < $to} {incr level} {
+        rect m$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    rect m$to [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+}
+
+proc gorgebias::check_size {what value {least 0}} {
+    if {![string is double -strict $value]} {
+        error "$what must be a number, not '$value'"
+    }
+    if {$value <= $least} {
+        error "$what must be above $least um, not $value"
+    }
+}
+
+proc gorgebias::check_count {what value {least 1}} {
+    if {![string is integer -strict $value]} {
+        error "$what must be a whole number, not '$value'"
+    }
+    if {$value < $least} {
+        error "$what must be at least $least, not $value"
+    }
+}
+
+# the bounding box of everything drawn so far, in um
+proc gorgebias::extent {} {
+    units microns
+    select top cell
+    set bbox [box values]
+    select clear
+    return $bbox
+}
+
+# the kit's device cells, read once and kept as drawn
+proc gorgebias::kit_cells {} {
+    variable kit_read
+    if {[info exists kit_read]} {
+        return
+    }
+    set edit [cellname list self]
+    gds readonly true
+    gds read [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_pr gds sg13g2_pr.gds]
+    gds readonly false
+    load $edit
+    set kit_read 1
+}
+
+proc gorgebias::place {cell x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    return [getcell $cell child 0 0]
+}

@@ -1,0 +1,42 @@
+namespace eval gorgebias {}
+
+# closed ptap ring to VSS outside the box x1 y1 x2 y2.  The contact area is
+# kept 0.14 um inside the diffusion, because Magic places its cuts on a fixed
+# lattice up to the contact area's edge.
+proc gorgebias::ring_sub {x1 y1 x2 y2 {width 0.78} {net VSS}} {
+    foreach {what value} [list x1 $x1 y1 $y1 x2 $x2 y2 $y2] {
+        if {![string is double -strict $value]} {
+            error "ring_sub: $what must be a number, not '$value'"
+        }
+    }
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "ring_sub: the inner box $x1 $y1 $x2 $y2 is empty"
+    }
+    if {![string is double -strict $width] || $width < 0.5} {
+        error "ring_sub: width must be at least 0.5 um, not '$width'"
+    }
+    if {$net ne "VSS"} {
+        error "ring_sub: the substrate is tied only to VSS, not to '$net'"
+    }
+
+    set a1 [expr {$x1 - $width}]
+    set b1 [expr {$y1 - $width}]
+    set a2 [expr {$x2 + $width}]
+    set b2 [expr {$y2 + $width}]
+    foreach {type inset} {psd 0 m1 0 psc 0.14} {
+        set c1 [expr {$a1 + $inset}]
+        set d1 [expr {$b1 + $inset}]
+        set c2 [expr {$a2 - $inset}]
+        set d2 [expr {$b2 - $inset}]
+        set e1 [expr {$x1 - $inset}]
+        set f1 [expr {$y1 - $inset}]
+        set e2 [expr {$x2 + $inset}]
+        set f2 [expr {$y2 + $inset}]
+        rect $type $c1 $d1 $c2 $f1
+        rect $type $c1 $f2 $c2 $d2
+        rect $type $c1 $d1 $e1 $d2
+        rect $type $e2 $d1 $c2 $d2
+    }
+    pin $net m1 $a1 $b1 $a2 $y1
+    return [list $a1 $b1 $a2 $b2]
+}

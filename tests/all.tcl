@@ -1,0 +1,267 @@
+#!/usr/bin/env tclsh
+# unit tests of the gorgebias package; run from the project's root
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build tests]
+set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+file mkdir $build
+
+set passed 0
+set failed 0
+set missed 0
+set misses {}
+set missfile [file join $root tests misses]
+if {[file exists $missfile]} {
+    set handle [open $missfile]
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend misses [lindex $line 0]
+        }
+    }
+    close $handle
+}
+
+proc test {name body} {
+    global passed failed missed misses
+    set code [catch {uplevel 1 $body} message]
+    set listed [expr {$name in $misses}]
+    if {$code == 0 && !$listed} {
+        incr passed
+        puts "pass  $name"
+    } elseif {$code == 0} {
+        incr passed
+        puts "pass  $name (listed as a miss, remove it from tests/misses)"
+    } elseif {$listed} {
+        incr missed
+        puts "miss  $name: $message"
+    } else {
+        incr failed
+        puts "FAIL  $name: $message"
+    }
+}
+
+proc magic_run {script env_pairs} {
+    global rcfile root
+    foreach {key value} $env_pairs {
+        set ::env($key) $value
+    }
+    set ::env(GORGEBIAS_ROOT) $root
+    set code [catch {exec magic -dnull -noconsole -rcfile $rcfile $script < /dev/null 2>@1} output]
+    foreach {key value} $env_pairs {
+        unset ::env($key)
+    }
+    if {$code && ![string match *RESULT* $output] && ![string match *exttospice* $output]} {
+        error "magic failed: [string range $output end-300 end]"
+    }
+    return $output
+}
+
+# one drawing call; returns {refused message} or {drawn result}
+proc draw {call {gds ""}} {
+    global root build
+    set pairs [list GORGEBIAS_CALL $call GORGEBIAS_CELL probe]
+    if {$gds ne ""} {
+        lappend pairs GORGEBIAS_GDS $gds
+    }
+    set output [magic_run [file join $root tests draw.tcl] $pairs]
+    if {![regexp -line {^RESULT (refused|drawn): (.*)$} $output -> outcome message]} {
+        error "no result from magic: [string range $output end-300 end]"
+    }
+    return [list $outcome $message]
+}
+
+proc refuses {call pattern} {
+    lassign [draw $call] outcome message
+    if {$outcome ne "refused"} {
+        error "accepted '$call'"
+    }
+    if {![string match -nocase $pattern $message]} {
+        error "refused '$call' without naming it: $message"
+    }
+}
+
+# device counts by model of a flat SPICE netlist
+proc device_counts {path} {
+    if {![file exists $path]} {
+        error "no netlist $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set text [string map [list "\n+" " "] $text]
+    set counts [dict create]
+    set subckts 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set first [string tolower [string index $line 0]]
+        if {$first eq "."} {
+            if {[string match -nocase .subckt* $line]} {
+                incr subckts
+            }
+            continue
+        }
+        if {$first ni {x q r m c}} {
+            error "unparsed line in $path: $line"
+        }
+        set model ""
+        foreach word [lrange $line 1 end] {
+            if {![string match *=* $word]} {
+                set model [string tolower $word]
+            }
+        }
+        if {$first eq "c" && [string is double -strict $model]} {
+            continue
+        }
+        if {[llength $line] < 3 || $model eq ""} {
+            error "unparsed device in $path: $line"
+        }
+        dict incr counts $model
+    }
+    if {$subckts > 1} {
+        error "$path holds $subckts subcircuits, not one flat cell"
+    }
+    return $counts
+}
+
+proc extracted_counts {gds cell} {
+    global root build
+    set out [file join $build extract_$cell]
+    file delete -force $out
+    file mkdir $out
+    magic_run [file join $root tests extract.tcl] [list GORGEBIAS_GDS $gds GORGEBIAS_CELL $cell GORGEBIAS_OUT $out]
+    return [device_counts [file join $out $cell.spice]]
+}
+
+# collector nets of the npn13g2 devices of a flat netlist, with their counts
+proc collectors {path} {
+    set handle [open $path]
+    set lines [split [string map [list "\n+" " "] [read $handle]] \n]
+    close $handle
+    set nets [dict create]
+    foreach line $lines {
+        if {[string match -nocase x* $line] && [string match -nocase "* npn13g2*" $line]} {
+            dict incr nets [lindex $line 1]
+        }
+    }
+    return $nets
+}
+
+proc expect_count {counts model number} {
+    set found 0
+    if {[dict exists $counts $model]} {
+        set found [dict get $counts $model]
+    }
+    if {$found != $number} {
+        error "$found $model devices, expected $number ([dict get $counts])"
+    }
+}
+
+# refused arguments
+test ring_sub_empty_box {refuses {gorgebias::ring_sub 5 0 5 10} *empty*}
+test ring_sub_inverted_box {refuses {gorgebias::ring_sub 0 10 10 0} *empty*}
+test ring_sub_narrow {refuses {gorgebias::ring_sub 0 0 10 10 0.49} *width*}
+test ring_sub_least_width {
+    lassign [draw {gorgebias::ring_sub 0 0 10 10 0.5}] outcome message
+    if {$outcome ne "drawn"} {error $message}
+}
+test ring_sub_negative_width {refuses {gorgebias::ring_sub 0 0 10 10 -1} *width*}
+test ring_sub_garbled_corner {refuses {gorgebias::ring_sub 0 zero 10 10} *y1*}
+test ring_sub_other_net {refuses {gorgebias::ring_sub 0 0 10 10 0.78 VDD} *VDD*}
+test npn_array_two_rows {refuses {gorgebias::npn_array 0 0 2 3} *3x3*}
+test npn_array_four_columns {refuses {gorgebias::npn_array 0 0 3 4} *3x3*}
+test npn_array_garbled_origin {refuses {gorgebias::npn_array east 0} *x*}
+test npn_array_same_groups {refuses {gorgebias::npn_array 0 0 3 3 1 1} *different*}
+test npn_array_device_name {refuses {gorgebias::npn_array 0 0 3 3 1 2 npn13G2V} *npn13G2V*}
+test npn_array_unknown_device {refuses {gorgebias::npn_array 0 0 3 3 1 2 nokit_npn} *nokit_npn*}
+test rppd_array_zero_width {refuses {gorgebias::rppd_array 0 0 0 4 2 {A B}} *width*}
+test rppd_array_narrow {refuses {gorgebias::rppd_array 0 0 0.49 4 2 {A B}} *width*}
+test rppd_array_negative_length {refuses {gorgebias::rppd_array 0 0 0.5 -4 2 {A B}} *length*}
+test rppd_array_short_unit {refuses {gorgebias::rppd_array 0 0 0.5 0.49 2 {A B}} *length*}
+test rppd_array_least_unit {
+    lassign [draw {gorgebias::rppd_array 0 0 0.5 0.5 1 {A} 0}] outcome message
+    if {$outcome ne "drawn"} {error $message}
+}
+test rppd_array_zero_units {refuses {gorgebias::rppd_array 0 0 0.5 4 0 {A B}} *units*}
+test rppd_array_garbled_units {refuses {gorgebias::rppd_array 0 0 0.5 4 two {A B}} *units*}
+test rppd_array_negative_dummies {refuses {gorgebias::rppd_array 0 0 0.5 4 2 {A B} -1} *dummies*}
+test rppd_array_no_names {refuses {gorgebias::rppd_array 0 0 0.5 4 2 {}} *names*}
+test rppd_array_repeated_names {refuses {gorgebias::rppd_array 0 0 0.5 4 2 {A A}} *names*}
+test rppd_array_device_name {refuses {gorgebias::rppd_array 0 0 0.5 4 2 {A B} 1 rhigh} *rhigh*}
+test rppd_array_unknown_device {refuses {gorgebias::rppd_array 0 0 0.5 4 2 {A B} 1 nokit_res} *nokit_res*}
+
+# interleaving order
+test rppd_order_two {
+    source [file join $root lib gorgebias rppd.tcl]
+    set order [gorgebias::rppd_order 2 4]
+    if {$order ne {0 1 1 0 0 1 1 0}} {error "order $order"}
+}
+test rppd_order_three {
+    set order [gorgebias::rppd_order 3 2]
+    if {$order ne {0 1 2 2 1 0}} {error "order $order"}
+}
+
+# the device counter itself
+test counter_missing_file {
+    if {![catch {device_counts [file join $root tests cases no_such.spice]}]} {error "no error"}
+}
+test counter_garbled_line {
+    if {![catch {device_counts [file join $root tests cases garbled.spice]} message]} {error "no error"}
+    if {![string match *unparsed* $message]} {error $message}
+}
+test counter_two_models {
+    set counts [device_counts [file join $root tests cases two_models.spice]]
+    expect_count $counts rppd 3
+    expect_count $counts npn13g2 2
+}
+
+# devices read back from the extracted layouts
+foreach {cell model number} {npn3x3 npn13g2 9 rppd_pair rppd 10 ring_sub_test rppd 1} {
+    test extracted_$cell {
+        expect_count [extracted_counts [file join $root build gds $cell.gds] $cell] $model $number
+    }
+}
+
+test rppd_array_three_by_three {
+    set gds [file join $build rppd_three.gds]
+    lassign [draw {gorgebias::rppd_array 0 0 1.0 3 3 {A B C} 2} $gds] outcome message
+    if {$outcome ne "drawn"} {error $message}
+    exec $::env(PYTHON_EXE) [file join $root layout extblock.py] $gds
+    expect_count [extracted_counts $gds probe] rppd 13
+}
+
+test npn_array_ring_and_centre {
+    set gds [file join $build npn_only.gds]
+    lassign [draw {gorgebias::npn_array 10 10} $gds] outcome message
+    if {$outcome ne "drawn"} {error $message}
+    expect_count [extracted_counts $gds probe] npn13g2 9
+    set nets [collectors [file join $build extract_probe probe.spice]]
+    if {$nets ne {C2 8 C1 1} && $nets ne {C1 1 C2 8}} {error "collectors $nets"}
+}
+
+# second review, case 3: both states of the diode-connected latch hold at tt
+test diode_latch_two_states {
+    set run [file join $build diode_latch]
+    file delete -force $run
+    file mkdir $run
+    foreach name {diode_latch.spice diode_latch_op.sp} {
+        file copy [file join $root tests cases $name] $run
+    }
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $run
+    set ::env(PDK) ihp-sg13g2
+    set output [exec sh -c "cd '$run' && OMP_NUM_THREADS=1 ngspice -b diode_latch_op.sp 2>&1"]
+    foreach name {state1_stable state2_stable state_split_b_v} {
+        if {![regexp -line "^$name = (\\S+)" $output -> value($name)]} {
+            error "ngspice printed no $name"
+        }
+    }
+    if {$value(state1_stable) != 1 || $value(state2_stable) != 1} {error "a state did not hold"}
+    if {$value(state_split_b_v) < 1.0} {error "one state only, b differs by $value(state_split_b_v) V"}
+}
+
+puts "$missed listed misses"
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,75 @@
+# gorgebias
+
+gorgebias is a library of Magic layout primitives for IHP SG13G2, written as
+the Tcl package `gorgebias`, and the 10 uA self-biased current reference that
+is to be built from them. The reference is a delta-VBE/R loop of npn13G2
+devices in a 1:8 ratio with rppd resistors, so its central cells come first:
+the 3x3 npn13G2 centroid array, the interleaved rppd array and the substrate
+guard ring.
+
+## Primitives
+
+The procedures draw into the current Magic cell, take their sizes in um and
+label their terminals on metal. A bad argument is refused with an error that
+names it.
+
+| procedure | arguments | draws |
+|---|---|---|
+| `gorgebias::npn_array` | x y ?rows columns centre ring device? | 3x3 npn13G2 array of the kit's cell; the centre unit is group `centre` (default 1), the eight ring units group `ring` (default 2); C, B and E of each group end on Metal4 above the array as `C1`, `B1`, `E1`, `C2`, `B2`, `E2` |
+| `gorgebias::rppd_array` | x y width length units names ?dummies device? | `units` rppd units for each resistor in `names`, interleaved ABBA, joined in series on Metal3, with `dummies` units at each end tied to the substrate ring; terminals `NAME1` and `NAME2` on Metal2; returns the box for the ring |
+| `gorgebias::ring_sub` | x1 y1 x2 y2 ?width net? | closed ptap ring outside the box, on Metal1, labelled `VSS` |
+
+In Magic:
+
+```
+lappend auto_path /path/to/gorgebias/lib
+package require gorgebias
+```
+
+The npn13G2 devices are the kit's own cell, read with `gds readonly true`,
+because Magic's npn generator writes GDS that the kit's DRC deck refuses.
+Magic writes rppd without EXTBlock, so `layout/extblock.py` adds it to every
+cell that holds a resistor body after the GDS is written.
+
+## Test cells
+
+| cell | contents | ports |
+|---|---|---|
+| `npn3x3` | `npn_array` in its own `ring_sub` | C1 B1 E1 C2 B2 E2 VSS |
+| `rppd_pair` | two resistors of four 0.5 x 4 um rppd units, one dummy at each end | A1 A2 B1 B2 VSS |
+| `ring_sub_test` | one 0.5 x 2 um rppd unit in a 1 um `ring_sub` | R1 R2 VSS |
+
+Each layout script in `layout/` writes `build/gds/CELL.gds`. The schematics in
+`cells/` are written apart from the layout scripts. Measured figures of these
+cells are in the primitives datasheet.
+
+## Use
+
+On a fresh machine with the tools below:
+
+```
+make          # layouts, extracted netlists and the sign-off runs
+make test     # unit tests, then the sign-off runs
+```
+
+`.ci/run` installs what is missing, checks every tool, and calls `make test`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic 8.3 | layout generation and extraction |
+| KLayout with its Python module (`$PYTHON_EXE`) | the kit's DRC deck and `layout/extblock.py` |
+| netgen | LVS |
+| ngspice 45 | benches |
+| tclsh 8.6 | the unit tests |
+| `signoff` | the project's sign-off |
+| the IHP SG13G2 kit under `$PDK_ROOT` | models, Magic technology and DRC deck |
+
+## Sign-off
+
+`signoff run signoff/primitives.toml` judges the primitives' test cells:
+the kit's KLayout DRC, LVS by Magic extraction and netgen, extraction, and the
+rows of `signoff/primitives.toml` simulated on the extracted netlists at the
+corners of the locked limits. Only a last line of `SIGNOFF PASS` is signed
+off. Items not met yet are listed in `signoff/pending`, which CI prints.
