@@ -3,12 +3,12 @@ PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS = npn3x3 rppd_pair ring_sub_test
+CELLS = npn3x3 rppd_pair rppd_pair_wide rppd_trio ring_sub_test
 CONFIGS = primitives
 GDS = $(CELLS:%=build/gds/%.gds)
 LIBRARY = $(wildcard lib/gorgebias/*.tcl)
 
-export PDK_ROOT
+export PDK_ROOT PYTHON_EXE
 export OMP_NUM_THREADS = 1
 
 .PHONY: all layout netlist test unit signoff clean

@@ -219,18 +219,18 @@ test counter_two_models {
 }
 
 # devices read back from the extracted layouts
-foreach {cell model number} {npn3x3 npn13g2 9 rppd_pair rppd 10 ring_sub_test rppd 1} {
+foreach {cell model number} {npn3x3 npn13g2 9 rppd_pair rppd 10 rppd_pair_wide rppd 10 rppd_trio rppd 13 ring_sub_test rppd 1} {
     test extracted_$cell {
         expect_count [extracted_counts [file join $root build gds $cell.gds] $cell] $model $number
     }
 }
 
-test rppd_array_three_by_three {
+test rppd_array_three_by_two {
     set gds [file join $build rppd_three.gds]
-    lassign [draw {gorgebias::rppd_array 0 0 1.0 3 3 {A B C} 2} $gds] outcome message
+    lassign [draw {gorgebias::rppd_array 0 0 0.8 5 2 {A B C} 1} $gds] outcome message
     if {$outcome ne "drawn"} {error $message}
     exec $::env(PYTHON_EXE) [file join $root layout extblock.py] $gds
-    expect_count [extracted_counts $gds probe] rppd 13
+    expect_count [extracted_counts $gds probe] rppd 8
 }
 
 test npn_array_ring_and_centre {
@@ -263,5 +263,9 @@ test diode_latch_two_states {
 }
 
 puts "$missed listed misses"
-puts "$passed passed, $failed failed"
+set summary "$passed passed, $failed failed"
+set handle [open [file join $build summary] w]
+puts $handle $summary
+close $handle
+puts $summary
 exit [expr {$failed > 0}]
