@@ -18,10 +18,10 @@ all: layout netlist signoff
 layout: $(GDS)
 
 # magic exits 0 after a script error, so the log is searched as well
-build/gds/%.gds: layout/%.tcl $(LIBRARY) layout/extblock.py
+build/gds/%.gds: layout/%.tcl layout/build.tcl $(LIBRARY) layout/extblock.py
 	@mkdir -p build/gds build/logs
 	@rm -f $@
-	$(MAGIC) $< < /dev/null > build/logs/$*.magic.log 2>&1
+	CELL=$* $(MAGIC) layout/build.tcl < /dev/null > build/logs/$*.magic.log 2>&1
 	@if grep -q '^Error' build/logs/$*.magic.log; then grep '^Error' build/logs/$*.magic.log; exit 1; fi
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@

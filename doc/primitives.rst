@@ -131,11 +131,12 @@ pair. Without mismatch the two resistors of each pair agree within 1e-12 %.
 Substrate ring
 --------------
 
-``ring_sub`` draws a closed ptap ring outside a given box, 0.78 um wide by
-default and never under 0.5 um, on Metal1 labelled ``VSS``. The contact area
-is kept 0.14 um inside the diffusion, because Magic places contact cuts on a
-fixed lattice up to the edge of the contact area, and a ring flush with it
-failed Cnt.c and Cnt.g2 in the kit deck.
+``ring_sub`` draws a closed ptap ring outside a given box, at least 0.78 um
+wide, on Metal1 labelled ``VSS``. The contact area is kept 0.14 um inside the
+diffusion, because Magic places contact cuts on a fixed 0.34 um lattice up to
+the edge of the contact area, and a ring flush with it failed Cnt.c and Cnt.g2
+in the kit deck. The 0.5 um contact area that remains always holds a column of
+cuts.
 
 Layout checks
 -------------

@@ -1,8 +1,2 @@
-lappend auto_path [file join [pwd] lib]
-package require gorgebias
-
-load rppd_pair_wide
 lassign [gorgebias::rppd_array 0 0 2 12 4 {A B} 1] x1 y1 x2 y2
 gorgebias::ring_sub $x1 $y1 $x2 $y2
-gds write build/gds/rppd_pair_wide.gds
-quit -noprompt

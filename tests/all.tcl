@@ -163,9 +163,9 @@ proc expect_count {counts model number} {
 # refused arguments
 test ring_sub_empty_box {refuses {gorgebias::ring_sub 5 0 5 10} *empty*}
 test ring_sub_inverted_box {refuses {gorgebias::ring_sub 0 10 10 0} *empty*}
-test ring_sub_narrow {refuses {gorgebias::ring_sub 0 0 10 10 0.49} *width*}
+test ring_sub_narrow {refuses {gorgebias::ring_sub 0 0 10 10 0.77} *width*}
 test ring_sub_least_width {
-    lassign [draw {gorgebias::ring_sub 0 0 10 10 0.5}] outcome message
+    lassign [draw {gorgebias::ring_sub 0 0 10 10 0.78}] outcome message
     if {$outcome ne "drawn"} {error $message}
 }
 test ring_sub_negative_width {refuses {gorgebias::ring_sub 0 0 10 10 -1} *width*}
@@ -216,6 +216,18 @@ test counter_two_models {
     set counts [device_counts [file join $root tests cases two_models.spice]]
     expect_count $counts rppd 3
     expect_count $counts npn13g2 2
+}
+
+# Magic finds no rppd without EXTBlock, so the counts below depend on it too
+test extblock_missing_file {
+    if {![catch {exec $::env(PYTHON_EXE) [file join $root layout extblock.py] [file join $build no_such.gds] 2>@1}]} {
+        error "no error"
+    }
+}
+test extblock_no_argument {
+    if {![catch {exec $::env(PYTHON_EXE) [file join $root layout extblock.py] 2>@1}]} {
+        error "no error"
+    }
 }
 
 # devices read back from the extracted layouts

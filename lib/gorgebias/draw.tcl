@@ -19,7 +19,7 @@ proc gorgebias::pin {name type x1 y1 x2 y2} {
 }
 
 # square via pads between two metal levels, centred on x y.  Magic puts via
-# cuts on a fixed 0.41 um lattice, so a via area under 0.62 um can hold none.
+# cuts on a fixed 0.41 um lattice, so a via area under 0.62 um may get no cut.
 proc gorgebias::via_stack {x y from to {size 0.62}} {
     set half [expr {$size / 2.0}]
     set pad [expr {$half + 0.06}]
@@ -30,12 +30,15 @@ proc gorgebias::via_stack {x y from to {size 0.62}} {
     rect m$to [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
 }
 
-proc gorgebias::check_size {what value {least 0}} {
+proc gorgebias::check_number {what value} {
     if {![string is double -strict $value]} {
         error "$what must be a number, not '$value'"
     }
-    if {$value <= $least} {
-        error "$what must be above $least um, not $value"
+}
+
+proc gorgebias::check_least {what value least} {
+    if {![string is double -strict $value] || $value < $least} {
+        error "$what must be at least $least um, not '$value'"
     }
 }
 
@@ -46,15 +49,6 @@ proc gorgebias::check_count {what value {least 1}} {
     if {$value < $least} {
         error "$what must be at least $least, not $value"
     }
-}
-
-# the bounding box of everything drawn so far, in um
-proc gorgebias::extent {} {
-    units microns
-    select top cell
-    set bbox [box values]
-    select clear
-    return $bbox
 }
 
 # the kit's device cells, read once and kept as drawn

@@ -10,11 +10,8 @@ namespace eval gorgebias {
 proc gorgebias::npn_array {x y {rows 3} {columns 3} {centre 1} {ring 2} {device npn13G2}} {
     variable npn_pitch_x
     variable npn_pitch_y
-    foreach {what value} [list x $x y $y] {
-        if {![string is double -strict $value]} {
-            error "npn_array: $what must be a number, not '$value'"
-        }
-    }
+    check_number "npn_array: x" $x
+    check_number "npn_array: y" $y
     # the routing below follows the terminals of the kit's npn13G2 cell
     if {$device ne "npn13G2"} {
         error "npn_array: device '$device' is not drawn, only npn13G2"

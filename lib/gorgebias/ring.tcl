@@ -2,19 +2,17 @@ namespace eval gorgebias {}
 
 # closed ptap ring to VSS outside the box x1 y1 x2 y2.  The contact area is
 # kept 0.14 um inside the diffusion, because Magic places its cuts on a fixed
-# lattice up to the contact area's edge.
+# 0.34 um lattice up to the contact area's edge.  A contact area under 0.5 um
+# can miss the lattice, which leaves the metal off the substrate, so the ring
+# is never narrower than 0.78 um.
 proc gorgebias::ring_sub {x1 y1 x2 y2 {width 0.78} {net VSS}} {
     foreach {what value} [list x1 $x1 y1 $y1 x2 $x2 y2 $y2] {
-        if {![string is double -strict $value]} {
-            error "ring_sub: $what must be a number, not '$value'"
-        }
+        check_number "ring_sub: $what" $value
     }
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "ring_sub: the inner box $x1 $y1 $x2 $y2 is empty"
     }
-    if {![string is double -strict $width] || $width < 0.5} {
-        error "ring_sub: width must be at least 0.5 um, not '$width'"
-    }
+    check_least "ring_sub: width" $width 0.78
     if {$net ne "VSS"} {
         error "ring_sub: the substrate is tied only to VSS, not to '$net'"
     }

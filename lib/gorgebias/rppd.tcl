@@ -30,20 +30,13 @@ proc gorgebias::rppd_order {resistors units} {
 proc gorgebias::rppd_array {x y width length units names {dummies 1} {device rppd}} {
     variable rppd_head
     variable rppd_pad
-    foreach {what value} [list x $x y $y] {
-        if {![string is double -strict $value]} {
-            error "rppd_array: $what must be a number, not '$value'"
-        }
-    }
+    check_number "rppd_array: x" $x
+    check_number "rppd_array: y" $y
     if {$device ne "rppd"} {
         error "rppd_array: device '$device' is not drawn, only rppd"
     }
-    if {![string is double -strict $width] || $width < 0.5} {
-        error "rppd_array: width must be at least 0.5 um, not '$width'"
-    }
-    if {![string is double -strict $length] || $length < 0.5} {
-        error "rppd_array: length must be at least 0.5 um, not '$length'"
-    }
+    check_least "rppd_array: width" $width 0.5
+    check_least "rppd_array: length" $length 0.5
     check_count "rppd_array: units" $units 1
     check_count "rppd_array: dummies" $dummies 0
     if {[llength $names] < 1 || [llength [lsort -unique $names]] != [llength $names]} {
@@ -59,31 +52,27 @@ proc gorgebias::rppd_array {x y width length units names {dummies 1} {device rpp
     set bottom [expr {$y - 1.0 - $count * $level - 0.6}]
     set top [expr {$y + $height + 1.0 + $count * $level + 0.6}]
 
-    # units and dummies
+    # units, and dummies tied to the ring
+    set low [expr {$y + $rppd_pad}]
+    set high [expr {$y + $height - $rppd_pad}]
     set slot {}
     for {set column 0} {$column < $columns} {incr column} {
-        set cx [expr {$x + $column * $pitch}]
-        box values [um $cx] [um $y] [um $cx] [um $y]
-        magic::gencell sg13g2::rppd rppd_unit_$column w $width l $length nx 1 guard 0 bar 0
-        set index [expr {$column - $dummies}]
-        if {$index < 0 || $index >= [llength $order]} {
-            lappend slot dummy
-        } else {
-            lappend slot [lindex $order $index]
-        }
-    }
+        set left [expr {$x + $column * $pitch}]
+        box values [um $left] [um $y] [um $left] [um $y]
+        magic::gencell sg13g2::rppd rppd_[join $names _]_$column w $width l $length nx 1 guard 0 bar 0
 
-    for {set column 0} {$column < $columns} {incr column} {
-        set cx [expr {$x + $column * $pitch + $width / 2.0}]
-        set low [expr {$y + $rppd_pad}]
-        set high [expr {$y + $height - $rppd_pad}]
-        if {[lindex $slot $column] eq "dummy"} {
-            # the generator's Metal2 pad alone is under the Metal2 area rule
-            rect m2 [expr {$cx - 0.18}] [expr {$low - 0.25}] [expr {$cx + 0.18}] [expr {$low + 0.25}]
-            rect m2 [expr {$cx - 0.18}] [expr {$high - 0.25}] [expr {$cx + 0.18}] [expr {$high + 0.25}]
-            rect m1 [expr {$cx - 0.15}] $bottom [expr {$cx + 0.15}] $low
-            rect m1 [expr {$cx - 0.15}] $high [expr {$cx + 0.15}] $top
+        set index [expr {$column - $dummies}]
+        if {$index >= 0 && $index < [llength $order]} {
+            lappend slot [lindex $order $index]
+            continue
         }
+        lappend slot dummy
+        set cx [expr {$left + $width / 2.0}]
+        # the generator's Metal2 pad alone is under the Metal2 area rule
+        rect m2 [expr {$cx - 0.18}] [expr {$low - 0.25}] [expr {$cx + 0.18}] [expr {$low + 0.25}]
+        rect m2 [expr {$cx - 0.18}] [expr {$high - 0.25}] [expr {$cx + 0.18}] [expr {$high + 0.25}]
+        rect m1 [expr {$cx - 0.15}] $bottom [expr {$cx + 0.15}] $low
+        rect m1 [expr {$cx - 0.15}] $high [expr {$cx + 0.15}] $top
     }
 
     # series chain of each resistor: the end pads alternate bottom and top
@@ -97,8 +86,6 @@ proc gorgebias::rppd_array {x y width length units names {dummies 1} {device rpp
         }
         set below [expr {$y - 1.0 - $index * $level}]
         set above [expr {$y + $height + 1.0 + $index * $level}]
-        set low [expr {$y + $rppd_pad}]
-        set high [expr {$y + $height - $rppd_pad}]
 
         for {set link 0} {$link < $units - 1} {incr link} {
             set first [lindex $columns_of $link]
@@ -119,12 +106,13 @@ proc gorgebias::rppd_array {x y width length units names {dummies 1} {device rpp
             rect m3 $x1 [expr {$track - 0.25}] $x2 [expr {$track + 0.25}]
         }
 
-        # terminals: first unit's top, last unit's far end
+        # terminals: the first unit's top, and the last unit's top where the
+        # number of units is even, its bottom where it is odd
         set first [expr {$x + [lindex $columns_of 0] * $pitch + $width / 2.0}]
         set last [expr {$x + [lindex $columns_of end] * $pitch + $width / 2.0}]
         rect m2 [expr {$first - 0.15}] $high [expr {$first + 0.15}] $top
         pin ${name}1 m2 [expr {$first - 0.15}] [expr {$top - 0.5}] [expr {$first + 0.15}] $top
-        if {($units - 2) % 2 == 0} {
+        if {$units % 2 == 0} {
             rect m2 [expr {$last - 0.15}] $high [expr {$last + 0.15}] $top
             pin ${name}2 m2 [expr {$last - 0.15}] [expr {$top - 0.5}] [expr {$last + 0.15}] $top
         } else {
