@@ -17,7 +17,7 @@ names it.
 |---|---|---|
 | `gorgebias::npn_array` | x y ?rows columns centre ring device? | 3x3 npn13G2 array of the kit's cell; the centre unit is group `centre` (default 1), the eight ring units group `ring` (default 2); C, B and E of each group end on Metal4 above the array as `C1`, `B1`, `E1`, `C2`, `B2`, `E2` |
 | `gorgebias::rppd_array` | x y width length units names ?dummies device? | `units` rppd units for each resistor in `names`, interleaved ABBA, joined in series on Metal3, with `dummies` units at each end tied to the substrate ring; terminals `NAME1` and `NAME2` on Metal2; returns the box for the ring |
-| `gorgebias::ring_sub` | x1 y1 x2 y2 ?width net? | closed ptap ring outside the box, on Metal1, labelled `VSS` |
+| `gorgebias::ring_sub` | x1 y1 x2 y2 ?width net? | closed ptap ring outside the box, at least 0.78 um wide (default), on Metal1, labelled `VSS` |
 
 In Magic:
 
@@ -37,10 +37,13 @@ cell that holds a resistor body after the GDS is written.
 |---|---|---|
 | `npn3x3` | `npn_array` in its own `ring_sub` | C1 B1 E1 C2 B2 E2 VSS |
 | `rppd_pair` | two resistors of four 0.5 x 4 um rppd units, one dummy at each end | A1 A2 B1 B2 VSS |
+| `rppd_pair_wide` | two resistors of four 2 x 12 um rppd units, one dummy at each end | A1 A2 B1 B2 VSS |
+| `rppd_trio` | three resistors of three 1 x 3 um rppd units, two dummies at each end | A1 A2 B1 B2 C1 C2 VSS |
 | `ring_sub_test` | one 0.5 x 2 um rppd unit in a 1 um `ring_sub` | R1 R2 VSS |
 
-Each layout script in `layout/` writes `build/gds/CELL.gds`. The schematics in
-`cells/` are written apart from the layout scripts. Measured figures of these
+Each script in `layout/` draws one cell, and `layout/build.tcl` runs it in
+Magic and writes `build/gds/CELL.gds`. The schematics in `cells/` are written
+apart from the layout scripts. Measured figures of these
 cells are in the primitives datasheet.
 
 ## Use
