@@ -245,6 +245,14 @@ test rppd_array_three_by_two {
     expect_count [extracted_counts $gds probe] rppd 8
 }
 
+test rppd_array_twice_same_names {
+    set gds [file join $build rppd_twice.gds]
+    lassign [draw {gorgebias::rppd_array 0 0 0.5 2 2 {A} 0; gorgebias::rppd_array 0 20 0.5 2 2 {A} 0} $gds] outcome message
+    if {$outcome ne "drawn"} {error $message}
+    exec $::env(PYTHON_EXE) [file join $root layout extblock.py] $gds
+    expect_count [extracted_counts $gds probe] rppd 4
+}
+
 test npn_array_ring_and_centre {
     set gds [file join $build npn_only.gds]
     lassign [draw {gorgebias::npn_array 10 10} $gds] outcome message

@@ -3,6 +3,7 @@ namespace eval gorgebias {
     variable rppd_head 0.43
     # centre of a terminal pad from the cell's end
     variable rppd_pad 0.19
+    variable rppd_arrays 0
 }
 
 # the order of units along the array: each resistor in turn, mirrored every
@@ -30,6 +31,7 @@ proc gorgebias::rppd_order {resistors units} {
 proc gorgebias::rppd_array {x y width length units names {dummies 1} {device rppd}} {
     variable rppd_head
     variable rppd_pad
+    variable rppd_arrays
     check_number "rppd_array: x" $x
     check_number "rppd_array: y" $y
     if {$device ne "rppd"} {
@@ -52,14 +54,16 @@ proc gorgebias::rppd_array {x y width length units names {dummies 1} {device rpp
     set bottom [expr {$y - 1.0 - $count * $level - 0.6}]
     set top [expr {$y + $height + 1.0 + $count * $level + 0.6}]
 
-    # units, and dummies tied to the ring
+    # units, and dummies tied to the ring.  Instance names carry a count of
+    # the calls, because gencell would redraw an instance of the same name.
+    incr rppd_arrays
     set low [expr {$y + $rppd_pad}]
     set high [expr {$y + $height - $rppd_pad}]
     set slot {}
     for {set column 0} {$column < $columns} {incr column} {
         set left [expr {$x + $column * $pitch}]
         box values [um $left] [um $y] [um $left] [um $y]
-        magic::gencell sg13g2::rppd rppd_[join $names _]_$column w $width l $length nx 1 guard 0 bar 0
+        magic::gencell sg13g2::rppd rppd_${rppd_arrays}_$column w $width l $length nx 1 guard 0 bar 0
 
         set index [expr {$column - $dummies}]
         if {$index >= 0 && $index < [llength $order]} {
