@@ -2,20 +2,34 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM = xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1'
 
 CELLS = npn3x3 rppd_pair rppd_pair_wide rppd_trio ring_sub_test
-CONFIGS = primitives
+BLOCKS = ref10u
+CONFIGS = primitives ref10u
 GDS = $(CELLS:%=build/gds/%.gds)
+SCHEMATICS = $(BLOCKS:%=build/netlist/%.spice)
 LIBRARY = $(wildcard lib/gorgebias/*.tcl)
 
 export PDK_ROOT PYTHON_EXE
 export OMP_NUM_THREADS = 1
 
-.PHONY: all layout netlist test unit signoff clean
+.PHONY: all layout schematics netlist test unit signoff study clean
 
 all: layout netlist signoff
 
 layout: $(GDS)
+
+schematics: $(SCHEMATICS)
+
+# xschem exits 0 after most errors, so the netlist itself is checked
+build/netlist/ref10u.spice: blocks/ref10u/ref10u.sch
+	@mkdir -p build/netlist build/logs
+	@rm -f $@
+	$(XSCHEM) -o build/netlist -N ref10u.spice $< > build/logs/ref10u.xschem.log 2>&1
+	@grep -q '^\.subckt ref10u VDD VSS EN IOUT$$' $@ || { echo "$@ has no subcircuit ref10u"; exit 1; }
+	@grep -q '^\.ends' $@ || { echo "$@ is cut off"; exit 1; }
 
 # magic exits 0 after a script error, so the log is searched as well
 build/gds/%.gds: layout/%.tcl layout/build.tcl $(LIBRARY) layout/extblock.py
@@ -26,7 +40,7 @@ build/gds/%.gds: layout/%.tcl layout/build.tcl $(LIBRARY) layout/extblock.py
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
-netlist: layout
+netlist: layout schematics
 	signoff extract signoff/primitives.toml
 
 unit: layout
@@ -35,10 +49,15 @@ unit: layout
 test: unit
 	$(MAKE) signoff
 
-signoff: layout
+signoff: layout schematics
 	@for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml || exit 1; \
 	done
+
+# start-up study of ref10u, outside CI: the opened loop and the ramp without start-up
+study: schematics
+	tclsh benches/ref10u/study.tcl map
+	tclsh benches/ref10u/study.tcl nostartup
 
 clean:
 	rm -rf build
