@@ -282,6 +282,138 @@ test diode_latch_two_states {
     if {$value(state_split_b_v) < 1.0} {error "one state only, b differs by $value(state_split_b_v) V"}
 }
 
+# the measurements of the ref10u benches, on synthetic waveforms
+proc deck_figures {name} {
+    global root
+    set deck [file join $root tests cases $name]
+    if {![file exists $deck]} {
+        error "no deck $deck"
+    }
+    set code [catch {exec sh -c "cd '[file dirname $deck]' && OMP_NUM_THREADS=1 ngspice -b '[file tail $deck]' 2>&1"} output]
+    set figures [dict create errors 0]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(Error|error:)} $line]} {
+            dict incr figures errors
+        } elseif {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> key value] && [string is double -strict $value]} {
+            dict set figures $key $value
+        }
+    }
+    if {$code && [dict get $figures errors] == 0} {
+        dict incr figures errors
+    }
+    return $figures
+}
+
+proc expect_figure {name key low high} {
+    set figures [deck_figures $name]
+    if {[dict get $figures errors]} {
+        error "$name: ngspice reported [dict get $figures errors] errors"
+    }
+    if {![dict exists $figures $key]} {
+        error "$name printed no $key"
+    }
+    set value [dict get $figures $key]
+    if {$value < $low || $value > $high} {
+        error "$name: $key = $value, expected $low to $high"
+    }
+}
+
+proc expect_refused {name key} {
+    set figures [deck_figures $name]
+    if {[dict exists $figures $key]} {
+        error "$name printed $key = [dict get $figures $key]"
+    }
+    if {[dict get $figures errors] == 0} {
+        error "$name ran without an error"
+    }
+}
+
+test settle_just_after_limit {expect_figure settle_after.sp settle_us 5.001 5.011}
+test settle_just_before_limit {expect_figure settle_before.sp settle_us 4.98 4.999}
+test settle_from_below {expect_figure settle_below.sp settle_us 4.98 4.999}
+test settle_late_dip {expect_figure settle_dip.sp settle_us 2.99 3.01}
+test settle_never_outside {expect_figure settle_inside.sp settle_us 0 0}
+test settle_from_enable_edge {expect_figure settle_enable.sp settle_us 2.49 2.5}
+test settle_dead_core_reports_run {expect_figure settle_dead.sp settle_us 12 12}
+test settle_final_current {expect_figure settle_after.sp iout_end_ua 9.999 10.001}
+test settle_missing_current {expect_refused settle_missing.sp settle_us}
+test settle_garbled_waveform {expect_refused settle_garbled.sp settle_us}
+test vce_centre_group_higher {expect_figure vce_q1_higher.sp vce_peak_v 0.7999 0.8001}
+test vce_ring_group_higher {expect_figure vce_q2_higher.sp vce_peak_v 0.8499 0.8501}
+test vce_centre_peak_first {expect_figure vce_peaks_centre.sp vce_peak_v 1.0999 1.1001}
+test vce_ring_peak_later {expect_figure vce_peaks.sp vce_peak_v 0.9999 1.0001}
+test vce_ring_emitter_lifted {expect_figure vce_emitter.sp vce_peak_v 0.6999 0.7001}
+test vce_missing_node {expect_refused vce_missing.sp vce_peak_v}
+test line_rising_current {expect_figure line_rising.sp sens_pct_per_v 43.47 43.49}
+test line_rising_low_supply {expect_figure line_rising.sp low_supply_dev_pct 21.73 21.75}
+test line_falling_current {expect_figure line_falling.sp sens_pct_per_v 76.92 76.93}
+test line_falling_low_supply {expect_figure line_falling.sp low_supply_dev_pct 38.45 38.47}
+test line_flat_current {expect_figure line_flat.sp sens_pct_per_v 0 1e-9}
+test line_missing_output_source {expect_refused line_missing.sp sens_pct_per_v}
+test measure_missing_deck {
+    if {![catch {deck_figures no_such_deck.sp}]} {error "no error"}
+}
+
+# the return-map judgement of the start-up study, on synthetic maps
+source [file join $root benches ref10u mapgap.tcl]
+
+proc synthetic_map {expression {low 0.0} {high 2.0}} {
+    set points {}
+    for {set step 0} {$low + $step * 1e-3 <= $high + 1e-9} {incr step} {
+        set vx [expr {$low + $step * 1e-3}]
+        lappend points [list $vx [expr $expression]]
+    }
+    return $points
+}
+
+proc expect_map {points crossings stable {gap_low ""} {gap_high ""}} {
+    set result [map_judge $points]
+    set found [llength [dict get $result crossings]]
+    if {$found != $crossings || [dict get $result stable] != $stable} {
+        error "$found crossings, [dict get $result stable] stable: [dict get $result crossings]"
+    }
+    if {$gap_low ne "" && ([dict get $result gap_mv] < $gap_low || [dict get $result gap_mv] > $gap_high)} {
+        error "gap_mv [dict get $result gap_mv], expected $gap_low to $gap_high"
+    }
+    return $result
+}
+
+test map_one_stable_crossing {
+    set result [expect_map [synthetic_map {0.5 * $vx + 0.5}] 1 1 24.9 25.1]
+    lassign [lindex [dict get $result crossings] 0] place slope
+    if {abs($place - 1.0) > 1e-6 || abs($slope - 0.5) > 1e-6} {error "crossing $place, slope $slope"}
+}
+test map_unstable_crossing {expect_map [synthetic_map {1.5 * $vx - 0.5}] 1 0}
+test map_slope_just_under_one {expect_map [synthetic_map {0.99 * $vx + 0.01}] 1 1}
+test map_slope_just_over_one {expect_map [synthetic_map {1.01 * $vx - 0.01}] 1 0}
+test map_noisy_changes_are_one {
+    expect_map [synthetic_map {$vx + ((abs($vx - 1.0015) < 2.5e-3) ? (int(round($vx * 1000)) % 2 ? 1e-4 : -1e-4) : 0.2 * (1.0 - $vx))}] 1 1
+}
+test map_two_crossings_6mv_apart {expect_map [synthetic_map {$vx + 10 * ($vx - 1.0) * ($vx - 1.0065)}] 2 1}
+test map_two_crossings_either_order {
+    set points [synthetic_map {$vx + 10 * ($vx - 1.0) * ($vx - 1.0065)}]
+    expect_map [lreverse $points] 2 1
+}
+test map_gap_just_inside_window {
+    # the map comes within 4 mV of the diagonal 49 mV from its crossing, which the window hides
+    expect_map [synthetic_map {$vx + ((abs($vx - 1.049) < 5e-4) ? -4e-3 : 0.5 * (1.0 - $vx))}] 1 1 24.9 25.1
+}
+test map_gap_just_past_window {
+    expect_map [synthetic_map {$vx + ((abs($vx - 1.051) < 5e-4) ? -4e-3 : 0.5 * (1.0 - $vx))}] 1 1 3.9 4.1
+}
+test map_end_within_1mv {expect_map [synthetic_map {$vx + 9e-4 + 0.2 * $vx}] 1 0}
+test map_end_past_1mv {expect_map [synthetic_map {$vx + 1.1e-3 + 0.2 * $vx}] 0 0}
+test map_missing_file {
+    if {![catch {map_read [file join $build no_such_map.txt]}]} {error "no error"}
+}
+test map_garbled_line {
+    set path [file join $build garbled_map.txt]
+    set handle [open $path w]
+    puts $handle "0.0 0.5\n0.001 0.5005\n0.002 O.501\n0.003 0.5015"
+    close $handle
+    if {![catch {map_read $path} message] || ![string match *unparsed* $message]} {error "no error: $message"}
+}
+
 puts "$missed listed misses"
 set summary "$passed passed, $failed failed"
 set handle [open [file join $build summary] w]

@@ -1,0 +1,12 @@
+line measurement on a synthetic output current: 10 uA per volt above 1 V
+.subckt stub VDD VSS EN IOUT
+B1 VSS IOUT I = (V(VDD) - 1) * 1e-5
+.ends
+XDUT vdd 0 vdd iout stub
+VDD vdd 0 3.3
+VOUT iout 0 1.0
+
+.control
+.include ../../benches/ref10u/line.inc
+.endc
+.end

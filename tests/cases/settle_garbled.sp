@@ -1,0 +1,11 @@
+settle measurement on a waveform with a garbled point
+V1 wave 0 pwl(0 0 1u abc 12u 10)
+R1 wave 0 1k
+
+.control
+tran 1n 12u 0 1n
+let iout = v(wave)
+let t0 = 0
+.include ../../benches/ref10u/settle.inc
+.endc
+.end

@@ -1,0 +1,10 @@
+settle measurement with no output current vector
+V1 wave 0 pwl(0 0 1u 10 12u 10)
+R1 wave 0 1k
+
+.control
+tran 1n 12u 0 1n
+let t0 = 0
+.include ../../benches/ref10u/settle.inc
+.endc
+.end
