@@ -8,7 +8,7 @@ VOUT iout 0 1.0
 .option method=gear
 
 .control
-tran 2n 20u 0 10n
+tran 2n 20u 0 5n
 let iout = i(vout) * 1e6
 let t0 = 1e-6
 .include settle.inc

@@ -7,7 +7,7 @@ VOUT iout 0 1.0
 .option method=gear
 
 .control
-tran 2n 20u 0 10n
+tran 2n 20u 0 5n
 let iout = i(vout) * 1e6
 let t0 = 0
 .include settle.inc

@@ -118,7 +118,7 @@ C {lab_pin.sym} 900 170 0 1 {name=l79 lab=sb}
 C {lab_pin.sym} 860 200 0 0 {name=l80 lab=sb}
 C {lab_pin.sym} 900 230 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 900 200 0 1 {name=l82 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 400 0 0 {name=MNS2 l=2u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 400 0 0 {name=MNS2 l=2u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 370 0 1 {name=l83 lab=ms}
 C {lab_pin.sym} 860 400 0 0 {name=l84 lab=sb}
 C {lab_pin.sym} 900 430 0 1 {name=l85 lab=VSS}
