@@ -1,11 +1,30 @@
 # gorgebias
 
 gorgebias is a library of Magic layout primitives for IHP SG13G2, written as
-the Tcl package `gorgebias`, and the 10 uA self-biased current reference that
-is to be built from them. The reference is a delta-VBE/R loop of npn13G2
-devices in a 1:8 ratio with rppd resistors, so its central cells come first:
-the 3x3 npn13G2 centroid array, the interleaved rppd array and the substrate
-guard ring.
+the Tcl package `gorgebias`, and the 10 uA self-biased current reference
+`ref10u` that is built from them. The reference is a delta-VBE/R loop of
+npn13G2 devices in a 1:8 ratio with rppd resistors, so its central cells came
+first: the 3x3 npn13G2 centroid array, the interleaved rppd array and the
+substrate guard ring.
+
+## ref10u
+
+The reference exists as an xschem schematic, `blocks/ref10u/ref10u.sch`,
+drawn with the kit's symbols. `make schematics` netlists it into
+`build/netlist/ref10u.spice`. Its layout is not drawn yet. The circuit, its
+figures and its start-up study are in the ref10u datasheet.
+
+| port | direction | description |
+|---|---|---|
+| VDD | supply | 3.0 to 3.6 V |
+| VSS | supply | ground and the only substrate net |
+| EN | input | active high, low turns every branch off |
+| IOUT | output | sources 10 uA into 0 V to VDD - 1.2 V |
+
+The benches in `benches/ref10u/` are plain ngspice decks fed from `{vdd}`:
+`dc`, `line`, `pd`, `ramp` and `enable`. The settle time, the highest VCE and
+the line sensitivity are measured by `settle.inc`, `vce.inc` and `line.inc`,
+which the unit tests also run on synthetic waveforms in `tests/cases/`.
 
 ## Primitives
 
@@ -51,8 +70,9 @@ cells are in the primitives datasheet.
 On a fresh machine with the tools below:
 
 ```
-make          # layouts, extracted netlists and the sign-off runs
+make          # layouts, schematic netlists, extracted netlists and the sign-off runs
 make test     # unit tests, then the sign-off runs
+make study    # start-up study of ref10u, outside CI: the opened loop and the ramp without start-up
 ```
 
 `.ci/run` installs what is missing, checks every tool, and calls `make test`.
@@ -61,6 +81,7 @@ make test     # unit tests, then the sign-off runs
 
 | tool | used for |
 |---|---|
+| xschem 3.4 | schematics, netlisted headless |
 | Magic 8.3 | layout generation and extraction |
 | KLayout with its Python module (`$PYTHON_EXE`) | the kit's DRC deck and `layout/extblock.py` |
 | netgen | LVS |
@@ -74,5 +95,8 @@ make test     # unit tests, then the sign-off runs
 `signoff run signoff/primitives.toml` judges the primitives' test cells:
 the kit's KLayout DRC, LVS by Magic extraction and netgen, extraction, and the
 rows of `signoff/primitives.toml` simulated on the extracted netlists at the
-corners of the locked limits. Only a last line of `SIGNOFF PASS` is signed
-off. Items not met yet are listed in `signoff/pending`, which CI prints.
+corners of the locked limits. `signoff run signoff/ref10u.toml` judges the
+reference. Until its layout exists, each row whose bench exists is held on the
+schematic as the item `ROW/schematic`, and the run ends `SIGNOFF OPEN`. Only a
+last line of `SIGNOFF PASS` is signed off. Items not met yet are listed in
+`signoff/pending`, which CI prints.
