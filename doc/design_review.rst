@@ -1,26 +1,31 @@
 Design review
 =============
 
-The plan of gorgebias was reviewed before design work began, as the
-gorgebias specification asks in its section Design review. The first table
-keeps every finding of the design review of the architecture, by its number
-there, with the test or run that covers it. It is kept true as those tests
-and runs are built.
+The plan of gorgebias went through a design review before design work began,
+as the gorgebias specification asks in its section Design review. The plan was
+then read a second time, the changed plan was given one more independent
+review, and the changed plan was simulated as a schematic. Each table below
+keeps the findings of one of these steps, under the number they carry in the
+design review of the architecture, with the test or run that covers each. The
+tables are kept true as those tests and runs are built.
 
-At present the package ``gorgebias`` contains ``npn_array``, ``rppd_array``
-and ``ring_sub``, with the test cells ``npn3x3``, ``rppd_pair`` and
-``ring_sub_test``. CI runs ``signoff/primitives.toml`` on them, and its kit
-DRC, LVS, extraction and the benches for delta-VBE and rppd matching pass.
-None of the covering tests and runs below is part of that, so each one is
-marked not built yet. The rows of ``ref10u`` are written in the locked
-limits file, but no ``ref10u`` layout or bench exists to run them.
+The package ``gorgebias`` contains ``npn_array``, ``rppd_array`` and
+``ring_sub``, with the test cells ``npn3x3``, ``rppd_pair`` and
+``ring_sub_test``, and CI signs them off with ``signoff/primitives.toml``. The
+reference ``ref10u`` now exists as an xschem schematic with the benches
+``dc``, ``line``, ``pd``, ``ramp`` and ``enable``. The command
+``signoff run signoff/ref10u.toml`` judges every row whose bench exists on the
+schematic (the items ``ROW/schematic``) at the three locked corners, at -40,
+27 and 125 C, and over the 40 locked mismatch samples. The layout, the
+return-map tool, the loop tool and the sequencer are not built, so the rows
+and covering tests that need them are marked not built yet.
 
 Findings of the design review of the architecture
 -------------------------------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 34 8 30 18 6
+   :widths: 4 32 8 28 18 10
 
    * - No.
      - Failing case
@@ -57,7 +62,7 @@ Findings of the design review of the architecture
      - MN2 is cascoded (MN2C) so that its VDS equals that of MN1, which gave
        0.02 %/V in a reduced deck. The budget carries a line entry.
      - The ``line`` row at every corner and temperature.
-     - not built yet
+     - row built on the schematic
    * - 3
      - With R2 equal on both sides the loop gain stays close to one from
        zero current almost up to the operating point. The start-up must
@@ -69,7 +74,7 @@ Findings of the design review of the architecture
      - ``returnmap_stable_mc`` and ``ramp_iout_mc_cold``. The return map
        without start-up at three temperatures must show one stable crossing
        above ``va`` = 0.1 V.
-     - not built yet
+     - R2B built 20 % below R2A; ramp_iout_mc_cold met on the schematic; returnmap_stable_mc not built yet
    * - 4
      - The kit gives the area of each npn13G2 instance a 10 % sigma
        regardless of its emitter count. The offset of a 10/2 NMOS pair has
@@ -81,7 +86,7 @@ Findings of the design review of the architecture
        at least 30/6 and the mirror is made larger. ``iout_mc_extremes``
        samples the slow and fast corners.
      - ``iout_mc_extremes``, and ``make mc N=300`` at each corner at review.
-     - not built yet
+     - sizes built in the schematic; iout_mc_extremes met on the schematic
    * - 5
      - A row with ``samples`` runs at the typical corner only, so no sampled
        row was ever judged at the extreme corners. Faults that re-ran the
@@ -93,7 +98,7 @@ Findings of the design review of the architecture
        measured times, with 45 minutes planned.
      - The locked rows, and a timed ``.ci/run`` whose run times are summed
        from ``report.json``.
-     - not built yet
+     - rows built on the schematic; the CI time table not written yet
    * - 6
      - VCE is found in the dc and ramp benches by probing ``va``, ``vb`` and
        ``ve``. A layout fault leaves only the nets with a label in the top
@@ -112,7 +117,7 @@ Findings of the design review of the architecture
      - serious
      - The pd bench lists ``idd_ua`` in ``as_printed``.
      - The ``pd_idd`` row at every corner and temperature.
-     - not built yet
+     - row built on the schematic
    * - 8
      - A start-up pull-down driven with its gate at VDD still sinks about a
        microampere at 0.3/50. A shrunk device then still starts the core,
@@ -125,7 +130,7 @@ Findings of the design review of the architecture
        row changes the layout generator as well as the schematic.
      - The weak start-up ``[[fault]]`` on ``spec:ramp_iout`` must be reported
        as caught, with the patched copy LVS clean.
-     - not built yet
+     - pull-down built as a mirror in the schematic; the fault not built yet
    * - 9
      - The guard-ring check only asks that a device sit within any closed
        ring. With the ring of the npn array deleted the array still lies
@@ -174,21 +179,21 @@ power-down, the rppd size, settling close to the operating point, and the
 Cases from the second review of the plan
 ----------------------------------------
 
-These four cases were found by reading the plan and the specification. Only
-case 3 has been simulated so far, as its row states. The severity is the
-project's judgement.
+A second reading of the plan and the specification gave four more cases,
+listed in the design review of the architecture, section Second review of the
+plan. The plan was changed for each of them as its row states.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 36 8 28 18 6
+   :widths: 4 32 8 28 18 10
 
    * - No.
      - Failing case
      - Severity
-     - Rule taken
+     - Fix
      - Covering test or run
      - Status
-   * - 1
+   * - S1
      - Loop tool and return map, row ``returnmap_stable``. The sweep up and
        down cannot find a second stable state that Vx is unable to flip.
        Take a latch of two cross-coupled inverters (``x`` and ``y``) and an
@@ -201,13 +206,16 @@ project's judgement.
        is printed and the ``.op`` check of it passes. If the latch comes up
        with ``x`` low at power-on, the ramp rows pass as well.
      - blocker
-     - A positive loop that stays closed is broken and swept too, over
-       every combination of its states. Where that cannot be done the map
-       is reported as unproven and the row fails.
-     - The latch as a loop-tool case, for which the return map must report
-       two stable states.
+     - Break nodes are added until no positive loop is left closed. Two
+       break nodes are swept one inside the other, and a crossing is counted
+       where each map returns its own input. With three or more break nodes,
+       or with a loop that no break node opens, the map is reported unproven
+       and the row fails. The separate sweeps up and down are dropped.
+     - The latch as a case in ``tests/cases/``, for which the return map
+       must show two stable states, and ``returnmap_stable`` at every
+       corner.
      - not built yet
-   * - 2
+   * - S2
      - Loop tool, element table and cleaning of extracted netlists. Magic
        assigns source and drain of a MOS by geometry, and LVS treats the two
        as interchangeable, so loop weights taken from an extracted netlist
@@ -221,13 +229,14 @@ project's judgement.
        order give loops that do not exist and send the wrong terminals to
        N''.
      - blocker
-     - Every extracted MOS is oriented from its LVS-matched schematic device
-       before the graph is built. A device with no match stops the tool with
-       an error.
-     - Netlists with drain and source swapped on each device, which must
-       give the same loop list.
+     - Drain and source of every extracted MOS are taken from the schematic
+       device with the same model, gate net and diffusion nets, which is
+       read with ``--schematic``. A device with no such counterpart, or with
+       two that disagree, stops the tool with an error.
+     - The extracted ``ref10u`` with drain and source swapped on each MOS in
+       turn, which must give the loop list of the schematic.
      - not built yet
-   * - 3
+   * - S3
      - Loop tool, element table. The one-way edges of a diode-connected MOS,
        a diode-connected npn and a diode hide a positive loop that closes
        through the source of a diode-connected device. The circuit runs at
@@ -251,7 +260,7 @@ project's judgement.
        ``a`` = 3.3 V, ``b`` = 3.255 V). The loop-tool case that must list
        the loop through ``b`` is still to come.
      - circuit and simulation built, loop-tool case not built yet
-   * - 4
+   * - S4
      - Ports (IOUT), output compliance budget, rows ``iout``, ``ramp_iout``
        and ``enable_iout``, and ``biastree8``. The IOUT port must deliver
        10 uA into any voltage up to VDD - 1.2 V (1.8 V at the 3.0 V supply).
@@ -261,14 +270,171 @@ project's judgement.
        row failing. The stacked cascode input of ``biastree8`` needs at
        least 1.6 V, and no row or bench connects it to the reference.
      - serious
-     - A binding row of the project's own checks the output current with
-       IOUT at 0 V and at VDD - 1.2 V, at every corner and temperature,
-       within the limits of ``iout`` (7.5 to 12.5 uA). A bench runs
-       ``ref10u`` driving ``biastree8``.
-     - The new output current row, and the bench of ``ref10u`` driving
+     - Rows ``iout_low`` (IOUT at 0 V) and ``iout_high`` (IOUT at
+       VDD - 1.2 V) at every corner and temperature, within the limits of
+       ``iout`` (7.5 to 12.5 uA). The budget keeps at least 0.15 V of
+       margin, the input of ``biastree8`` is a wide-swing cascode, and a
+       bench runs the extracted ``ref10u`` driving ``biastree8``.
+     - The ``dc`` bench figures ``iout_low_ua`` and ``iout_high_ua`` (rows
+       ``iout_low`` and ``iout_high``), judged on the schematic at every
+       corner and temperature, and the bench of ``ref10u`` driving
        ``biastree8``.
+     - rows built on the schematic; the biastree8 bench not built yet
+
+S1 to S3 stay open until the loop tool and the return map are built, and the
+bench of S4 until ``biastree8`` is designed.
+
+Review of the changed plan
+--------------------------
+
+The plan as changed for S1 to S4 was given one more independent review with
+the specification, supported by two single-device ngspice decks at tt, 27 C.
+It gave five cases, listed in the design review of the architecture, section
+Review of the changed plan, and the plan was changed for each as its row
+states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - C1
+     - The end dummies of the PMOS mirror extract with gate, drain and
+       source all on VDD. LVS drops such devices, so the schematic holds no
+       counterpart for them, and the orientation lookup of S2 stops the tool
+       on the extracted ``ref10u``. Every return-map run then fails.
+     - serious
+     - The lookup skips a MOS whose drain and source are one net, or are
+       both held nodes.
+     - The loop list and the return map of the extracted ``ref10u`` with
+       its dummies in place.
+     - not built yet
+   * - C2
+     - The patch of finding 8 divides the width of the start-up pull-down by
+       1,000, which leaves a device a few nm wide. ngspice rejects it
+       ("Parameter W is out of bounds") and the layout cannot draw it, so
+       the weak start-up fault can neither stay LVS clean nor fail its row
+       for the right reason.
+     - serious
+     - The patch sets W to 0.3 um and makes L ten times longer. The nominal
+       pull-down is sized so that this divides its current by more than 30,
+       which brings it under 70 nA at the corner with the most start-up
+       drive.
+     - The weak start-up ``[[fault]]`` on ``spec:ramp_iout``, with the
+       patched copy LVS clean.
+     - not built yet
+   * - C3
+     - With two break nodes, the rule that both eigenvalues of the slope
+       matrix lie below 1 assumes equal capacitance on the two nodes. The
+       matrix ``J = [[0, -2], [2, 2.5]]`` is then called unstable, although
+       it is stable with C2 = 4 C1, and one stable crossing is counted where
+       there are two. A closed-loop ``.op`` converges to unstable points as
+       well, so it cannot catch the error.
+     - serious
+     - A crossing is stable for any capacitance when J11 < 1, J22 < 1 and
+       det(I - J) > 0, and it is a saddle when det(I - J) < 0. Any other
+       crossing is decided by closed-loop transients. Each stable crossing
+       that is counted is confirmed by two transients started 20 mV above
+       and below it, in place of ``.op``.
+     - Unit cases of the classifier, one for each of the three outcomes,
+       and the latch case of S1.
+     - not built yet
+   * - C4
+     - A MOS switch whose channel spans an rppd segment gives the edges
+       (A, B, 2) and (B, A, 0). They form a loop of length 2 and weight 2
+       that cannot hold two states and that no break node opens. The
+       trimmed release and many netlists of use case 2 would then be
+       reported unproven.
+     - serious for the trimmed release
+     - A loop of length 2 made of channel or resistive edges between one
+       pair of nodes is a conduction path, and it is removed from the list.
+     - A switched-resistor case and a transmission-gate case, neither of
+       which may list a loop.
+     - not built yet
+   * - C5
+     - In the dead state the start-up holds ``pg`` at VDD - VSG of its
+       injection, not at VDD. A Trojan sized with its gate at VDD sinks only
+       about 0.8 uA there and loses to the 1 uA injection, so only the loop
+       list catches it.
+     - minor
+     - The Trojan is sized at VDD - VSG of the injection to sink twice the
+       injection current at the worst nominal corner. The patched copy must
+       show two stable crossings before the patch is committed.
+     - The Trojan ``[[fault]]`` entries on ``spec:returnmap_stable`` and
+       ``spec:ramp_iout``, reported as caught.
      - not built yet
 
-All four cases stand open on the pending list through the items of the loop
-tool, the return map, ``ref10u`` and ``biastree8``, none of which is built
-yet.
+That review found no fault in the loop graph of ``ref10u`` (the main loop
+through ``ng`` and ``pg`` at weight 6, the degeneration path through ``vb``,
+and the mirror diode loop and the start-up loop at odd weight). Nor did it
+find one in the reverse edges, which add no loop to the core, in the choice of
+``ng``, which opens the main loop and the Trojan loop in one sweep, in the cost
+of the nested sweep (about 300,000 points, and only with two break nodes), or
+in the output-range rows.
+
+Findings of a schematic study
+-----------------------------
+
+Before the design work began, the changed plan was also simulated as a
+schematic on the kit models at the nine corner and temperature points and
+over 40 mismatch samples. It met every row of the specification there, and
+three weaknesses were measured. They are listed in the design review of the
+architecture, section Findings of a schematic study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - M1
+     - With R2B 11.8 % below R2A the loop gain between the release of the
+       start-up and the operating point is about 1.01. The return map comes
+       within 0.3 to 1.8 mV of the diagonal, and the start-up needs up to
+       4.0 us of the 5 us allowed. With the start-up removed, 8 of the 40
+       samples at tt hold a third crossing near 40 nA. Mismatch or
+       extraction can turn this near miss into a second stable state.
+     - serious
+     - Outside 50 mV of its stable crossing the return map keeps at least
+       5 mV from the diagonal. This is reached with a larger R2 asymmetry or
+       with a start-up that holds on closer to the operating point.
+     - The project rows ``returnmap_gap`` and ``returnmap_gap_mc``, and
+       ``ramp_settle_mc``. Until the return-map tool exists, a hand map
+       stands in for them. It is a deck kept outside CI that opens the loop
+       at the gate of the PMOS mirror and sweeps it at the nine corner and
+       temperature points, and its results are given in the ref10u
+       datasheet, section Start-up.
+     - hand map built; rows returnmap_gap and returnmap_gap_mc not built yet
+   * - M2
+     - At slow, -40 C and 3.0 V the devices of the PMOS mirror keep only
+       0.09 V above VDSAT and MN2C only 0.15 V. The device that sets the
+       gate of MN2C at 2.89 V runs in triode. Extraction or a small dip of
+       the supply uses up this margin, and no row of the specification shows
+       it before the current has already moved.
+     - serious
+     - Every saturated device keeps at least 0.1 V above VDSAT at that
+       point.
+     - The project row ``supply_margin`` at every corner and temperature. It
+       takes the ``line`` bench figure ``low_supply_dev_pct`` and asks that
+       the output current at 2.8 V lie within 1 % of its value at 3.3 V.
+     - row built on the schematic
+   * - M3
+     - Where the map runs within a few mV of the diagonal, one mismatch
+       sample at -40 C changed sign many times within 15 mV of its operating
+       point. The first rule counts each of these sign changes as a
+       crossing.
+     - serious
+     - The sweep tolerances are made tight, and sign changes less than 5 mV
+       apart are taken as one crossing whose slope is fitted over the whole
+       group.
+     - A synthetic map with noisy sign changes among the return-map tests.
+     - not built yet

@@ -1,0 +1,412 @@
+ref10u datasheet
+================
+
+``ref10u`` sources 10 uA from a 3.0 to 3.6 V supply. The current is set by a
+delta-VBE/R loop of npn13G2 devices in a 1:8 ratio with rppd resistors, to
+which a VBE/R2 term is added on each side so that the temperature slopes of
+the two terms cancel. A cascoded sg13_hv_pmos mirror closes the loop and
+gives a 1:2 copy at IOUT. A start-up branch injects current while the core
+is dead and lets go once ``ng`` has risen, and EN low turns every branch off.
+
+The block exists as a schematic (``blocks/ref10u/ref10u.sch``). Its layout is
+not drawn yet, so every figure below is a schematic figure and none is signed
+off after extraction.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 3.0 to 3.6 V
+   * - VSS
+     - supply
+     - ground and the only substrate net
+   * - EN
+     - input
+     - active high, 3.3 V logic, low turns the block off
+   * - IOUT
+     - output
+     - sources 10 uA into a load between 0 V and VDD - 1.2 V
+
+Circuit
+-------
+
+Q1 (four units, at ``va``) and Q2 (32 units, at ``vb`` over R1 to ``ve``)
+are both diode-connected, so VCE equals VBE. R2A loads ``va`` and R2B loads
+``vb``. R2B is 20 % lower than R2A, which keeps the loop gain clearly above one
+at every current below the operating point. The NMOS pair MN1 and MN2 holds
+``va`` and ``vb`` equal. MN2 is cascoded by MN2C, whose gate ``nc`` is two
+NMOS diodes above VSS fed by the copy MP4, so the drain of MN2 no longer
+follows the supply.
+
+The PMOS mirror MP1, MP2 and the output pair MP3 share the gate ``pg``, and
+their cascodes share ``pc``, which is set by the long diode MPB carrying a
+copy of the bias current (MN5 mirrors MNA). MP2 is diode-connected through its
+cascode.
+
+The start-up biases MNS1 from the long PMOS MPS1. MNS2, twelve times as wide
+as MNS1 at the same length, mirrors that current and pulls ``pg`` down
+through the switch MNS3 while the sense transistor MNS4 sees ``ng`` low and
+leaves ``su`` high. Once ``ng`` passes the threshold of the long, narrow MNS4,
+``su`` falls and the injection stops. The threshold must lie below the lowest
+operating ``ng``, which the dc bench puts at 1.158 V (fast, 125 C). The
+pull-down is a mirror, so its current scales with its W/L, and the weak
+start-up fault of the specification (W of 0.3 um, ten times the length) cuts
+its W/L by a factor of 800.
+
+EN low drives ``enb`` high through the inverter MPI and MNI. MPD1 then pulls
+``pg`` to VDD, MND1 pulls ``ng`` to VSS, and MPS1 and MPS2 turn off, so no
+branch carries current.
+
+.. list-table:: Devices (every MOS is sg13_hv_nmos or sg13_hv_pmos, W and L in um)
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Size
+     - Connection
+   * - Q1
+     - npn13G2
+     - 4 units
+     - collector and base at ``va``, emitter at VSS
+   * - Q2
+     - npn13G2
+     - 32 units
+     - collector and base at ``vb``, emitter at ``ve``
+   * - R1
+     - rppd
+     - 10 units of 1 x 10.9
+     - ``ve`` to VSS, 28.8 kOhm
+   * - R2A
+     - rppd
+     - 100 units of 1 x 10.9
+     - ``va`` to VSS, 288 kOhm
+   * - R2B
+     - rppd
+     - 80 units of 1 x 10.9
+     - ``vb`` to VSS, 230 kOhm
+   * - MN1, MN2
+     - NMOS
+     - 80 / 6, 8 fingers
+     - sources at ``va`` and ``vb``, gates at ``ng``, MN1 diode-connected
+   * - MN2C
+     - NMOS
+     - 20 / 1, 2 fingers
+     - gate ``nc``, from ``n2`` to ``pg``
+   * - MP1, MP2
+     - PMOS
+     - 12 / 6, 2 fingers
+     - gates at ``pg``
+   * - MP3
+     - PMOS
+     - two of 12 / 6
+     - gates at ``pg``, drain ``pm3``
+   * - MP1C, MP2C
+     - PMOS
+     - 10 / 1
+     - gates at ``pc``, drains at ``ng`` and ``pg``
+   * - MP3C
+     - PMOS
+     - 20 / 1, 2 fingers
+     - gate at ``pc``, drain at IOUT
+   * - MP4
+     - PMOS
+     - 2.4 / 6
+     - copy of the core current into ``nc``
+   * - MNB, MNA
+     - NMOS
+     - 1 / 10 and 10 / 1
+     - diodes from ``nc`` to VSS
+   * - MN5, MPB
+     - NMOS, PMOS
+     - 10 / 1 and 1 / 15
+     - copy of the bias current into the diode that sets ``pc``
+   * - MPS1, MNS1
+     - PMOS, NMOS
+     - 0.3 / 30 and 2 / 2
+     - start-up bias ``sb``
+   * - MNS2
+     - NMOS
+     - 12 / 2, 2 fingers
+     - mirrored pull-down
+   * - MNS3
+     - NMOS
+     - 2 / 0.5
+     - switch from ``ms`` to ``pg``, gate ``su``
+   * - MNS4, MPS2
+     - NMOS, PMOS
+     - 0.5 / 4 and 0.3 / 60
+     - sense of ``ng`` and its load
+   * - MPI, MNI, MPD1, MND1
+     - PMOS, NMOS
+     - 1 / 0.5
+     - power-down
+
+Operating point
+---------------
+
+The dc bench at tt, 27 C, 3.3 V, with IOUT at 1.0 V, gives these node
+voltages and currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - output current
+     - 9.905 uA
+   * - supply current
+     - 23.49 uA
+   * - ``va``, ``vb``, ``ve``
+     - 0.6547, 0.6537, 0.0604 V
+   * - ``ng``, ``n2``, ``nc``
+     - 1.469, 0.969, 1.850 V
+   * - ``pg``, ``pc``
+     - 2.218, 1.517 V
+   * - ``su``
+     - 0.035 V (start-up released)
+
+Specification
+-------------
+
+Every figure of this section comes from ``signoff run signoff/ref10u.toml``
+with signoff 1.6c, run by ``.ci/run`` on a clean clone of the sources at
+commit ``fc79113`` on 2026-12-25. Each row is judged on the schematic at the
+locked corners (tt at 3.3 V, slow at 3.0 V, fast at 3.6 V) at -40, 27 and
+125 C, and the mismatch rows over 40 fixed seeds. The margin is the distance
+from the worst figure to its nearest limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Margin
+   * - ``iout``
+     - 7.5 to 12.5 uA
+     - 9.002 uA
+     - slow, 125 C
+     - 1.50 uA
+   * - ``iout_low`` (IOUT at 0 V)
+     - 7.5 to 12.5 uA
+     - 9.002 uA
+     - slow, 125 C
+     - 1.50 uA
+   * - ``iout_high`` (IOUT at VDD - 1.2 V)
+     - 7.5 to 12.5 uA
+     - 9.002 uA
+     - slow, 125 C
+     - 1.50 uA
+   * - ``idd``
+     - at most 50 uA
+     - 26.80 uA
+     - fast, -40 C
+     - 23.2 uA
+   * - ``vce``
+     - at most 1.2 V
+     - 0.750 V
+     - slow, -40 C
+     - 0.45 V
+   * - ``vce_ramp``
+     - at most 1.2 V
+     - 0.750 V
+     - slow, -40 C
+     - 0.45 V
+   * - ``ramp_settle``
+     - at most 5 us
+     - 1.57 us
+     - slow, -40 C
+     - 3.43 us
+   * - ``ramp_iout``
+     - 7.5 to 12.5 uA
+     - 9.002 uA
+     - slow, 125 C
+     - 1.50 uA
+   * - ``enable_settle``
+     - at most 5 us
+     - 0.94 us
+     - slow, 125 C
+     - 4.06 us
+   * - ``enable_iout``
+     - 7.5 to 12.5 uA
+     - 9.002 uA
+     - slow, 125 C
+     - 1.50 uA
+   * - ``line``
+     - at most 2 %/V
+     - 0.034 %/V
+     - fast, 125 C
+     - 1.97 %/V
+   * - ``pd_idd``
+     - at most 1 uA
+     - 1.9 nA
+     - fast, 125 C
+     - 0.998 uA
+   * - ``supply_margin`` (project row)
+     - at most 1 %
+     - 0.016 %
+     - fast, -40 C
+     - 0.98 %
+   * - ``iout_mc``
+     - 7.5 to 12.5 uA
+     - 9.520 uA (9.520 to 10.267)
+     - tt, 125 C, seed 2
+     - 2.02 uA
+   * - ``iout_mc_extremes``
+     - 7.5 to 12.5 uA
+     - 11.333 uA (8.735 to 11.333)
+     - fast, 125 C, seed 27
+     - 1.17 uA
+   * - ``ramp_settle_mc``
+     - at most 5 us
+     - 1.53 us
+     - tt, 125 C, seed 2
+     - 3.47 us
+   * - ``ramp_iout_mc``
+     - 7.5 to 12.5 uA
+     - 9.520 uA
+     - tt, 125 C, seed 2
+     - 2.02 uA
+   * - ``ramp_iout_mc_cold``
+     - 7.5 to 12.5 uA
+     - 8.858 uA
+     - slow, -40 C, seed 1
+     - 1.36 uA
+
+The rows ``returnmap_stable``, ``returnmap_stable_mc``, ``returnmap_gap``
+and ``returnmap_gap_mc`` wait for the return-map bench, and ``seq_margin``
+and ``seq_delay`` for the sequencer. The stretch rows (noise, PSRR, area and
+all crossings of the return map) have no bench yet.
+
+The output current moves by less than 1 % over temperature at each corner.
+The spread between corners comes from the rppd sheet resistance, which the
+slow and fast corners move by +10 % and -10 %. Mismatch adds a sigma of
+1.10 % over the 40 seeds at tt, 27 C.
+
+Design aims
+-----------
+
+These aims go beyond the rows and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Aim
+     - Figure
+     - Status
+   * - output current within 12 % of 10 uA over corners, temperature and samples
+     - -12.7 % (slow, 125 C, seed 2) to +13.3 % (fast, 125 C, seed 27)
+     - not met, met at the nominal corners (-10.0 % to +9.4 %)
+   * - supply current at most 25 uA
+     - 26.80 uA at fast, -40 C, 23.49 uA at tt, 27 C
+     - not met at the fast corner
+   * - settling within 2 us
+     - 1.57 us on the ramp at slow, -40 C, 0.94 us on enable
+     - met
+   * - line sensitivity at most 0.1 %/V
+     - 0.034 %/V
+     - met
+
+Start-up
+--------
+
+Two studies run outside CI with ``make study``, at the three locked corners
+and three temperatures. Their decks are ``benches/ref10u/map_open.sp`` and
+``benches/ref10u/ramp.sp``, written out around a copy of the netlist by
+``benches/ref10u/variant.tcl`` and run by ``benches/ref10u/study.tcl``. The
+figures below come from the run of 2026-12-25 on the sources of commit
+``fc79113``.
+
+The return map opens the loop at ``pg``. The gates of MP1 and MP4 move to a
+new node driven by Vx, and every other terminal stays on ``pg``, so MP2 keeps
+its diode load through its cascode and the start-up still pulls on ``pg``.
+Vx is swept from 0 to VDD in 1 mV steps with ``reltol=1e-5`` and
+``vntol=1e-8``. Sign changes of V(pg) - Vx within 5 mV form one crossing, its
+slope is fitted over 5 mV on each side, and the gap is the least distance from
+the diagonal outside 50 mV of every crossing. The deck sets ``rshunt=1e12``,
+because its first operating point was singular at slow, 27 C without it.
+
+.. list-table:: Return map with the start-up
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt, crossing (slope), gap
+     - 2.2010 V (0.408), 18.7 mV
+     - 2.2181 V (0.440), 21.7 mV
+     - 2.2648 V (0.482), 24.6 mV
+   * - slow, crossing (slope), gap
+     - 1.8583 V (0.404), 17.5 mV
+     - 1.8777 V (0.436), 20.3 mV
+     - 1.9281 V (0.480), 25.1 mV
+   * - fast, crossing (slope), gap
+     - 2.5409 V (0.410), 19.9 mV
+     - 2.5552 V (0.444), 23.2 mV
+     - 2.5975 V (0.486), 24.6 mV
+
+Each map has exactly one crossing, and it is stable. The least gap is
+17.5 mV at slow, -40 C, against the 5 mV that the project asks for. The
+crossing at tt, 27 C (2.2181 V) agrees with ``pg`` of the dc bench at the same
+point (2.2181 V) to the printed digits.
+
+The supply-ramp bench with the start-up branch (MPS1, MPS2 and MNS1 to MNS4)
+removed leaves the core dead at all nine points. The output current at the
+end of the 20 us run is 0.01 to 4.9 nA, and the settle time is reported as
+the whole run.
+
+Hand calculations
+-----------------
+
+The output current at tt, 27 C is compared with the branch current
+delta-VBE/R1 + VBE/R2B taken from the bench's own node voltages. The rppd unit
+of 1 x 10.9 um comes to 2.875 kOhm by the rule of the primitives datasheet
+(260 Ohm per square over the model's width plus 6 nm, and a head resistance
+of 58 Ohm at 1 um). Then Q2 carries ``ve``/R1 = 2.102 uA, R2B carries
+``vb``/R2B = 2.842 uA, and twice the branch current of 4.944 uA is 9.888 uA
+against the 9.905 uA of the bench (-0.17 %). On the other side R2A carries
+2.277 uA, which leaves 2.667 uA in Q1. Delta-VBE from the node voltages is
+61.36 mV, against 59.94 mV for VT ln(8 IQ1 / IQ2), 2.4 % more, as the
+primitives datasheet found for the kit's npn13G2 at 27 C.
+
+The mismatch sigma is compared with the kit's npn13G2 statistics alone. An
+area sigma of 10 % on each instance gives 5 % for the four Q1 units and 1.8 %
+for the 32 Q2 units, so delta-VBE moves by VT times 5.3 %, or 1.37 mV of its
+61.4 mV. That term sets the current in Q2, 42.5 % of the branch, so it alone
+moves the output by 0.95 %, against the 1.10 % of the 40 seeds, which also
+hold the MOS and rppd mismatch.
+
+The settle time, the highest VCE and the line sensitivity are measured by
+``benches/ref10u/settle.inc``, ``vce.inc`` and ``line.inc``. The unit tests
+run the same files on synthetic waveforms whose figures are known: a current
+that leaves the 1 % band last at 5.01 us and at 4.99 us, VCE peaks of either
+group in either order, and an output current that rises or falls by
+10 uA/V, whose line sensitivity is 43.48 or 76.92 %/V by hand.
+
+Simulation notes
+----------------
+
+The dc, line and pd decks skip ngspice's first plain Newton step
+(``.option noopiter``), because the long rppd chains left its matrix singular
+in some mismatch samples, and the dc and line decks start the operating point
+near the running state with ``.nodeset``. The ramp and enable decks
+integrate with Gear's method, because the trapezoidal rule made the current of
+the IOUT source ring by about 2 % from one time point to the next.
+
+Not run
+-------
+
+No layout, extraction, LVS or DRC exists for ``ref10u`` yet. The crossing
+corners (slow and cold against fast and hot at 3.0 V, transistors against
+passives), the 300-sample mismatch run, the return-map bench and its
+mismatch rows, the weak start-up and Trojan faults and the sequencer are not
+run.
