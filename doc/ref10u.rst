@@ -390,7 +390,7 @@ The settle time, the highest VCE and the line sensitivity are measured by
 run the same files on synthetic waveforms whose figures are known: a current
 that leaves the 1 % band last at 5.01 us and at 4.99 us, VCE peaks of either
 group in either order, and an output current that rises or falls by
-10 uA/V, whose line sensitivity is 43.48 or 76.92 %/V by hand.
+10 uA/V, whose line sensitivities work out to 43.48 and 76.92 %/V.
 
 Simulation notes
 ----------------

@@ -61,15 +61,15 @@ file mkdir $base
 exec tclsh [file join $root benches ref10u variant.tcl] $variant $netlist [file join $base ref10u_$variant.spice]
 
 set jobs {}
+set points {}
 foreach {name process vdd passive} $corners {
     foreach temperature $temperatures {
         set folder [file join $base ${name}_$temperature]
         file mkdir $folder
         file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-        set dio [expr {$process eq "tt" ? "tt" : $process}]
         set handle [open [file join $folder run.sp] w]
         puts $handle "* ref10u $kind study at $name, $temperature C"
-        foreach {file section} [list MOSlv mos_$process MOShv mos_$process RES res_$passive CAP cap_$passive HBT hbt_$passive DIO dio_$dio] {
+        foreach {file section} [list MOSlv mos_$process MOShv mos_$process RES res_$passive CAP cap_$passive HBT hbt_$passive DIO dio_$process] {
             puts $handle ".lib $models/corner$file.lib $section"
         }
         puts $handle ".temp $temperature"
