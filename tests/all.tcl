@@ -402,6 +402,7 @@ test map_gap_just_past_window {
     expect_map [synthetic_map {$vx + ((abs($vx - 1.051) < 5e-4) ? -4e-3 : 0.5 * (1.0 - $vx))}] 1 1 3.9 4.1
 }
 test map_end_within_1mv {expect_map [synthetic_map {$vx + 9e-4 + 0.2 * $vx}] 1 0}
+test map_end_and_change_are_one {expect_map [synthetic_map {$vx - 5e-4 + 0.2 * $vx}] 1 0}
 test map_end_past_1mv {expect_map [synthetic_map {$vx + 1.1e-3 + 0.2 * $vx}] 0 0}
 test map_missing_file {
     if {![catch {map_read [file join $build no_such_map.txt]}]} {error "no error"}

@@ -57,10 +57,11 @@ proc map_judge {points} {
         set previous [list $vx $difference]
     }
 
-    # ends of the sweep within 1 mV of the diagonal count too
+    # ends of the sweep within 1 mV of the diagonal count too, and the grouping
+    # below merges such an end with a sign change beside it
     foreach end [list [lindex $points 0] [lindex $points end]] {
         lassign $end vx v1
-        if {abs($v1 - $vx) < 1e-3 && [lsearch -real $changes $vx] < 0} {
+        if {abs($v1 - $vx) < 1e-3} {
             lappend changes $vx
         }
     }
