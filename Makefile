@@ -15,7 +15,7 @@ LIBRARY = $(wildcard lib/gorgebias/*.tcl)
 export PDK_ROOT PYTHON_EXE
 export OMP_NUM_THREADS = 1
 
-.PHONY: all layout schematics netlist test unit signoff study clean
+.PHONY: all layout schematics netlist test unit loops bench-loops signoff study clean
 
 all: layout netlist signoff
 
@@ -43,10 +43,21 @@ build/gds/%.gds: layout/%.tcl layout/build.tcl $(LIBRARY) layout/extblock.py
 netlist: layout schematics
 	signoff extract signoff/primitives.toml
 
-unit: layout
+unit: layout schematics
 	tclsh tests/all.tcl
 
+# the loop list of ref10u against the committed one
+loops: schematics
+	@mkdir -p build/loops
+	tclsh loops/gorgeloops.tcl loops build/netlist/ref10u.spice > build/loops/ref10u.loops
+	tclsh loops/gorgeloops.tcl compare tests/cases/ref10u.loops build/loops/ref10u.loops
+
+# loop tool against networkx on netlists of 1,000 and 10,000 devices, outside CI
+bench-loops:
+	bash loops/bench.sh
+
 test: unit
+	$(MAKE) loops
 	$(MAKE) signoff
 
 signoff: layout schematics

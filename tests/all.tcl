@@ -415,6 +415,8 @@ test map_garbled_line {
     if {![catch {map_read $path} message] || ![string match *unparsed* $message]} {error "no error: $message"}
 }
 
+source [file join $root tests loops.tcl]
+
 puts "$missed listed misses"
 set summary "$passed passed, $failed failed"
 set handle [open [file join $build summary] w]

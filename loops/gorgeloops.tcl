@@ -1,0 +1,1103 @@
+#!/usr/bin/env tclsh
+# gorgeloops: the positive feedback loops of a SPICE netlist
+
+namespace eval gorgeloops {
+    variable kit [dict create \
+        sg13_lv_nmos mos sg13_lv_pmos mos sg13_hv_nmos mos sg13_hv_pmos mos \
+        npn13g2 bipolar npn13g2l bipolar npn13g2v bipolar \
+        npn13g2_5t bipolar npn13g2l_5t bipolar npn13g2v_5t bipolar pnpmpa bipolar \
+        rppd resistor rsil resistor rhigh resistor \
+        dantenna diode dpantenna diode schottky_nbl1 diode \
+        cap_cmim none cap_rfcmim none \
+        ntap1 wire ptap1 wire]
+    variable terminals [dict create mos {d g s} bipolar {c b e} resistor {a b} \
+        diode {a k} wire {a b} none {a b}]
+    variable ignored {.option .options .opt .temp .op .dc .tran .ac .noise .tf .sens .pz \
+        .disto .save .print .plot .probe .meas .measure .nodeset .ic .func .csparam .width \
+        .title .lib .endl .param .params}
+    variable held_default {vdd vss en iout}
+    variable max_default 100000
+    variable conduction {channel diode resistive}
+}
+
+proc gorgeloops::fail {message} {
+    return -code error -errorcode GORGELOOPS $message
+}
+
+# reading
+
+proc gorgeloops::strip_comment {text} {
+    if {[regexp -indices {(^|[ \t,])\$|;|//} $text where]} {
+        set text [string range $text 0 [lindex $where 0]-1]
+    }
+    return [string trim $text]
+}
+
+proc gorgeloops::tokens {text where} {
+    if {![regexp {[\{\}()'"]} $text]} {
+        set raw [regexp -all -inline {\S+} $text]
+    } else {
+        set raw {}
+        set current ""
+        set depth 0
+        set quote ""
+        foreach char [split $text ""] {
+            if {$quote ne ""} {
+                append current $char
+                if {$char eq $quote} {
+                    set quote ""
+                }
+                continue
+            }
+            switch -- $char {
+                ' - \" {
+                    set quote $char
+                    append current $char
+                }
+                \{ - ( {
+                    incr depth
+                    append current $char
+                }
+                \} - ) {
+                    incr depth -1
+                    if {$depth < 0} {
+                        fail "$where: unbalanced bracket"
+                    }
+                    append current $char
+                }
+                " " - \t {
+                    if {$depth > 0} {
+                        append current $char
+                    } elseif {$current ne ""} {
+                        lappend raw $current
+                        set current ""
+                    }
+                }
+                default {
+                    append current $char
+                }
+            }
+        }
+        if {$depth != 0 || $quote ne ""} {
+            fail "$where: unbalanced bracket or quote"
+        }
+        if {$current ne ""} {
+            lappend raw $current
+        }
+    }
+
+    # name = value written with spaces
+    set result {}
+    set join 0
+    foreach token $raw {
+        if {$join || [string index $token 0] eq "="} {
+            if {![llength $result]} {
+                fail "$where: a parameter has no name"
+            }
+            lset result end "[lindex $result end]$token"
+        } else {
+            lappend result $token
+        }
+        set join [expr {[string index $token end] eq "="}]
+    }
+    if {$join} {
+        fail "$where: a parameter has no value"
+    }
+    return $result
+}
+
+# logical lines of a file: {where text} with comments gone and + lines joined
+proc gorgeloops::logical_lines {path {title 1} {seen {}}} {
+    set path [file normalize $path]
+    if {$path in $seen} {
+        fail "$path includes itself"
+    }
+    if {![file isfile $path] || [catch {open $path} handle]} {
+        fail "cannot read $path"
+    }
+    set text [read $handle]
+    close $handle
+
+    set result {}
+    set number 0
+    set control 0
+    foreach line [split $text \n] {
+        incr number
+        set where "[file tail $path]:$number"
+        set line [string trimright $line \r]
+        if {$title && $number == 1 && ![regexp {^\s*[*.+]} $line] && [string trim $line] ne ""} {
+            continue
+        }
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "*"} {
+            continue
+        }
+        set lower [string tolower $trimmed]
+        if {$control} {
+            if {[regexp {^\.endc\M} $lower]} {
+                set control 0
+            }
+            continue
+        }
+        if {[regexp {^\.control\M} $lower]} {
+            set control 1
+            continue
+        }
+        set trimmed [strip_comment $trimmed]
+        if {$trimmed eq ""} {
+            continue
+        }
+        if {[string index $trimmed 0] eq "+"} {
+            if {![llength $result]} {
+                fail "$where: a continuation line with nothing to continue"
+            }
+            lset result end 1 "[lindex $result end 1] [string range $trimmed 1 end]"
+            continue
+        }
+        if {[regexp {^\.end$} $lower]} {
+            break
+        }
+        if {[regexp {^\.inc(lude)?\M} $lower]} {
+            set name [string trim [string range $trimmed [string wordend $trimmed 1] end] " \t\"'"]
+            if {$name eq ""} {
+                fail "$where: .include names no file"
+            }
+            if {[file pathtype $name] ne "absolute"} {
+                set name [file join [file dirname $path] $name]
+            }
+            lappend result {*}[logical_lines $name 0 [list {*}$seen $path]]
+            continue
+        }
+        lappend result [list $where $trimmed]
+    }
+    if {$control} {
+        fail "[file tail $path]: .control has no .endc"
+    }
+    return $result
+}
+
+# the file as subcircuits, top-level elements, models and global nets
+proc gorgeloops::parse {path} {
+    variable ignored
+    set subckts [dict create]
+    set top {}
+    set models [dict create]
+    set globals {}
+    set current ""
+    foreach item [logical_lines $path] {
+        lassign $item where text
+        set words [tokens $text $where]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            if {$current ne ""} {
+                fail "$where: a .subckt inside .subckt $current is not read"
+            }
+            set current [string tolower [lindex $words 1]]
+            if {$current eq ""} {
+                fail "$where: .subckt has no name"
+            }
+            if {[dict exists $subckts $current]} {
+                fail "$where: subcircuit $current is defined twice"
+            }
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string match *=* $word] || [string tolower $word] eq "params:"} {
+                    continue
+                }
+                lappend ports [string tolower $word]
+            }
+            if {[llength [lsort -unique $ports]] != [llength $ports]} {
+                fail "$where: subcircuit $current names a port twice"
+            }
+            dict set subckts $current [dict create ports $ports elements {} where $where]
+            set elements {}
+        } elseif {$first eq ".ends"} {
+            if {$current eq ""} {
+                fail "$where: .ends outside a subcircuit"
+            }
+            dict set subckts $current elements $elements
+            set current ""
+        } elseif {$first eq ".model"} {
+            if {[llength $words] < 3} {
+                fail "$where: .model needs a name and a type"
+            }
+            set type [string tolower [lindex [split [lindex $words 2] (] 0]]
+            dict set models [string tolower [lindex $words 1]] $type
+        } elseif {$first eq ".global"} {
+            foreach word [lrange $words 1 end] {
+                lappend globals [string tolower $word]
+            }
+        } elseif {[string index $first 0] eq "."} {
+            if {$first ni $ignored} {
+                fail "$where: unparsed line: $text"
+            }
+        } elseif {[regexp {^[a-z]} $first]} {
+            set element [list [lindex $words 0] [lrange $words 1 end] $where]
+            if {$current eq ""} {
+                lappend top $element
+            } else {
+                lappend elements $element
+            }
+        } else {
+            fail "$where: unparsed line: $text"
+        }
+    }
+    if {$current ne ""} {
+        fail "[file tail $path]: subcircuit $current has no .ends"
+    }
+    return [dict create subckts $subckts top $top models $models globals $globals path $path]
+}
+
+# the last word of an X line that is not a parameter
+proc gorgeloops::instance_of {words} {
+    set plain {}
+    foreach word $words {
+        if {![string match *=* $word] && [string tolower $word] ne "params:"} {
+            lappend plain $word
+        }
+    }
+    return [list [lrange $plain 0 end-1] [string tolower [lindex $plain end]]]
+}
+
+# the subcircuit to read: given, the top level, or the one that no other instantiates
+proc gorgeloops::choose {netlist name} {
+    set subckts [dict get $netlist subckts]
+    if {$name ne ""} {
+        set name [string tolower $name]
+        if {![dict exists $subckts $name]} {
+            fail "[file tail [dict get $netlist path]] has no subcircuit $name"
+        }
+        return $name
+    }
+    if {[llength [dict get $netlist top]]} {
+        return ""
+    }
+    set used {}
+    dict for {subckt body} $subckts {
+        foreach element [dict get $body elements] {
+            if {[string match -nocase x* [lindex $element 0]]} {
+                lappend used [lindex [instance_of [lindex $element 1]] 1]
+            }
+        }
+    }
+    set candidates {}
+    foreach subckt [dict keys $subckts] {
+        if {$subckt ni $used} {
+            lappend candidates $subckt
+        }
+    }
+    if {[llength $candidates] == 1} {
+        return [lindex $candidates 0]
+    }
+    if {![llength $candidates]} {
+        fail "[file tail [dict get $netlist path]] holds no circuit"
+    }
+    fail "[file tail [dict get $netlist path]] has several top subcircuits ([join [lsort $candidates] {, }]), give --subckt"
+}
+
+proc gorgeloops::known_model {netlist model} {
+    variable kit
+    set model [string tolower $model]
+    if {[dict exists $kit $model]} {
+        return [dict get $kit $model]
+    }
+    if {[dict exists [dict get $netlist models] $model]} {
+        return model
+    }
+    return ""
+}
+
+# flat device list: {name class terminals} with terminals as a dict of nets
+proc gorgeloops::flatten {netlist name} {
+    set devices {}
+    set depth 0
+    if {$name eq ""} {
+        set elements [dict get $netlist top]
+        set ports {}
+    } else {
+        set elements [dict get $netlist subckts $name elements]
+        set ports [dict get $netlist subckts $name ports]
+    }
+    set map [dict create]
+    foreach port $ports {
+        dict set map $port $port
+    }
+    expand $netlist $elements $map "" "" devices {}
+    return $devices
+}
+
+proc gorgeloops::net {map prefix globals word} {
+    set word [string tolower $word]
+    if {$word in {0 gnd}} {
+        return 0
+    }
+    if {[dict exists $map $word]} {
+        return [dict get $map $word]
+    }
+    if {$word in $globals || $prefix eq ""} {
+        return $word
+    }
+    return "$prefix.$word"
+}
+
+proc gorgeloops::expand {netlist elements map prefix path devicesName stack} {
+    upvar 1 $devicesName devices
+    variable kit
+    variable terminals
+    set globals [dict get $netlist globals]
+    set names [dict create]
+    foreach element $elements {
+        lassign $element name words where
+        set lower [string tolower $name]
+        if {[dict exists $names $lower]} {
+            fail "$where: device $name is written twice"
+        }
+        dict set names $lower 1
+        set device [expr {$path eq "" ? $name : "$path.$name"}]
+        set letter [string index $lower 0]
+        set class ""
+        set nodes {}
+        set model ""
+        switch -- $letter {
+            x {
+                lassign [instance_of $words] nodes model
+                if {$model eq ""} {
+                    fail "$where: $name names no subcircuit"
+                }
+                if {[dict exists $kit $model]} {
+                    set class [dict get $kit $model]
+                } elseif {[dict exists $netlist subckts $model]} {
+                    if {$model in $stack} {
+                        fail "$where: subcircuit $model instantiates itself"
+                    }
+                    set ports [dict get $netlist subckts $model ports]
+                    if {[llength $ports] != [llength $nodes]} {
+                        fail "$where: $name gives [llength $nodes] nets to $model, which has [llength $ports] ports"
+                    }
+                    set inner [dict create]
+                    foreach port $ports node $nodes {
+                        dict set inner $port [net $map $prefix $globals $node]
+                    }
+                    expand $netlist [dict get $netlist subckts $model elements] $inner \
+                        [string tolower $device] $device devices [list {*}$stack $model]
+                    continue
+                } else {
+                    fail "$where: $name uses $model, which is no kit device and no subcircuit of the file"
+                }
+            }
+            m - q - d {
+                set least [dict get {m 3 q 3 d 2} $letter]
+                set found -1
+                for {set index $least} {$index < [llength $words]} {incr index} {
+                    set word [lindex $words $index]
+                    if {![string match *=* $word] && [known_model $netlist $word] ne ""} {
+                        set found $index
+                        break
+                    }
+                }
+                if {$found < 0} {
+                    if {[llength $words] <= $least} {
+                        fail "$where: $name has too few nets"
+                    }
+                    fail "$where: $name uses model [lindex $words $least], which is neither a kit device nor a .model of the file"
+                }
+                set nodes [lrange $words 0 $found-1]
+                set model [string tolower [lindex $words $found]]
+                set class [dict get {m mos q bipolar d diode} $letter]
+            }
+            r {
+                set nodes [lrange $words 0 1]
+                set class resistor
+            }
+            c - i {
+                set nodes [lrange $words 0 1]
+                set class none
+            }
+            v - l {
+                set nodes [lrange $words 0 1]
+                set class wire
+            }
+            k {
+                continue
+            }
+            default {
+                fail "$where: $name is an element that the tool does not read"
+            }
+        }
+        set needed [dict get $terminals $class]
+        if {[llength $nodes] < [llength $needed]} {
+            fail "$where: $name has too few nets"
+        }
+        set nets [dict create]
+        foreach terminal $needed node [lrange $nodes 0 [llength $needed]-1] {
+            if {[string match *=* $node]} {
+                fail "$where: $name has too few nets"
+            }
+            dict set nets $terminal [net $map $prefix $globals $node]
+        }
+        lappend devices [list $device $class $nets $where $model]
+    }
+}
+
+# nets
+
+proc gorgeloops::piece_base {net} {
+    if {[regexp {^(.+?)__} $net -> base]} {
+        return $base
+    }
+    return $net
+}
+
+proc gorgeloops::is_held {net held} {
+    return [expr {$net eq "0" || $net in $held}]
+}
+
+# node of every net after the merges, with held nets on ground
+proc gorgeloops::merge_nets {devices held} {
+    set parent [dict create]
+    set nets {}
+    foreach device $devices {
+        dict for {terminal net} [lindex $device 2] {
+            lappend nets $net
+        }
+    }
+    set nets [lsort -unique $nets]
+    foreach net $nets {
+        dict set parent $net $net
+    }
+    set pairs {}
+    foreach net $nets {
+        set base [piece_base $net]
+        if {$base ne $net} {
+            lappend pairs [list $net $base]
+        }
+        if {[is_held $base $held]} {
+            lappend pairs [list $net 0]
+        }
+    }
+    foreach device $devices {
+        if {[lindex $device 1] eq "wire"} {
+            lappend pairs [dict values [lindex $device 2]]
+        }
+    }
+    foreach pair $pairs {
+        lassign $pair a b
+        foreach side {a b} {
+            if {![dict exists $parent [set $side]]} {
+                dict set parent [set $side] [set $side]
+            }
+        }
+        set a [find parent $a]
+        set b [find parent $b]
+        if {$a ne $b} {
+            dict set parent $a $b
+        }
+    }
+
+    # ground, else the member that sorts first
+    set members [dict create]
+    foreach net [dict keys $parent] {
+        dict lappend members [find parent $net] $net
+    }
+    set node [dict create]
+    dict for {root group} $members {
+        set name [expr {"0" in $group ? "0" : [lindex [lsort $group] 0]}]
+        foreach net $group {
+            dict set node $net $name
+        }
+    }
+    return $node
+}
+
+proc gorgeloops::find {parentName net} {
+    upvar 1 $parentName parent
+    set root $net
+    while {[dict get $parent $root] ne $root} {
+        set root [dict get $parent $root]
+    }
+    while {$net ne $root} {
+        set next [dict get $parent $net]
+        dict set parent $net $root
+        set net $next
+    }
+    return $root
+}
+
+# drain and source of extracted MOS devices from the schematic
+proc gorgeloops::orient {devices schematic held} {
+    set lookup [dict create]
+    foreach device $schematic {
+        lassign $device name class nets
+        if {$class ne "mos"} {
+            continue
+        }
+        set model [lindex $device 4]
+        set drain [lookup_net [dict get $nets d]]
+        set source [lookup_net [dict get $nets s]]
+        set key [list $model [lookup_net [dict get $nets g]] [lsort [list $drain $source]]]
+        dict lappend lookup $key [list $drain $source]
+    }
+
+    set result {}
+    foreach device $devices {
+        lassign $device name class nets where
+        if {$class eq "mos"} {
+            set drain [lookup_net [dict get $nets d]]
+            set source [lookup_net [dict get $nets s]]
+            set skip [expr {$drain eq $source || ([is_held $drain $held] && [is_held $source $held])}]
+            if {!$skip} {
+                set key [list [lindex $device 4] [lookup_net [dict get $nets g]] [lsort [list $drain $source]]]
+                if {![dict exists $lookup $key]} {
+                    fail "$where: $name has no schematic device of the same model, gate and diffusion nets"
+                }
+                set ways [lsort -unique [dict get $lookup $key]]
+                if {[llength $ways] > 1} {
+                    fail "$where: the schematic devices of $name disagree on its drain and source"
+                }
+                if {[lindex $ways 0 0] ne $drain} {
+                    set swapped [dict get $nets s]
+                    dict set nets s [dict get $nets d]
+                    dict set nets d $swapped
+                    lset device 2 $nets
+                }
+            }
+        }
+        lappend result $device
+    }
+    return $result
+}
+
+proc gorgeloops::lookup_net {net} {
+    return [string map {. _ / _} [piece_base $net]]
+}
+
+
+# graph: dict "from to weight" -> sorted list of kind:device
+proc gorgeloops::graph {devices node} {
+    set edges [dict create]
+    foreach device $devices {
+        lassign $device name class nets
+        set at [dict create]
+        dict for {terminal net} $nets {
+            dict set at $terminal [dict get $node $net]
+        }
+        set list {}
+        switch -- $class {
+            mos - bipolar {
+                if {$class eq "mos"} {
+                    lassign [dict values $at] d g s
+                } else {
+                    set d [dict get $at c]
+                    set g [dict get $at b]
+                    set s [dict get $at e]
+                }
+                if {$d eq $s && $class eq "mos"} {
+                    continue
+                }
+                if {$g eq $d} {
+                    lappend list [list $g $s 0 diode] [list $s $g 0 diode]
+                } else {
+                    lappend list [list $g $d 1 control] [list $g $s 0 control] [list $s $d 2 channel]
+                }
+            }
+            resistor {
+                lassign [dict values $at] a b
+                lappend list [list $a $b 0 resistive] [list $b $a 0 resistive]
+            }
+            diode {
+                lassign [dict values $at] a k
+                lappend list [list $a $k 0 diode] [list $k $a 0 diode]
+            }
+        }
+        foreach edge $list {
+            lassign $edge from to weight kind
+            if {$from eq "0" || $to eq "0"} {
+                continue
+            }
+            dict lappend edges "$from $to $weight" "$kind:$name"
+        }
+    }
+    set result [dict create]
+    foreach key [lsort [dict keys $edges]] {
+        dict set result $key [lsort -unique [dict get $edges $key]]
+    }
+    return $result
+}
+
+# the circuit graph of a file
+proc gorgeloops::circuit {path options} {
+    variable held_default
+    set held $held_default
+    if {[dict exists $options fixed]} {
+        set held {}
+        foreach word [split [string tolower [dict get $options fixed]] ", \t"] {
+            if {$word ne ""} {
+                lappend held $word
+            }
+        }
+    }
+    set netlist [parse $path]
+    set name [choose $netlist [expr {[dict exists $options subckt] ? [dict get $options subckt] : ""}]]
+    set devices [flatten $netlist $name]
+    if {[dict exists $options schematic]} {
+        set reference [parse [dict get $options schematic]]
+        if {$name ne "" && ![dict exists $reference subckts $name]} {
+            fail "[file tail [dict get $options schematic]] has no subcircuit $name"
+        }
+        set devices [orient $devices [flatten $reference $name] $held]
+    }
+    set node [merge_nets $devices $held]
+    return [graph $devices $node]
+}
+
+# search
+
+# strongly connected components of the nodes given, Tarjan's method without recursion
+proc gorgeloops::components {nodes succName} {
+    upvar 1 $succName succ
+    foreach v $nodes {
+        set inside($v) 1
+    }
+    set counter 0
+    set result {}
+    set stack {}
+    foreach root $nodes {
+        if {[info exists index($root)]} {
+            continue
+        }
+        set index($root) $counter
+        set low($root) $counter
+        incr counter
+        lappend stack $root
+        set open($root) 1
+        set work [list [list $root 0]]
+        while {[llength $work]} {
+            lassign [lindex $work end] v position
+            if {$position < [llength $succ($v)]} {
+                lset work end 1 [expr {$position + 1}]
+                set next [lindex $succ($v) $position]
+                if {![info exists inside($next)]} {
+                    continue
+                }
+                if {![info exists index($next)]} {
+                    set index($next) $counter
+                    set low($next) $counter
+                    incr counter
+                    lappend stack $next
+                    set open($next) 1
+                    lappend work [list $next 0]
+                } elseif {[info exists open($next)] && $index($next) < $low($v)} {
+                    set low($v) $index($next)
+                }
+                continue
+            }
+            set work [lreplace $work[set work {}] end end]
+            if {[llength $work]} {
+                set parent [lindex $work end 0]
+                if {$low($v) < $low($parent)} {
+                    set low($parent) $low($v)
+                }
+            }
+            if {$low($v) == $index($v)} {
+                set component {}
+                while 1 {
+                    set w [lindex $stack end]
+                    set stack [lreplace $stack[set stack {}] end end]
+                    unset open($w)
+                    lappend component $w
+                    if {$w eq $v} {
+                        break
+                    }
+                }
+                lappend result $component
+            }
+        }
+    }
+    return $result
+}
+
+# elementary cycles by Johnson's algorithm; visit is called with each one
+proc gorgeloops::simple_cycles {successors visit} {
+    set nodes [lsort [dict keys $successors]]
+    foreach v $nodes {
+        set succ($v) {}
+    }
+    dict for {v list} $successors {
+        foreach w [lsort -unique $list] {
+            if {$w eq $v} {
+                {*}$visit [list $v]
+            } else {
+                if {![info exists succ($w)]} {
+                    set succ($w) {}
+                    lappend nodes $w
+                }
+                lappend succ($v) $w
+            }
+        }
+    }
+    set nodes [lsort -unique $nodes]
+
+    set pending {}
+    foreach component [components $nodes succ] {
+        if {[llength $component] > 1} {
+            lappend pending [lsort $component]
+        }
+    }
+    while {[llength $pending]} {
+        set component [lindex $pending end]
+        set pending [lreplace $pending[set pending {}] end end]
+        set start [lindex $component 0]
+        array unset inside
+        foreach v $component {
+            set inside($v) 1
+        }
+        array unset blocked
+        array unset closed
+        array unset holders
+        set blocked($start) 1
+        set path [list $start]
+        set stack [list [list $start [inner $succ($start) inside]]]
+        while {[llength $stack]} {
+            lassign [lindex $stack end] this next_nodes
+            if {[llength $next_nodes]} {
+                set next [lindex $next_nodes end]
+                set next_nodes [lrange $next_nodes 0 end-1]
+                lset stack end 1 $next_nodes
+                if {$next eq $start} {
+                    {*}$visit $path
+                    foreach v $path {
+                        set closed($v) 1
+                    }
+                } elseif {![info exists blocked($next)]} {
+                    lappend path $next
+                    lappend stack [list $next [inner $succ($next) inside]]
+                    unset -nocomplain closed($next)
+                    set blocked($next) 1
+                    continue
+                }
+            }
+            if {![llength $next_nodes]} {
+                if {[info exists closed($this)]} {
+                    unblock $this blocked holders
+                } else {
+                    foreach w [inner $succ($this) inside] {
+                        dict set holders($w) $this 1
+                    }
+                }
+                set stack [lreplace $stack[set stack {}] end end]
+                set path [lreplace $path[set path {}] end end]
+            }
+        }
+        foreach part [components [lrange $component 1 end] succ] {
+            if {[llength $part] > 1} {
+                lappend pending [lsort $part]
+            }
+        }
+    }
+}
+
+proc gorgeloops::inner {list insideName} {
+    upvar 1 $insideName inside
+    set result {}
+    foreach v $list {
+        if {[info exists inside($v)]} {
+            lappend result $v
+        }
+    }
+    return $result
+}
+
+proc gorgeloops::unblock {node blockedName holdersName} {
+    upvar 1 $blockedName blocked $holdersName holders
+    set stack [list $node]
+    while {[llength $stack]} {
+        set v [lindex $stack end]
+        set stack [lreplace $stack[set stack {}] end end]
+        if {[info exists blocked($v)]} {
+            unset blocked($v)
+            if {[info exists holders($v)]} {
+                lappend stack {*}[dict keys $holders($v)]
+                unset holders($v)
+            }
+        }
+    }
+}
+
+# loops
+
+# positive feedback loops of a graph: {nodes weight edges} with edges {from to weight devices}
+proc gorgeloops::positive_loops {edges limit} {
+    if {![string is entier -strict $limit] || $limit < 0} {
+        fail "--max-loops needs a whole number, not $limit"
+    }
+    set successors [dict create]
+    dict for {key devices} $edges {
+        lassign $key from to weight
+        dict lappend successors $from $to
+        if {![dict exists $successors $to]} {
+            dict set successors $to {}
+        }
+        dict lappend weights "$from $to" $weight
+    }
+    if {![info exists weights]} {
+        return {}
+    }
+    set ::gorgeloops::search [dict create count 0 limit $limit loops {} edges $edges weights $weights]
+    simple_cycles $successors ::gorgeloops::visit
+    set loops [dict get $::gorgeloops::search loops]
+    unset ::gorgeloops::search
+
+    set keyed {}
+    foreach loop $loops {
+        lappend keyed [list [join [lindex $loop 0] " "] [lindex $loop 1] $loop]
+    }
+    set result {}
+    foreach item [lsort -index 0 [lsort -index 1 -integer $keyed]] {
+        lappend result [lindex $item 2]
+    }
+    return $result
+}
+
+proc gorgeloops::visit {cycle} {
+    variable search
+    set length [llength $cycle]
+    if {$length < 2} {
+        return
+    }
+
+    # from the node that sorts first
+    set first [lsearch -exact $cycle [lindex [lsort $cycle] 0]]
+    set cycle [concat [lrange $cycle $first end] [lrange $cycle 0 $first-1]]
+
+    set choices {}
+    set count 1
+    for {set i 0} {$i < $length} {incr i} {
+        set pair "[lindex $cycle $i] [lindex $cycle [expr {($i + 1) % $length}]]"
+        set list [lsort -integer -unique [dict get $search weights $pair]]
+        lappend choices $list
+        set count [expr {$count * [llength $list]}]
+    }
+    dict incr search count $count
+    if {[dict get $search count] > [dict get $search limit]} {
+        fail "more than [dict get $search limit] loops, raise --max-loops"
+    }
+
+    # every choice of parallel edge
+    set combinations {{}}
+    foreach list $choices {
+        set next {}
+        foreach combination $combinations {
+            foreach weight $list {
+                lappend next [list {*}$combination $weight]
+            }
+        }
+        set combinations $next
+    }
+    foreach combination $combinations {
+        set total [tcl::mathop::+ {*}$combination]
+        if {$total < 2 || $total % 2} {
+            continue
+        }
+        set loop_edges {}
+        for {set i 0} {$i < $length} {incr i} {
+            set from [lindex $cycle $i]
+            set to [lindex $cycle [expr {($i + 1) % $length}]]
+            set weight [lindex $combination $i]
+            lappend loop_edges [list $from $to $weight [dict get $search edges "$from $to $weight"]]
+        }
+        if {$length == 2} {
+            set loop_edges [conduction_filter $loop_edges]
+            if {![llength $loop_edges]} {
+                continue
+            }
+        }
+        dict lappend search loops [list $cycle $total $loop_edges]
+    }
+}
+
+# a length-2 loop keeps only device pairs of which one is not a conduction path
+proc gorgeloops::conduction_filter {loop_edges} {
+    variable conduction
+    set controls {}
+    foreach edge $loop_edges {
+        set any 0
+        foreach device [lindex $edge 3] {
+            if {[lindex [split $device :] 0] ni $conduction} {
+                set any 1
+            }
+        }
+        lappend controls $any
+    }
+    if {![lindex $controls 0] && ![lindex $controls 1]} {
+        return {}
+    }
+    set result {}
+    foreach edge $loop_edges other [lreverse $controls] {
+        set kept {}
+        foreach device [lindex $edge 3] {
+            if {$other || [lindex [split $device :] 0] ni $conduction} {
+                lappend kept $device
+            }
+        }
+        lset edge 3 $kept
+        lappend result $edge
+    }
+    return $result
+}
+
+# output
+
+proc gorgeloops::device_names {list} {
+    set names {}
+    foreach device $list {
+        lappend names [join [lrange [split $device :] 1 end] :]
+    }
+    return [lsort $names]
+}
+
+proc gorgeloops::format_loops {loops} {
+    set lines {}
+    set number 0
+    foreach loop $loops {
+        lassign $loop nodes weight loop_edges
+        lappend lines "loop [incr number] weight $weight: [join $nodes { }]"
+        foreach edge $loop_edges {
+            lassign $edge from to edge_weight devices
+            lappend lines "  $from $to weight $edge_weight: [join [device_names $devices] { }]"
+        }
+    }
+    lappend lines "positive_loops = [llength $loops]"
+    return [join $lines \n]
+}
+
+proc gorgeloops::format_graph {edges} {
+    set lines {}
+    dict for {key devices} $edges {
+        lappend lines "edge $key [join $devices { }]"
+    }
+    return [join $lines \n]
+}
+
+# loop lists
+
+# loop headers of a list written by the loops command, without their numbers
+proc gorgeloops::read_list {path} {
+    if {![file isfile $path] || [catch {open $path} handle]} {
+        fail "cannot read $path"
+    }
+    set text [read $handle]
+    close $handle
+    set headers {}
+    set total ""
+    set number 0
+    foreach line [split [string trimright $text \n] \n] {
+        incr number
+        if {[regexp {^loop (\d+) weight (\d+): (\S.*)$} $line -> index weight nodes]} {
+            if {$index != [llength $headers] + 1 || $total ne ""} {
+                fail "[file tail $path]:$number: loop $index out of order"
+            }
+            lappend headers "weight $weight: $nodes"
+        } elseif {[regexp {^  \S+ \S+ weight \d+: \S} $line]} {
+            if {![llength $headers] || $total ne ""} {
+                fail "[file tail $path]:$number: an edge outside a loop"
+            }
+        } elseif {[regexp {^positive_loops = (\d+)$} $line -> count] && $total eq ""} {
+            set total $count
+        } else {
+            fail "[file tail $path]:$number: unparsed line: $line"
+        }
+    }
+    if {$total eq ""} {
+        fail "[file tail $path] has no positive_loops line"
+    }
+    if {$total != [llength $headers]} {
+        fail "[file tail $path] lists [llength $headers] loops but counts $total"
+    }
+    return $headers
+}
+
+# new and missing loops of a list against the expected one
+proc gorgeloops::compare {expected actual} {
+    set want [read_list $expected]
+    set have [read_list $actual]
+    set lines {}
+    foreach header $have {
+        if {$header ni $want} {
+            lappend lines "new loop, $header"
+        }
+    }
+    foreach header $want {
+        if {$header ni $have} {
+            lappend lines "missing loop, $header"
+        }
+    }
+    return $lines
+}
+
+# command line
+
+proc gorgeloops::options {arguments allowed} {
+    variable max_default
+    set options [dict create max-loops $max_default]
+    set files {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        if {[string match --* $word]} {
+            set key [string range $word 2 end]
+            if {$key ni $allowed} {
+                fail "unknown option $word"
+            }
+            if {![llength $arguments]} {
+                fail "$word needs a value"
+            }
+            set arguments [lassign $arguments value]
+            dict set options $key $value
+        } else {
+            lappend files $word
+        }
+    }
+    if {[llength $files] != 1} {
+        fail "give exactly one netlist"
+    }
+    dict set options file [lindex $files 0]
+    return $options
+}
+
+proc gorgeloops::main {arguments} {
+    set usage "usage: gorgeloops.tcl loops|graph|compare FILE \[--subckt NAME\] \[--schematic FILE\] \[--fixed NETS\] \[--max-loops N\]"
+    set arguments [lassign $arguments command]
+    switch -- $command {
+        loops {
+            set options [options $arguments {subckt schematic fixed max-loops}]
+            set edges [circuit [dict get $options file] $options]
+            puts [format_loops [positive_loops $edges [dict get $options max-loops]]]
+        }
+        graph {
+            set options [options $arguments {subckt schematic fixed max-loops}]
+            set text [format_graph [circuit [dict get $options file] $options]]
+            if {$text ne ""} {
+                puts $text
+            }
+        }
+        compare {
+            if {[llength $arguments] != 2} {
+                fail "usage: gorgeloops.tcl compare EXPECTED ACTUAL"
+            }
+            set lines [compare {*}$arguments]
+            if {[llength $lines]} {
+                fail [join $lines "\n"]
+            }
+            puts "[llength [read_list [lindex $arguments 1]]] loops as listed in [lindex $arguments 0]"
+        }
+        default {
+            fail $usage
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {gorgeloops::main $argv} message]} {
+        puts stderr "gorgeloops: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,425 @@
+# tests of the loop tool, sourced by tests/all.tcl
+
+source [file join $root loops gorgeloops.tcl]
+set cases [file join $root tests cases]
+set tool [file join $root loops gorgeloops.tcl]
+
+proc write_case {name text} {
+    global build
+    set path [file join $build $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc loops_of {path args} {
+    return [gorgeloops::format_loops [gorgeloops::positive_loops \
+        [gorgeloops::circuit $path $args] [expr {[dict exists $args max-loops] ? [dict get $args max-loops] : 100000}]]]
+}
+
+proc count_of {path args} {
+    regexp -line {^positive_loops = (\d+)$} [loops_of $path {*}$args] -> count
+    return $count
+}
+
+proc expect_loops {path expected args} {
+    set count [count_of $path {*}$args]
+    if {$count != $expected} {
+        error "$count positive loops, not $expected"
+    }
+}
+
+proc expect_fails {pattern path args} {
+    if {![catch {loops_of $path {*}$args} message]} {
+        error "accepted [file tail $path]"
+    }
+    if {![string match -nocase $pattern $message]} {
+        error "failed without naming the fault: $message"
+    }
+}
+
+proc expect_same_file {output expected} {
+    set handle [open $expected]
+    set want [string trimright [read $handle] \n]
+    close $handle
+    if {$output ne $want} {
+        error "differs from [file tail $expected]:\n$output"
+    }
+}
+
+proc cycle_count {successors} {
+    set ::found {}
+    gorgeloops::simple_cycles $successors {lappend ::found}
+    return [llength $::found]
+}
+
+proc edges_of {list} {
+    set edges [dict create]
+    foreach item $list {
+        lassign $item from to weight kind
+        dict lappend edges "$from $to $weight" "$kind:D$from$to$weight"
+    }
+    return $edges
+}
+
+proc positive_count {list {limit 100000}} {
+    return [llength [gorgeloops::positive_loops [edges_of $list] $limit]]
+}
+
+# reader refusals
+test loops_missing_file {expect_fails {*cannot read*} [file join $build no_such_netlist.spice]}
+test loops_unparsed_line {
+    expect_fails {*unparsed*.frobnicate*} [write_case unparsed.spice "* bad card\n.subckt a VDD VSS n\nR1 n VSS 1k\n.frobnicate 3\n.ends\n"]
+}
+test loops_unknown_model {
+    expect_fails {*nokit*} [write_case nokit.spice "* unknown model\n.subckt a VDD VSS n\nXM1 n n VSS VSS nokit w=1u l=1u\n.ends\n"]
+}
+test loops_unknown_mos_model {
+    expect_fails {*nokit*} [write_case nokit_m.spice "* unknown model\n.subckt a VDD VSS n\nM1 n n VSS VSS nokit w=1u l=1u\n.ends\n"]
+}
+test loops_unknown_subckt {
+    expect_fails {*missing_cell*} [write_case nosub.spice "* unknown subcircuit\n.subckt a VDD VSS n\nX1 n VSS missing_cell\n.ends\n"]
+}
+test loops_dependent_source {
+    expect_fails {*E1*} [write_case esource.spice "* dependent source\n.subckt a VDD VSS n m\nE1 n VSS m VSS 2\nR1 m VSS 1k\n.ends\n"]
+}
+test loops_unbalanced_brace {
+    expect_fails {*unbalanced*} [write_case brace.spice "* garbled parameter\n.subckt a VDD VSS n\nXR1 n VSS VSS rppd w=\{1u l=10u\n.ends\n"]
+}
+test loops_no_ends {
+    expect_fails {*no .ends*} [write_case noends.spice "* cut off\n.subckt a VDD VSS n\nR1 n VSS 1k\n"]
+}
+test loops_too_few_nets {
+    expect_fails {*too few nets*} [write_case fewnets.spice "* short line\n.subckt a VDD VSS n\nXM1 n n sg13_lv_nmos\n.ends\n"]
+}
+test loops_wrong_port_count {
+    expect_fails {*ports*} [write_case ports.spice "* port count\n.subckt leaf a b\nR1 a b 1k\n.ends\n.subckt a VDD VSS n\nX1 n leaf\n.ends\n"]
+}
+test loops_unknown_subckt_option {
+    expect_fails {*no subcircuit nokit*} [file join $cases diode_latch.spice] subckt nokit
+}
+test loops_two_tops {
+    expect_fails {*several top*} [write_case twotops.spice "* two cells\n.subckt a VDD n\nR1 n VDD 1k\n.ends\n.subckt b VDD n\nR1 n VDD 1k\n.ends\n"]
+}
+test loops_command_exit_status {
+    if {![catch {exec tclsh $tool loops [file join $build no_such_netlist.spice] 2>@1} output]} {
+        error "exit status 0: $output"
+    }
+    if {![string match "gorgeloops: *" $output]} {
+        error "no message: $output"
+    }
+}
+
+# reader forms
+test loops_reader_forms {
+    set path [write_case forms.spice [join {
+        "latch read through the forms of the format"
+        ".param wn=1u"
+        ".subckt inv in out VDD VSS params: w=1u"
+        "XMN out in VSS VSS sg13_lv_nmos w = {w*2} l='0.13u'   ; inline comment"
+        "XMP out in VDD VDD"
+        "* a comment between a line and its continuation"
+        "+ sg13_lv_pmos w={2*w} l=0.13u $ another comment"
+        ".ends inv"
+        ".subckt latch VDD VSS x y"
+        "X1 x y VDD VSS inv w=wn"
+        "X2 y x VDD VSS inv"
+        ".ends"
+        ".control"
+        "op"
+        ".endc"
+        ".end"
+        "R9 never read"
+    } \n]\n]
+    set output [loops_of $path]
+    set want "loop 1 weight 2: x y\n  x y weight 1: X1.XMN X1.XMP\n  y x weight 1: X2.XMN X2.XMP\npositive_loops = 1"
+    if {$output ne $want} {
+        error "read as:\n$output"
+    }
+}
+test loops_inner_nets_get_paths {
+    set path [write_case paths.spice "* inner nets\n.subckt stage in VDD VSS\nR1 in mid 1k\nR2 mid VSS 1k\n.ends\n.subckt top VDD VSS a\nX1 a VDD VSS stage\nX2 a VDD VSS stage\n.ends\n"]
+    set text [gorgeloops::format_graph [gorgeloops::circuit $path {}]]
+    foreach want {{edge a x1.mid 0 resistive:X1.R1} {edge x2.mid a 0 resistive:X2.R1}} {
+        if {[string first $want $text] < 0} {
+            error "no '$want' in:\n$text"
+        }
+    }
+}
+test loops_title_line_of_a_deck {
+    set path [write_case deck.sp "XM1 a b c d this title is not a device\nR1 a VDD 1k\nV1 VDD 0 3.3\n"]
+    if {[gorgeloops::format_graph [gorgeloops::circuit $path {}]] ne ""} {
+        error "the title line was read as a device"
+    }
+}
+
+# Johnson's count on graphs whose count is known
+test johnson_complete_four {
+    set graph [dict create a {b c d} b {a c d} c {a b d} d {a b c}]
+    if {[set count [cycle_count $graph]] != 20} {error "$count cycles, not 20"}
+}
+test johnson_complete_three {
+    if {[set count [cycle_count {a {b c} b {a c} c {a b}}]] != 5} {error "$count cycles, not 5"}
+}
+test johnson_two_disjoint {
+    if {[set count [cycle_count {a b b c c a x y y x}]] != 2} {error "$count cycles, not 2"}
+}
+test johnson_self_loop {
+    if {[set count [cycle_count {a {a b} b {}}]] != 1} {error "$count cycles, not 1"}
+}
+test johnson_no_cycle {
+    if {[set count [cycle_count {a b b c c {}}]] != 0} {error "$count cycles, not 0"}
+}
+test johnson_long_ring {
+    set graph [dict create]
+    for {set i 0} {$i < 3000} {incr i} {
+        dict set graph n$i [list n[expr {($i + 1) % 3000}]]
+    }
+    if {[set count [cycle_count $graph]] != 1} {error "$count cycles, not 1"}
+}
+
+# loop filter bounds
+test filter_length_one {
+    if {[positive_count {{a a 2 control}}]} {error "a self-loop was counted"}
+}
+test filter_weight_one {
+    if {[positive_count {{a b 1 control} {b a 0 control}}]} {error "weight 1 was counted"}
+}
+test filter_weight_two {
+    if {[positive_count {{a b 1 control} {b a 1 control}}] != 1} {error "weight 2 was not counted"}
+}
+test filter_weight_three {
+    if {[positive_count {{a b 1 control} {b c 1 control} {c a 1 control}}]} {error "weight 3 was counted"}
+}
+test filter_weight_four {
+    if {[positive_count {{a b 2 channel} {b c 1 control} {c a 1 control}}] != 1} {error "weight 4 was not counted"}
+}
+test filter_weight_zero {
+    if {[positive_count {{a b 0 control} {b a 0 control}}]} {error "weight 0 was counted"}
+}
+test filter_conduction_pair {
+    if {[positive_count {{a b 2 channel} {b a 0 resistive}}]} {error "a switch across a resistor was counted"}
+    if {[positive_count {{a b 2 channel} {b a 2 channel}}]} {error "a transmission gate was counted"}
+}
+test filter_control_pair {
+    if {[positive_count {{a b 2 channel} {b a 0 control}}] != 1} {error "a channel and a gate were dropped"}
+}
+test filter_parallel_weights {
+    if {[positive_count {{a b 0 control} {a b 1 control} {b a 1 control}}] != 1} {error "not one loop from two parallel edges"}
+}
+
+# --max-loops
+test max_loops_exactly {
+    set latches {{a b 1 control} {b a 1 control} {c d 1 control} {d c 1 control} {e f 1 control} {f e 1 control}}
+    if {[positive_count $latches 3] != 3} {error "three loops not listed with a limit of 3"}
+    if {![catch {positive_count $latches 2} message] || ![string match *max-loops* $message]} {
+        error "a limit of 2 passed: $message"
+    }
+}
+test max_loops_counts_parallel_edges {
+    if {![catch {positive_count {{a b 0 control} {a b 1 control} {b a 1 control}} 1} message]} {
+        error "two weighted loops passed a limit of 1"
+    }
+}
+test max_loops_not_a_number {
+    expect_fails {*whole number*} [file join $cases diode_latch.spice] max-loops nokit
+}
+
+# order does not matter
+test loops_reversed_device_order {
+    set handle [open [file join $root build netlist ref10u.spice]]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    set body [lrange $lines 3 end-1]
+    set reversed [list {*}[lrange $lines 0 2] {*}[lreverse $body] [lindex $lines end]]
+    set path [write_case ref10u_reversed.spice [join $reversed \n]\n]
+    set forward [loops_of [file join $root build netlist ref10u.spice]]
+    if {[loops_of $path] ne $forward} {
+        error "the reversed netlist gives another list"
+    }
+}
+test loops_rotation_from_first_node {
+    foreach list {{{b a 1 control} {a b 1 control}} {{a b 1 control} {b a 1 control}}} {
+        set loop [lindex [gorgeloops::positive_loops [edges_of $list] 10] 0]
+        if {[lindex $loop 0] ne {a b}} {error "loop given as [lindex $loop 0]"}
+    }
+}
+test loops_merged_node_name {
+    foreach order {{p q} {q p}} {
+        lassign $order first second
+        set path [write_case merged.spice "* merged nets\n.subckt m VDD VSS p q x\nV1 $first $second 0\nXM1 x p VSS VSS sg13_lv_nmos w=1u l=1u\nXM2 q x VDD VDD sg13_lv_pmos w=1u l=1u\nR1 x VSS 1k\nR2 p VSS 1k\n.ends\n"]
+        set text [loops_of $path]
+        if {![string match "*weight 2: p x*" $text]} {error "order $order gives:\n$text"}
+    }
+}
+
+# held and merged nets
+test loops_fixed_nets {
+    set path [write_case fixed.spice "* latch on a port\n.subckt f VDD VSS a b\nXM1 b a VSS VSS sg13_lv_nmos w=1u l=1u\nXM2 a b VSS VSS sg13_lv_nmos w=1u l=1u\n.ends\n"]
+    expect_loops $path 1
+    expect_loops $path 0 fixed "vdd vss a"
+    expect_loops $path 0 fixed "VDD,VSS,B"
+}
+test loops_pieces_merge {
+    set path [write_case pieces.spice "* split supply\n.subckt p VDD VSS a b\nXM1 b a VSS__1 VSS sg13_lv_nmos w=1u l=1u\nXM2 a b VSS__2 VSS sg13_lv_nmos w=1u l=1u\nR1 VSS__1 VSS__2 0.2\nR2 VSS__2 VSS 0.3\nXM3 c a VSS__1 VSS sg13_lv_nmos w=1u l=1u\nXM4 a c VSS__2 VSS sg13_lv_nmos w=1u l=1u\n.ends\n"]
+    set text [loops_of $path]
+    if {[string match *vss* $text]} {error "a supply piece is on a loop:\n$text"}
+}
+test loops_mos_capacitor_adds_nothing {
+    set path [write_case moscap.spice "* mos capacitor\n.subckt c VDD VSS a b\nXM1 b a VSS VSS sg13_lv_nmos w=1u l=1u\nXM2 a b a VSS sg13_lv_nmos w=1u l=1u\nR1 a VDD 1k\nR2 b VDD 1k\n.ends\n"]
+    expect_loops $path 0
+}
+
+# orientation from the schematic
+test orient_no_counterpart {
+    set schematic [write_case orient_sch.spice "* schematic\n.subckt o VDD VSS a b\nXM1 b a VSS VSS sg13_lv_nmos w=1u l=1u\nXM2 a b VDD VDD sg13_lv_pmos w=1u l=1u\n.ends\n"]
+    set extracted [write_case orient_ext.spice "* extracted\n.subckt o VDD VSS a b\nX0 b a VSS VSS sg13_lv_nmos w=1u l=1u\nX1 a b VDD VDD sg13_lv_pmos w=1u l=1u\nX2 a a b VSS sg13_lv_nmos w=1u l=1u\n.ends\n"]
+    expect_fails {*X2*no schematic device*} $extracted schematic $schematic
+}
+test orient_disagreeing_counterparts {
+    set schematic [write_case disagree_sch.spice "* schematic\n.subckt o VDD VSS a b c\nXM1 b c a VSS sg13_lv_nmos w=1u l=1u\nXM2 a c b VSS sg13_lv_nmos w=1u l=1u\n.ends\n"]
+    set extracted [write_case disagree_ext.spice "* extracted\n.subckt o VDD VSS a b c\nX0 b c a VSS sg13_lv_nmos w=1u l=1u\n.ends\n"]
+    expect_fails {*X0*disagree*} $extracted schematic $schematic
+}
+test orient_each_mos_of_ref10u {
+    set netlist [file join $root build netlist ref10u.spice]
+    set handle [open $netlist]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    set want [loops_of $netlist]
+    set swapped 0
+    foreach index [lsearch -all -regexp $lines {sg13_(hv|lv)_(n|p)mos}] {
+        set line [lindex $lines $index]
+        set words [split $line " "]
+        set copy [lreplace $lines $index $index [join [lreplace $words 1 3 [lindex $words 3] [lindex $words 2] [lindex $words 1]] " "]]
+        set path [write_case ref10u_swapped.spice [join $copy \n]\n]
+        if {[loops_of $path schematic $netlist] ne $want} {
+            error "swapping [lindex $words 0] changes the list"
+        }
+        incr swapped
+    }
+    if {$swapped < 20} {error "only $swapped MOS lines found"}
+}
+
+# the list of ref10u and its copy without start-up
+test ref10u_loop_list {
+    expect_same_file [loops_of [file join $root build netlist ref10u.spice]] [file join $cases ref10u.loops]
+}
+test ref10u_nostartup_copy_is_current {
+    set copy [file join $build ref10u_nostartup.spice]
+    exec tclsh [file join $cases nostartup.tcl] [file join $root build netlist ref10u.spice] $copy
+    set handle [open $copy]
+    set fresh [read $handle]
+    close $handle
+    set handle [open [file join $cases ref10u_nostartup.spice]]
+    set committed [read $handle]
+    close $handle
+    if {$fresh ne $committed} {error "tests/cases/ref10u_nostartup.spice is stale"}
+}
+test ref10u_nostartup_loop_list {
+    expect_same_file [loops_of [file join $cases ref10u_nostartup.spice]] [file join $cases ref10u_nostartup.loops]
+}
+
+# the list comparison of make loops
+proc compare_lists {expected actual} {
+    return [gorgeloops::compare [write_case expected.loops $expected] [write_case actual.loops $actual]]
+}
+set two_loops "loop 1 weight 2: a b\n  a b weight 1: M1\n  b a weight 1: M2\nloop 2 weight 4: c d\n  c d weight 2: M3\n  d c weight 2: M4\npositive_loops = 2\n"
+set one_loop "loop 1 weight 2: a b\n  a b weight 1: M1\n  b a weight 1: M2\npositive_loops = 1\n"
+test compare_same {
+    if {[llength [compare_lists $two_loops $two_loops]]} {error "equal lists differ"}
+}
+test compare_new_loop {
+    set lines [compare_lists $one_loop $two_loops]
+    if {$lines ne {{new loop, weight 4: c d}}} {error "gave: $lines"}
+}
+test compare_missing_loop {
+    set lines [compare_lists $two_loops $one_loop]
+    if {$lines ne {{missing loop, weight 4: c d}}} {error "gave: $lines"}
+}
+test compare_weight_changed {
+    set lines [compare_lists $one_loop [string map {"weight 2: a b" "weight 4: a b"} $one_loop]]
+    if {[llength $lines] != 2} {error "gave: $lines"}
+}
+test compare_count_disagrees {
+    if {![catch {compare_lists $one_loop [string map {"= 1" "= 2"} $one_loop]} message] || ![string match *counts* $message]} {
+        error "accepted: $message"
+    }
+}
+test compare_garbled {
+    if {![catch {compare_lists $one_loop [string map {"weight 2: a b" "weigth 2: a b"} $one_loop]} message] || ![string match *unparsed* $message]} {
+        error "accepted: $message"
+    }
+}
+test compare_cut_off {
+    if {![catch {compare_lists $one_loop [string map {"positive_loops = 1" ""} $one_loop]} message] || ![string match *no\ positive_loops* $message]} {
+        error "accepted: $message"
+    }
+}
+test compare_missing_file {
+    if {![catch {gorgeloops::compare [file join $build no_such.loops] [file join $cases ref10u.loops]}]} {
+        error "no error"
+    }
+}
+
+# the listed cases, each against its expected list
+set handle [open [file join $cases loops_cases.txt]]
+set case_lines [split [string trim [read $handle]] \n]
+close $handle
+foreach line $case_lines {
+    lassign [lmap field [split $line |] {string trim $field}] netlist flags expected
+    set options {}
+    if {$flags ne "-"} {
+        foreach {flag setting} $flags {
+            lappend options [string range $flag 2 end] [file join $root $setting]
+        }
+    }
+    set name "case_[file rootname [file tail [expr {$expected eq "fails" ? $netlist : $expected}]]]"
+    test $name {
+        if {$expected eq "fails"} {
+            if {![catch {loops_of [file join $root $netlist] {*}$options} message]} {
+                error "accepted [file tail $netlist]"
+            }
+        } else {
+            expect_same_file [loops_of [file join $root $netlist] {*}$options] [file join $root $expected]
+        }
+    }
+}
+
+# second computation with networkx on the same edge list
+proc headers_of {text} {
+    return [join [lsearch -all -inline -regexp [split $text \n] {^(loop |positive_loops)}] \n]
+}
+
+proc networkx_agrees {path args} {
+    global root
+    set graph [write_case networkx.graph [gorgeloops::format_graph [gorgeloops::circuit $path $args]]\n]
+    set theirs [exec python3 [file join $root tests loops_nx.py] $graph]
+    set ours [headers_of [loops_of $path {*}$args]]
+    if {$theirs ne $ours} {
+        error "networkx gives\n$theirs\nand the tool\n$ours"
+    }
+}
+
+test networkx_ref10u {networkx_agrees [file join $root build netlist ref10u.spice]}
+test networkx_ref10u_nostartup {networkx_agrees [file join $cases ref10u_nostartup.spice]}
+foreach line $case_lines {
+    lassign [lmap field [split $line |] {string trim $field}] netlist flags expected
+    if {$expected eq "fails"} {
+        continue
+    }
+    set options {}
+    if {$flags ne "-"} {
+        foreach {flag setting} $flags {
+            lappend options [string range $flag 2 end] [file join $root $setting]
+        }
+    }
+    test "networkx_[file rootname [file tail $expected]]" {networkx_agrees [file join $root $netlist] {*}$options}
+}
+test networkx_script_refuses_garbled_graph {
+    set graph [write_case garbled.graph "edge a b 1 control:M1\nedge b a one control:M2\n"]
+    if {![catch {exec python3 [file join $root tests loops_nx.py] $graph 2>@1} output]} {
+        error "accepted: $output"
+    }
+}
