@@ -16,9 +16,11 @@ reference ``ref10u`` now exists as an xschem schematic with the benches
 ``dc``, ``line``, ``pd``, ``ramp`` and ``enable``. The command
 ``signoff run signoff/ref10u.toml`` judges every row whose bench exists on the
 schematic (the items ``ROW/schematic``) at the three locked corners, at -40,
-27 and 125 C, and over the 40 locked mismatch samples. The layout, the
-return-map tool, the loop tool and the sequencer are not built, so the rows
-and covering tests that need them are marked not built yet.
+27 and 125 C, and over the 40 locked mismatch samples. The loop tool
+``loops/gorgeloops.tcl`` lists the positive loops of any netlist, with its
+cases in ``tests/cases/``. The layout, the return map and the sequencer are
+not built, so the rows and covering tests that need them are marked not built
+yet.
 
 Findings of the design review of the architecture
 -------------------------------------------------
@@ -161,7 +163,7 @@ Findings of the design review of the architecture
      - The loop list of an RC-extracted ``ref10u`` must match that of the
        schematic. A small case with two sources tied to ``VSS__1`` must
        give no loop.
-     - not built yet
+     - loop tool built, and ``loops_extracted`` (a mirror on ``VSS__1`` pieces with parasitic resistors) lists no loop; the RC extraction of ``ref10u`` waits for its layout
    * - 12
      - MN1 and MN2 have no source or drain net in common, so a pair drawn
        with shared diffusion cannot hold them.
@@ -235,7 +237,7 @@ plan. The plan was changed for each of them as its row states.
        two that disagree, stops the tool with an error.
      - The extracted ``ref10u`` with drain and source swapped on each MOS in
        turn, which must give the loop list of the schematic.
-     - not built yet
+     - loop tool built; the schematic netlist of ``ref10u`` with each MOS swapped in turn gives its list (``orient_each_mos_of_ref10u``); the extracted ``ref10u`` waits for its layout
    * - S3
      - Loop tool, element table. The one-way edges of a diode-connected MOS,
        a diode-connected npn and a diode hide a positive loop that closes
@@ -257,9 +259,9 @@ plan. The plan was changed for each of them as its row states.
      - The circuit is ``tests/cases/diode_latch.spice``. The test
        ``diode_latch_two_states`` runs it at tt, 27 C, and both states hold
        through a 5 us transient (``a`` = 1.063 V, ``b`` = 0.224 V, and
-       ``a`` = 3.3 V, ``b`` = 3.255 V). The loop-tool case that must list
-       the loop through ``b`` is still to come.
-     - circuit and simulation built, loop-tool case not built yet
+       ``a`` = 3.3 V, ``b`` = 3.255 V). The loop-tool case
+       ``loops_diode_latch`` lists the loop through ``b``.
+     - met for the loop tool: ``loops_diode_latch`` lists the loop through ``b``
    * - S4
      - Ports (IOUT), output compliance budget, rows ``iout``, ``ramp_iout``
        and ``enable_iout``, and ``biastree8``. The IOUT port must deliver
@@ -281,8 +283,9 @@ plan. The plan was changed for each of them as its row states.
        ``biastree8``.
      - rows built on the schematic; the biastree8 bench not built yet
 
-S1 to S3 stay open until the loop tool and the return map are built, and the
-bench of S4 until ``biastree8`` is designed.
+S1 stays open until the return map is built, S2 until the extracted ``ref10u``
+is read with ``--schematic``, and the bench of S4 until ``biastree8`` is
+designed.
 
 Review of the changed plan
 --------------------------
@@ -313,7 +316,7 @@ states.
        both held nodes.
      - The loop list and the return map of the extracted ``ref10u`` with
        its dummies in place.
-     - not built yet
+     - lookup built, and ``loops_dummies`` passes with its dummies skipped; the extracted ``ref10u`` and the return map not built yet
    * - C2
      - The patch of finding 8 divides the width of the start-up pull-down by
        1,000, which leaves a device a few nm wide. ngspice rejects it
@@ -355,7 +358,7 @@ states.
        pair of nodes is a conduction path, and it is removed from the list.
      - A switched-resistor case and a transmission-gate case, neither of
        which may list a loop.
-     - not built yet
+     - met: ``loops_switch_resistor`` and ``loops_tgate`` list no loop
    * - C5
      - In the dead state the start-up holds ``pg`` at VDD - VSG of its
        injection, not at VDD. A Trojan sized with its gate at VDD sinks only

@@ -1,0 +1,307 @@
+Loop tool
+=========
+
+``loops/gorgeloops.tcl`` lists the positive feedback loops of a SPICE
+netlist. It follows the thesis on operating-point uniqueness (sections 2.5 to
+3.4): every device is mapped to a small directed graph with weighted edges, the
+union of these graphs is the circuit graph, the held nodes are merged into
+ground and ground is dropped, and every elementary cycle whose weight is even
+and at least 2 is a positive feedback loop. A circuit with such a loop can hold
+more than one operating point, and the return map decides whether it does.
+The tool is a tclsh 8.6 program with no package beyond Tcl itself.
+
+Use
+---
+
+.. code-block:: sh
+
+   tclsh loops/gorgeloops.tcl loops FILE [--subckt NAME] [--schematic FILE] [--fixed NETS] [--max-loops N]
+   tclsh loops/gorgeloops.tcl graph FILE [same options]
+   tclsh loops/gorgeloops.tcl compare EXPECTED ACTUAL
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Meaning
+   * - ``--subckt NAME``
+     - Subcircuit to read. Without it, a file with elements at its top level
+       is read there, and otherwise its one subcircuit that no other
+       instantiates. Several such subcircuits are an error.
+   * - ``--schematic FILE``
+     - Schematic netlist that orients every MOS of an extracted FILE
+       (see Orientation). It must hold a subcircuit of the same name.
+   * - ``--fixed NETS``
+     - Nets held by the bench, separated by commas or spaces. The default is
+       ``VDD VSS EN IOUT``. Ground (``0`` or ``gnd``) is always held.
+   * - ``--max-loops N``
+     - Most weighted cycles the search may meet, 100,000 by default.
+
+``loops`` prints the positive loops and ``graph`` the circuit graph, one
+``edge FROM TO WEIGHT KIND:DEVICE ...`` line per merged edge. ``compare``
+reads two lists written by ``loops`` and names every loop that is new or
+missing in the second, by its nodes and weight. ``make loops`` runs it on
+``ref10u`` against ``tests/cases/ref10u.loops``.
+
+Every error is printed as ``gorgeloops: ...`` on stderr with exit status 1,
+and no list is printed then. Errors in a file name the file and line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error
+     - Cause
+   * - cannot read
+     - a missing netlist, schematic or included file
+   * - unparsed line
+     - a card the tool does not know, or a line that is no element
+   * - unbalanced bracket or quote
+     - an expression cut off or garbled
+   * - no kit device and no subcircuit of the file
+     - an ``X`` instance of an unknown name (``nokit``)
+   * - neither a kit device nor a ``.model``
+     - an ``M``, ``Q`` or ``D`` element of an unknown model
+   * - an element that the tool does not read
+     - a dependent source, switch or transmission line
+   * - too few nets, or a net count that differs from the ports
+     - a device or instance line that is short
+   * - written twice, defined twice, has no ``.ends``
+     - a repeated device or subcircuit, or a file cut off
+   * - several top subcircuits
+     - no ``--subckt`` where the file holds more than one top
+   * - no schematic device, or schematic devices that disagree
+     - an extracted MOS that ``--schematic`` cannot orient
+   * - more than N loops
+     - the search met more weighted cycles than ``--max-loops``
+
+Output
+------
+
+.. code-block:: text
+
+   loop 1 weight 2: a c b
+     a c weight 1: XM2
+     c b weight 1: XM3
+     b a weight 0: XM1
+   positive_loops = 1
+
+Each loop starts at its node whose name sorts first (byte order) and follows
+the loop's direction. The lines under it give each edge with its weight and
+the devices that form it. Loops are sorted by their node list, then by weight,
+and the devices of an edge by name, so the output does not depend on the order
+of the netlist. A netlist with no positive loop prints only
+``positive_loops = 0``.
+
+Net names are printed in lower case, because SPICE ignores case. Device names
+keep their spelling. A device or net inside an instance of the file's own
+subcircuit is named by its path, joined with a dot (``X1.XM1``, ``x1.src``).
+
+Circuit graph
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Edges (from, to, weight)
+     - Kind
+   * - MOS (``M``, or ``X`` of ``sg13_lv_nmos``, ``sg13_lv_pmos``,
+       ``sg13_hv_nmos``, ``sg13_hv_pmos``)
+     - (G, D, 1), (G, S, 0), (S, D, 2). Bulk is ignored.
+     - control, control, channel
+   * - MOS with G = D
+     - (G, S, 0), (S, G, 0)
+     - diode
+   * - MOS with D = S
+     - none
+     -
+   * - bipolar (``Q``, or ``X`` of ``npn13G2``, ``npn13G2l``, ``npn13G2v``,
+       their ``_5t`` forms and ``pnpMPA``)
+     - (B, C, 1), (B, E, 0), (E, C, 2). Substrate is ignored.
+     - control, control, channel
+   * - bipolar with B = C
+     - (B, E, 0), (E, B, 0)
+     - diode
+   * - resistor (``R``, or ``X`` of ``rppd``, ``rsil``, ``rhigh``)
+     - (A, B, 0), (B, A, 0)
+     - resistive
+   * - diode (``D``, or ``X`` of ``dantenna``, ``dpantenna``,
+       ``schottky_nbl1``)
+     - (A, K, 0), (K, A, 0)
+     - diode
+   * - capacitor (``C``, ``cap_cmim``, ``cap_rfcmim``), current source
+       (``I``), coupling (``K``)
+     - none
+     -
+   * - voltage source (``V``), inductor (``L``), ``ntap1``, ``ptap1``
+     - the two nodes are merged
+     -
+
+The kit's models are recognised by name in any case. An ``M``, ``Q`` or
+``D`` element may also name a ``.model`` of the file. Edges with the same ends
+and weight are merged into one edge that keeps every device, so fingers and
+units add no loops.
+
+Nets are merged before the edges are made. A net ``NET__anything`` is a piece
+of ``NET`` written by an RC extraction and joins it, so the extractor's
+parasitic resistors between pieces become self-edges that no loop can use.
+Nets joined by a voltage source, an inductor or a tap become one node named
+after the member that sorts first. A held net joins ground, and every edge to
+ground is dropped.
+
+The reader takes ``.subckt`` and ``.ends``, ``+`` continuation lines, full-line
+``*`` comments, inline comments after ``;``, ``//`` or a ``$`` that follows a
+blank, ``.include``, ``.param``, ``.model``, ``.global``, instance parameters
+written with or without blanks around ``=``, and braces or quotes around
+expressions. The ``.lib``, analysis, output and option cards and
+``.control`` blocks are skipped, and ``.end`` ends the file. As in ngspice, the
+first line of FILE is a title when it is neither a comment nor a card.
+
+Search
+------
+
+The elementary cycles of the graph with parallel edges taken as one are listed
+by Johnson's algorithm, written in the tool without recursion, so deep graphs
+need no stack. Each cycle is then expanded over the weights of its parallel
+edges, and every combination with a length of at least 2 counts against
+``--max-loops``. A combination is a positive loop when its weight is even and
+at least 2, except for the conduction paths below.
+
+Rules beyond the thesis
+-----------------------
+
+Each rule has a case in ``tests/cases/``, listed with its expected output in
+``tests/cases/loops_cases.txt``.
+
+Reverse edges
+   A diode-connected device and a diode also carry an edge from source to
+   gate (emitter to base, cathode to anode). A latch that closes through the
+   source of a diode-connected NMOS is otherwise missed
+   (``loops_diode_latch``, second design review, case S3).
+
+Conduction paths
+   A loop of two edges is dropped when every device on both edges is a
+   channel, diode or resistor. A switch across a resistor and a transmission
+   gate written in opposite directions give such loops of weight 2 and 4,
+   which cannot hold two states (``loops_switch_resistor``, ``loops_tgate``,
+   review C4). Where one edge has a gate or base, the loop is kept, and a
+   conduction device is printed only beside an edge that has one.
+
+Orientation
+   Extraction orders drain and source by geometry, and a swapped device turns
+   its (S, D, 2) edge around. With ``--schematic``, each extracted MOS takes its
+   drain and source from the schematic MOS of the same model, gate net and
+   pair of diffusion nets. Dots and slashes of hierarchical names compare
+   equal to the underscores of the extracted names. No counterpart, or
+   counterparts that disagree, is an error naming the device. A MOS whose
+   diffusions are one net or are both held is not looked up, because its
+   edges do not depend on the order. The end dummies of a mirror are such
+   devices (``loops_beta_swapped``, ``loops_dummies``, reviews S2 and C1).
+   Read without ``--schematic``, the swapped beta multiplier loses its loop and
+   gains a false one through the source resistor.
+
+Supply pieces
+   ``loops_extracted`` splits VDD and VSS into pieces joined by parasitic
+   resistors. Without the merge, a false loop of weight 2 runs through
+   ``VSS__1`` (review finding 11).
+
+MOS capacitors
+   A MOS with drain and source on one net carries no channel current and adds
+   no edge (``loops_moscap``).
+
+``ref10u``
+----------
+
+.. list-table:: Positive loops of ``ref10u``
+   :header-rows: 1
+
+   * - Netlist
+     - Loops
+     - Weights
+   * - ``ref10u``
+     - 8
+     - 2, 4, 6 (five), 8
+   * - ``ref10u`` without its start-up
+     - 5
+     - 2, 4, 6 (two), 8
+
+Every loop of the reference passes ``pg``, as its return map needs. The main
+loop ``n2 pg pm1 ng`` has weight 6. The start-up adds three loops, through
+``su`` and ``ms``, which all pass ``pg`` too. The short loop ``nc pg`` runs
+through MP4 and the gate of the cascode MN2C. The lists are
+``tests/cases/ref10u.loops`` and ``tests/cases/ref10u_nostartup.loops``. The
+copy without start-up is written by ``tests/cases/nostartup.tcl``, and a test
+checks that the committed copy is current.
+
+Second computation
+------------------
+
+``tests/loops_nx.py`` reads the ``graph`` output and lists the positive loops
+again with networkx's ``simple_cycles`` and the same weight and conduction
+rules. The unit tests compare its loop headers with the tool's for ``ref10u``,
+its copy without start-up and every case.
+
+Benchmark
+---------
+
+``make bench-loops`` writes four netlists with ``loops/bench_netlists.tcl``:
+a cascoded beta multiplier with start-up (12 devices) repeated 83 and 833
+times, and a chain of NMOS and PMOS mirrors with no loop, of 250 and 2,500
+stages. It times the tool on each netlist and ``tests/loops_nx.py`` on the
+edge list that the tool wrote for it, each as a whole process, three times,
+and checks that the two give the same loop headers. The edge list is written
+beforehand and is not timed, so networkx is spared the reading of SPICE. The
+table gives the medians of the run made on 2026-12-25 on the sources of commit
+22375c1, on an 8-core machine with no other load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Devices
+     - Positive loops
+     - Tool (s)
+     - networkx (s)
+     - Ratio
+   * - beta, 83 cells
+     - 996
+     - 664
+     - 0.179
+     - 0.355
+     - 0.50
+   * - beta, 833 cells
+     - 9,996
+     - 6,664
+     - 1.426
+     - 0.861
+     - 1.65
+   * - chain, 250 stages
+     - 1,001
+     - 0
+     - 0.048
+     - 0.279
+     - 0.17
+   * - chain, 2,500 stages
+     - 10,001
+     - 0
+     - 0.731
+     - 0.390
+     - 1.87
+
+At 1,000 devices the tool takes a fifth to a half of networkx's time, most of
+which is the start of Python and networkx. At 10,000 devices the tool is 1.6
+to 1.9 times slower. About 0.4 s of its time there goes to reading, flattening
+and merging the SPICE text, which networkx never does, and the search itself
+is interpreted Tcl. A run of the same sources a minute earlier gave ratios of
+1.73 and 1.87 at 10,000 devices.
+
+Limits
+------
+
+The count of cycles grows fast in a mesh of resistors among internal nodes,
+even though such cycles have weight 0, because each one is met before its
+weight is known. Such a netlist stops at ``--max-loops`` rather than giving a
+short list. A net whose own name holds ``__`` is read as a piece of the part
+before it. The ``.lib`` card is skipped, so a subcircuit that only a ``.lib``
+section defines is reported as unknown. Dependent sources, switches and
+transmission lines are refused.

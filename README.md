@@ -26,6 +26,23 @@ The benches in `benches/ref10u/` are plain ngspice decks fed from `{vdd}`:
 the line sensitivity are measured by `settle.inc`, `vce.inc` and `line.inc`,
 which the unit tests also run on synthetic waveforms in `tests/cases/`.
 
+## Loop tool
+
+`loops/gorgeloops.tcl` lists the positive feedback loops of any SPICE
+netlist, after the thesis on operating-point uniqueness. It maps every device
+to a weighted graph, drops the held nodes and lists the loops of even weight
+with Johnson's algorithm:
+
+```
+tclsh loops/gorgeloops.tcl loops build/netlist/ref10u.spice
+```
+
+Its options, output, errors and the rules that go beyond the thesis are in the
+loop tool manual. `make loops` compares the list of `ref10u`
+with `tests/cases/ref10u.loops` and fails on a new or a missing loop. The
+unit tests run the tool on its cases in `tests/cases/` and compare every list
+with networkx's `simple_cycles` on the same edge list.
+
 ## Primitives
 
 The procedures draw into the current Magic cell, take their sizes in um and
@@ -73,9 +90,12 @@ On a fresh machine with the tools below:
 make          # layouts, schematic netlists, extracted netlists and the sign-off runs
 make test     # unit tests, then the sign-off runs
 make study    # start-up study of ref10u, outside CI: the opened loop and the ramp without start-up
+make loops    # the loop list of ref10u against tests/cases/ref10u.loops
+make bench-loops  # loop tool against networkx on large netlists, outside CI
 ```
 
-`.ci/run` installs what is missing, checks every tool, and calls `make test`.
+`.ci/run` installs what is missing, checks every tool, and calls `make test`,
+which runs the unit tests, `make loops` and the sign-off runs.
 
 ## Tools
 
@@ -86,7 +106,8 @@ make study    # start-up study of ref10u, outside CI: the opened loop and the ra
 | KLayout with its Python module (`$PYTHON_EXE`) | the kit's DRC deck and `layout/extblock.py` |
 | netgen | LVS |
 | ngspice 45 | benches |
-| tclsh 8.6 | the unit tests |
+| tclsh 8.6 | the unit tests and the loop tool |
+| Python 3 with networkx (`python3` on PATH) | the second computation of the loop lists |
 | `signoff` | the project's sign-off |
 | the IHP SG13G2 kit under `$PDK_ROOT` | models, Magic technology and DRC deck |
 
