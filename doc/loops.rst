@@ -160,11 +160,14 @@ first line of FILE is a title when it is neither a comment nor a card.
 Search
 ------
 
-The elementary cycles of the graph with parallel edges taken as one are listed
-by Johnson's algorithm, written in the tool without recursion, so deep graphs
-need no stack. Each cycle is then expanded over the weights of its parallel
-edges, and every combination with a length of at least 2 counts against
-``--max-loops``. A combination is a positive loop when its weight is even and
+The graph is first split into strongly connected components, and a component
+whose edges all have weight 0 is left out, because no positive loop can lie in
+it. A mesh of resistors among internal nodes is such a component, and its
+cycles run into millions (``loops_mesh``). The elementary cycles of the rest,
+with parallel edges taken as one, are listed by Johnson's algorithm, written
+in the tool without recursion, so deep graphs need no stack. Each cycle is then
+expanded over the weights of its parallel edges, and every combination with a
+length of at least 2 counts against ``--max-loops``. A combination is a positive loop when its weight is even and
 at least 2, except for the conduction paths below.
 
 Rules beyond the thesis
@@ -298,10 +301,9 @@ is interpreted Tcl. A run of the same sources a minute earlier gave ratios of
 Limits
 ------
 
-The count of cycles grows fast in a mesh of resistors among internal nodes,
-even though such cycles have weight 0, because each one is met before its
-weight is known. Such a netlist stops at ``--max-loops`` rather than giving a
-short list. A net whose own name holds ``__`` is read as a piece of the part
+A mesh of resistors that shares a component with a gate or channel edge is
+searched in full, and its cycles of weight 0 count against ``--max-loops``, so
+such a netlist can stop there rather than give a short list. A net whose own name holds ``__`` is read as a piece of the part
 before it. The ``.lib`` card is skipped, so a subcircuit that only a ``.lib``
 section defines is reported as unknown. Dependent sources, switches and
 transmission lines are refused.

@@ -830,14 +830,38 @@ proc gorgeloops::positive_loops {edges limit} {
     if {![string is entier -strict $limit] || $limit < 0} {
         fail "--max-loops needs a whole number, not $limit"
     }
-    set successors [dict create]
     dict for {key devices} $edges {
         lassign $key from to weight
-        dict lappend successors $from $to
-        if {![dict exists $successors $to]} {
-            dict set successors $to {}
+        foreach node [list $from $to] {
+            if {![info exists succ($node)]} {
+                set succ($node) {}
+            }
         }
-        dict lappend weights "$from $to" $weight
+        lappend succ($from) $to
+    }
+
+    # A component whose edges all have weight 0 holds no positive loop, and a
+    # mesh of resistors holds enough cycles to stall the search, so it is left out.
+    set number 0
+    foreach component [components [lsort [array names succ]] succ] {
+        incr number
+        foreach node $component {
+            set part($node) $number
+        }
+    }
+    foreach key [dict keys $edges] {
+        lassign $key from to weight
+        if {$weight > 0 && $from ne $to && $part($from) == $part($to)} {
+            set live($part($from)) 1
+        }
+    }
+    set successors [dict create]
+    foreach key [dict keys $edges] {
+        lassign $key from to weight
+        if {$from ne $to && $part($from) == $part($to) && [info exists live($part($from))]} {
+            dict lappend successors $from $to
+            dict lappend weights "$from $to" $weight
+        }
     }
     if {![info exists weights]} {
         return {}

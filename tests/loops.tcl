@@ -423,3 +423,13 @@ test networkx_script_refuses_garbled_graph {
         error "accepted: $output"
     }
 }
+test mesh_copy_is_current {
+    set copy [file join $build loops_mesh.spice]
+    exec tclsh [file join $cases mesh.tcl] $copy
+    foreach path [list $copy [file join $cases loops_mesh.spice]] {
+        set handle [open $path]
+        lappend texts [read $handle]
+        close $handle
+    }
+    if {[lindex $texts 0] ne [lindex $texts 1]} {error "tests/cases/loops_mesh.spice is stale"}
+}

@@ -37,12 +37,19 @@ def read_graph(handle, name):
 
 
 def positive_loops(graph, limit):
+    # components whose edges all have weight 0 hold no positive loop
+    kept = networkx.DiGraph()
+    for component in networkx.strongly_connected_components(graph):
+        inner = graph.subgraph(component)
+        if any(a != b and max(data["weights"]) > 0 for a, b, data in inner.edges(data=True)):
+            kept.add_edges_from(inner.edges(data=True))
+
     count = 0
     loops = []
-    for cycle in networkx.simple_cycles(graph):
+    for cycle in networkx.simple_cycles(kept):
         if len(cycle) < 2:
             continue
-        edges = [graph[a][b]["weights"] for a, b in zip(cycle, cycle[1:] + cycle[:1])]
+        edges = [kept[a][b]["weights"] for a, b in zip(cycle, cycle[1:] + cycle[:1])]
         for weights in itertools.product(*(sorted(edge) for edge in edges)):
             count += 1
             if count > limit:
