@@ -254,8 +254,8 @@ stages. It times the tool on each netlist and ``tests/loops_nx.py`` on the
 edge list that the tool wrote for it, each as a whole process, three times,
 and checks that the two give the same loop headers. The edge list is written
 beforehand and is not timed, so networkx is spared the reading of SPICE. The
-table gives the medians of the run made on 2026-12-25 on the sources of commit
-22375c1, on an 8-core machine with no other load.
+table gives the medians of the last of five runs made on 2026-12-25 on the
+sources of commit 00a4b41, on an 8-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -269,34 +269,36 @@ table gives the medians of the run made on 2026-12-25 on the sources of commit
    * - beta, 83 cells
      - 996
      - 664
-     - 0.179
-     - 0.355
-     - 0.50
+     - 0.168
+     - 0.391
+     - 0.42
    * - beta, 833 cells
      - 9,996
      - 6,664
-     - 1.426
-     - 0.861
-     - 1.65
+     - 1.155
+     - 1.074
+     - 1.07
    * - chain, 250 stages
      - 1,001
      - 0
-     - 0.048
-     - 0.279
-     - 0.17
+     - 0.042
+     - 0.271
+     - 0.15
    * - chain, 2,500 stages
      - 10,001
      - 0
-     - 0.731
-     - 0.390
-     - 1.87
+     - 0.490
+     - 0.404
+     - 1.21
 
-At 1,000 devices the tool takes a fifth to a half of networkx's time, most of
-which is the start of Python and networkx. At 10,000 devices the tool is 1.6
-to 1.9 times slower. About 0.4 s of its time there goes to reading, flattening
-and merging the SPICE text, which networkx never does, and the search itself
-is interpreted Tcl. A run of the same sources a minute earlier gave ratios of
-1.73 and 1.87 at 10,000 devices.
+Over the five runs the ratio of the beta netlists lay between 0.35 and 0.52
+at 1,000 devices and between 0.98 and 1.35 at 10,000, and that of the chains
+between 0.15 and 0.23 and between 1.11 and 1.42. The machine's load moves it
+by about a third. At 1,000
+devices most of networkx's time is the start of Python and networkx. At 10,000
+devices the tool is up to 1.4 times slower. About 0.4 s of its time there goes
+to reading, flattening and merging the SPICE text, which networkx never does,
+and the search itself is interpreted Tcl.
 
 Limits
 ------
