@@ -242,7 +242,8 @@ Second computation
 ``tests/loops_nx.py`` reads the ``graph`` output and lists the positive loops
 again with networkx's ``simple_cycles`` and the same weight and conduction
 rules. The unit tests compare its loop headers with the tool's for ``ref10u``,
-its copy without start-up and every case.
+its copy without start-up, every case, and six dense graphs of seven nodes
+whose edges, weights and kinds are drawn from a fixed sequence.
 
 Benchmark
 ---------

@@ -307,10 +307,9 @@ proc gorgeloops::known_model {netlist model} {
     return ""
 }
 
-# flat device list: {name class terminals} with terminals as a dict of nets
+# flat device list: {name class nets where model}, nets as a dict by terminal
 proc gorgeloops::flatten {netlist name} {
     set devices {}
-    set depth 0
     if {$name eq ""} {
         set elements [dict get $netlist top]
         set ports {}
@@ -570,7 +569,6 @@ proc gorgeloops::orient {devices schematic held} {
 proc gorgeloops::lookup_net {net} {
     return [string map {. _ / _} [piece_base $net]]
 }
-
 
 # graph: dict "from to weight" -> sorted list of kind:device
 proc gorgeloops::graph {devices node} {

@@ -433,3 +433,36 @@ test mesh_copy_is_current {
     }
     if {[lindex $texts 0] ne [lindex $texts 1]} {error "tests/cases/loops_mesh.spice is stale"}
 }
+
+# dense graphs from a fixed linear congruential sequence, against networkx
+proc next_draw {stateName} {
+    upvar 1 $stateName state
+    set state [expr {(1103515245 * $state + 12345) % 2147483648}]
+    return [expr {$state / 2147483648.0}]
+}
+test networkx_dense_graphs {
+    set state 20261225
+    for {set graph 0} {$graph < 6} {incr graph} {
+        set edges [dict create]
+        foreach from {a b c d e f g} {
+            foreach to {a b c d e f g} {
+                if {$from eq $to || [next_draw state] > 0.45} {
+                    continue
+                }
+                set weight [expr {int(3 * [next_draw state])}]
+                set kind [lindex {control channel diode resistive} [expr {int(4 * [next_draw state])}]]
+                dict lappend edges "$from $to $weight" "$kind:D$graph$from$to"
+            }
+        }
+        set path [write_case dense.graph [gorgeloops::format_graph $edges]\n]
+        set theirs [exec python3 [file join $root tests loops_nx.py] $path]
+        set ours [headers_of [gorgeloops::format_loops [gorgeloops::positive_loops $edges 1000000]]]
+        if {$theirs ne $ours} {
+            error "graph $graph: networkx gives\n$theirs\nand the tool\n$ours"
+        }
+        lappend counts [lindex [split $ours \n] end]
+    }
+    if {[lsearch -all -not -exact $counts "positive_loops = 0"] eq ""} {
+        error "every graph gave no loop"
+    }
+}
