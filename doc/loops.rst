@@ -40,11 +40,14 @@ Use
 ``loops`` prints the positive loops and ``graph`` the circuit graph, one
 ``edge FROM TO WEIGHT KIND:DEVICE ...`` line per merged edge. ``compare``
 reads two lists written by ``loops`` and names every loop that is new or
-missing in the second, by its nodes and weight. ``make loops`` runs it on
-``ref10u`` against ``tests/cases/ref10u.loops``.
+missing in the second, by its nodes and weight. It takes dots and slashes in
+node names as underscores, so a schematic list compares with the list of its
+extraction. ``make loops`` runs it on ``ref10u`` against
+``tests/cases/ref10u.loops``. A net given with ``--fixed`` that is on no
+device is reported in a note on stderr, which catches a misspelt name.
 
 Every error is printed as ``gorgeloops: ...`` on stderr with exit status 1,
-and no list is printed then. Errors in a file name the file and line.
+and no list is printed then. An error in a line of a file names the file and line.
 
 .. list-table::
    :header-rows: 1
@@ -57,16 +60,29 @@ and no list is printed then. Errors in a file name the file and line.
      - a card the tool does not know, or a line that is no element
    * - unbalanced bracket or quote
      - an expression cut off or garbled
-   * - no kit device and no subcircuit of the file
-     - an ``X`` instance of an unknown name (``nokit``)
-   * - neither a kit device nor a ``.model``
-     - an ``M``, ``Q`` or ``D`` element of an unknown model
+   * - neither a device that the tool maps nor a subcircuit of the file
+     - an ``X`` instance of an unknown name (``nokit``) or of a kit device
+       that the table below does not hold
+   * - neither a kit device nor a ``.model``, or not a MOS (bipolar, diode)
+       model
+     - an ``M``, ``Q`` or ``D`` element of an unknown model, or of a model of
+       another type
    * - an element that the tool does not read
      - a dependent source, switch or transmission line
-   * - too few nets, or a net count that differs from the ports
-     - a device or instance line that is short
-   * - written twice, defined twice, has no ``.ends``
-     - a repeated device or subcircuit, or a file cut off
+   * - too few nets, or a net count that differs from the ports or terminals
+     - a device or instance line that is short, or a kit device with a net
+       more or less than its terminals
+   * - written twice, defined twice, names a port twice
+     - a repeated device, subcircuit or port
+   * - has no ``.ends``, ``.endc`` or ``.endl``, ``.ends`` outside a
+       subcircuit, a continuation line with nothing to continue
+     - a file cut off or garbled
+   * - a ``.subckt`` inside ``.subckt``
+     - a nested definition, which the tool does not read
+   * - instantiates itself, includes itself
+     - a recursive subcircuit or ``.include``
+   * - holds no circuit
+     - an empty file, or one whose every subcircuit is instantiated
    * - several top subcircuits
      - no ``--subckt`` where the file holds more than one top
    * - no schematic device, or schematic devices that disagree
@@ -143,7 +159,8 @@ and weight are merged into one edge that keeps every device, so fingers and
 units add no loops.
 
 Nets are merged before the edges are made. A net ``NET__anything`` is a piece
-of ``NET`` written by an RC extraction and joins it, so the extractor's
+of ``NET`` written by an RC extraction and joins it (only the last name of an
+instance path is read this way, so an instance ``Xs__1`` is no piece), so the extractor's
 parasitic resistors between pieces become self-edges that no loop can use.
 Nets joined by a voltage source, an inductor or a tap become one node named
 after the member that sorts first. A held net joins ground, and every edge to
@@ -153,9 +170,14 @@ The reader takes ``.subckt`` and ``.ends``, ``+`` continuation lines, full-line
 ``*`` comments, inline comments after ``;``, ``//`` or a ``$`` that follows a
 blank, ``.include``, ``.param``, ``.model``, ``.global``, instance parameters
 written with or without blanks around ``=``, and braces or quotes around
-expressions. The ``.lib``, analysis, output and option cards and
-``.control`` blocks are skipped, and ``.end`` ends the file. As in ngspice, the
-first line of FILE is a title when it is neither a comment nor a card.
+expressions. A ``.lib`` call (file and section) is skipped, because the kit's
+models are known by name, and so is every section that a ``.lib NAME`` line
+opens in an included library. Analysis, output and option cards and
+``.control`` blocks are skipped too, and ``.end`` ends the file. As in
+ngspice, the first line of FILE is a title when it is neither a comment nor a
+card. Where that line holds a kit model name or a parameter, a note on stderr
+says that it was read as the title. A kit device must be given exactly as
+many nets as it has terminals.
 
 Search
 ------
@@ -309,4 +331,6 @@ searched in full, and its cycles of weight 0 count against ``--max-loops``, so
 such a netlist can stop there rather than give a short list. A net whose own name holds ``__`` is read as a piece of the part
 before it. The ``.lib`` card is skipped, so a subcircuit that only a ``.lib``
 section defines is reported as unknown. Dependent sources, switches and
-transmission lines are refused.
+transmission lines are refused, and so are nested subcircuit definitions. A
+schematic with two MOS of the same model, gate and diffusion nets written in
+opposite directions (two switches in parallel) cannot orient an extraction.

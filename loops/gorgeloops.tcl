@@ -10,6 +10,10 @@ namespace eval gorgeloops {
         dantenna diode dpantenna diode schottky_nbl1 diode \
         cap_cmim none cap_rfcmim none \
         ntap1 wire ptap1 wire]
+    variable ports [dict create sg13_lv_nmos 4 sg13_lv_pmos 4 sg13_hv_nmos 4 sg13_hv_pmos 4 \
+        npn13g2 4 npn13g2l 4 npn13g2v 4 npn13g2_5t 5 npn13g2l_5t 5 npn13g2v_5t 5 pnpmpa 3 \
+        rppd 3 rsil 3 rhigh 3 dantenna 2 dpantenna 2 schottky_nbl1 3 \
+        cap_cmim 2 cap_rfcmim 3 ntap1 2 ptap1 2]
     variable terminals [dict create mos {d g s} bipolar {c b e} resistor {a b} \
         diode {a k} wire {a b} none {a b}]
     variable ignored {.option .options .opt .temp .op .dc .tran .ac .noise .tf .sens .pz \
@@ -106,6 +110,16 @@ proc gorgeloops::tokens {text where} {
     return $result
 }
 
+proc gorgeloops::looks_like_device {line} {
+    variable kit
+    foreach word [regexp -all -inline {\S+} [string tolower $line]] {
+        if {[dict exists $kit $word] || [string match *=* $word]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # logical lines of a file: {where text} with comments gone and + lines joined
 proc gorgeloops::logical_lines {path {title 1} {seen {}}} {
     set path [file normalize $path]
@@ -121,21 +135,31 @@ proc gorgeloops::logical_lines {path {title 1} {seen {}}} {
     set result {}
     set number 0
     set control 0
+    set section 0
     foreach line [split $text \n] {
         incr number
         set where "[file tail $path]:$number"
         set line [string trimright $line \r]
-        if {$title && $number == 1 && ![regexp {^\s*[*.+]} $line] && [string trim $line] ne ""} {
+        if {$title && $number == 1 && ![regexp {^\s*[*.]} $line] && [string trim $line] ne ""} {
+            if {[looks_like_device $line]} {
+                puts stderr "gorgeloops: note: $where is read as the title, as ngspice reads it: [string trim $line]"
+            }
             continue
         }
         set trimmed [string trim $line]
         if {$trimmed eq "" || [string index $trimmed 0] eq "*"} {
             continue
         }
-        set lower [string tolower $trimmed]
+        set lower [string tolower [strip_comment $trimmed]]
         if {$control} {
             if {[regexp {^\.endc\M} $lower]} {
                 set control 0
+            }
+            continue
+        }
+        if {$section} {
+            if {[regexp {^\.endl\M} $lower]} {
+                set section 0
             }
             continue
         }
@@ -165,13 +189,28 @@ proc gorgeloops::logical_lines {path {title 1} {seen {}}} {
             if {[file pathtype $name] ne "absolute"} {
                 set name [file join [file dirname $path] $name]
             }
+            if {[file normalize $name] in [list {*}$seen $path]} {
+                fail "$where: [file tail $name] includes itself"
+            }
+            if {![file isfile $name] || ![file readable $name]} {
+                fail "$where: cannot read [file normalize $name]"
+            }
             lappend result {*}[logical_lines $name 0 [list {*}$seen $path]]
+            continue
+        }
+
+        # a section of a model library, read only when a .lib card calls it
+        if {[regexp {^\.lib\s+\S+$} $lower]} {
+            set section 1
             continue
         }
         lappend result [list $where $trimmed]
     }
     if {$control} {
         fail "[file tail $path]: .control has no .endc"
+    }
+    if {$section} {
+        fail "[file tail $path]: a .lib section has no .endl"
     }
     return $result
 }
@@ -275,8 +314,9 @@ proc gorgeloops::choose {netlist name} {
     set used {}
     dict for {subckt body} $subckts {
         foreach element [dict get $body elements] {
-            if {[string match -nocase x* [lindex $element 0]]} {
-                lappend used [lindex [instance_of [lindex $element 1]] 1]
+            set instance [lindex [instance_of [lindex $element 1]] 1]
+            if {[string match -nocase x* [lindex $element 0]] && $instance ne $subckt} {
+                lappend used $instance
             }
         }
     }
@@ -295,6 +335,7 @@ proc gorgeloops::choose {netlist name} {
     fail "[file tail [dict get $netlist path]] has several top subcircuits ([join [lsort $candidates] {, }]), give --subckt"
 }
 
+# class of a kit device or .model card, empty for an unknown name
 proc gorgeloops::known_model {netlist model} {
     variable kit
     set model [string tolower $model]
@@ -302,7 +343,13 @@ proc gorgeloops::known_model {netlist model} {
         return [dict get $kit $model]
     }
     if {[dict exists [dict get $netlist models] $model]} {
-        return model
+        set type [dict get $netlist models $model]
+        foreach {class types} {mos {nmos pmos vdmos} bipolar {npn pnp} diode {d}} {
+            if {$type in $types} {
+                return $class
+            }
+        }
+        return $type
     }
     return ""
 }
@@ -343,6 +390,7 @@ proc gorgeloops::expand {netlist elements map prefix path devicesName stack} {
     upvar 1 $devicesName devices
     variable kit
     variable terminals
+    variable ports
     set globals [dict get $netlist globals]
     set names [dict create]
     foreach element $elements {
@@ -365,23 +413,26 @@ proc gorgeloops::expand {netlist elements map prefix path devicesName stack} {
                 }
                 if {[dict exists $kit $model]} {
                     set class [dict get $kit $model]
+                    if {[llength $nodes] != [dict get $ports $model]} {
+                        fail "$where: $name gives [llength $nodes] nets to $model, which has [dict get $ports $model] terminals"
+                    }
                 } elseif {[dict exists $netlist subckts $model]} {
                     if {$model in $stack} {
                         fail "$where: subcircuit $model instantiates itself"
                     }
-                    set ports [dict get $netlist subckts $model ports]
-                    if {[llength $ports] != [llength $nodes]} {
-                        fail "$where: $name gives [llength $nodes] nets to $model, which has [llength $ports] ports"
+                    set inner_ports [dict get $netlist subckts $model ports]
+                    if {[llength $inner_ports] != [llength $nodes]} {
+                        fail "$where: $name gives [llength $nodes] nets to $model, which has [llength $inner_ports] ports"
                     }
                     set inner [dict create]
-                    foreach port $ports node $nodes {
+                    foreach port $inner_ports node $nodes {
                         dict set inner $port [net $map $prefix $globals $node]
                     }
                     expand $netlist [dict get $netlist subckts $model elements] $inner \
                         [string tolower $device] $device devices [list {*}$stack $model]
                     continue
                 } else {
-                    fail "$where: $name uses $model, which is no kit device and no subcircuit of the file"
+                    fail "$where: $name uses $model, which is neither a device that the tool maps nor a subcircuit of the file"
                 }
             }
             m - q - d {
@@ -403,6 +454,9 @@ proc gorgeloops::expand {netlist elements map prefix path devicesName stack} {
                 set nodes [lrange $words 0 $found-1]
                 set model [string tolower [lindex $words $found]]
                 set class [dict get {m mos q bipolar d diode} $letter]
+                if {[known_model $netlist $model] ne $class} {
+                    fail "$where: $name uses $model, which is not a [dict get {mos MOS bipolar bipolar diode diode} $class] model"
+                }
             }
             r {
                 set nodes [lrange $words 0 1]
@@ -441,8 +495,8 @@ proc gorgeloops::expand {netlist elements map prefix path devicesName stack} {
 # nets
 
 proc gorgeloops::piece_base {net} {
-    if {[regexp {^(.+?)__} $net -> base]} {
-        return $base
+    if {[regexp {^(.*\.)?([^.]+?)__[^.]*$} $net -> path base]} {
+        return $path$base
     }
     return $net
 }
@@ -612,7 +666,7 @@ proc gorgeloops::graph {devices node} {
             if {$from eq "0" || $to eq "0"} {
                 continue
             }
-            dict lappend edges "$from $to $weight" "$kind:$name"
+            dict lappend edges [list $from $to $weight] "$kind:$name"
         }
     }
     set result [dict create]
@@ -643,6 +697,17 @@ proc gorgeloops::circuit {path options} {
             fail "[file tail [dict get $options schematic]] has no subcircuit $name"
         }
         set devices [orient $devices [flatten $reference $name] $held]
+    }
+    if {[dict exists $options fixed]} {
+        set used {}
+        foreach device $devices {
+            lappend used {*}[dict values [lindex $device 2]]
+        }
+        foreach net $held {
+            if {$net ni $used} {
+                puts stderr "gorgeloops: note: the held net $net is on no device"
+            }
+        }
     }
     set node [merge_nets $devices $held]
     return [graph $devices $node]
@@ -825,9 +890,7 @@ proc gorgeloops::unblock {node blockedName holdersName} {
 
 # positive feedback loops of a graph: {nodes weight edges} with edges {from to weight devices}
 proc gorgeloops::positive_loops {edges limit} {
-    if {![string is entier -strict $limit] || $limit < 0} {
-        fail "--max-loops needs a whole number, not $limit"
-    }
+    check_limit $limit
     dict for {key devices} $edges {
         lassign $key from to weight
         foreach node [list $from $to] {
@@ -858,7 +921,7 @@ proc gorgeloops::positive_loops {edges limit} {
         lassign $key from to weight
         if {$from ne $to && $part($from) == $part($to) && [info exists live($part($from))]} {
             dict lappend successors $from $to
-            dict lappend weights "$from $to" $weight
+            dict lappend weights [list $from $to] $weight
         }
     }
     if {![info exists weights]} {
@@ -880,6 +943,12 @@ proc gorgeloops::positive_loops {edges limit} {
     return $result
 }
 
+proc gorgeloops::check_limit {limit} {
+    if {![regexp {^[0-9]+$} $limit]} {
+        fail "--max-loops needs a whole number, not $limit"
+    }
+}
+
 proc gorgeloops::visit {cycle} {
     variable search
     set length [llength $cycle]
@@ -894,7 +963,7 @@ proc gorgeloops::visit {cycle} {
     set choices {}
     set count 1
     for {set i 0} {$i < $length} {incr i} {
-        set pair "[lindex $cycle $i] [lindex $cycle [expr {($i + 1) % $length}]]"
+        set pair [list [lindex $cycle $i] [lindex $cycle [expr {($i + 1) % $length}]]]
         set list [lsort -integer -unique [dict get $search weights $pair]]
         lappend choices $list
         set count [expr {$count * [llength $list]}]
@@ -925,7 +994,7 @@ proc gorgeloops::visit {cycle} {
             set from [lindex $cycle $i]
             set to [lindex $cycle [expr {($i + 1) % $length}]]
             set weight [lindex $combination $i]
-            lappend loop_edges [list $from $to $weight [dict get $search edges "$from $to $weight"]]
+            lappend loop_edges [list $from $to $weight [dict get $search edges [list $from $to $weight]]]
         }
         if {$length == 2} {
             set loop_edges [conduction_filter $loop_edges]
@@ -995,7 +1064,7 @@ proc gorgeloops::format_loops {loops} {
 proc gorgeloops::format_graph {edges} {
     set lines {}
     dict for {key devices} $edges {
-        lappend lines "edge $key [join $devices { }]"
+        lappend lines "edge [join $key { }] [join $devices { }]"
     }
     return [join $lines \n]
 }
@@ -1018,7 +1087,7 @@ proc gorgeloops::read_list {path} {
             if {$index != [llength $headers] + 1 || $total ne ""} {
                 fail "[file tail $path]:$number: loop $index out of order"
             }
-            lappend headers "weight $weight: $nodes"
+            lappend headers "weight $weight: [string map {. _ / _} $nodes]"
         } elseif {[regexp {^  \S+ \S+ weight \d+: \S} $line]} {
             if {![llength $headers] || $total ne ""} {
                 fail "[file tail $path]:$number: an edge outside a loop"
@@ -1081,6 +1150,7 @@ proc gorgeloops::options {arguments allowed} {
     if {[llength $files] != 1} {
         fail "give exactly one netlist"
     }
+    check_limit [dict get $options max-loops]
     dict set options file [lindex $files 0]
     return $options
 }

@@ -91,7 +91,7 @@ test loops_no_ends {
     expect_fails {*no .ends*} [write_case noends.spice "* cut off\n.subckt a VDD VSS n\nR1 n VSS 1k\n"]
 }
 test loops_too_few_nets {
-    expect_fails {*too few nets*} [write_case fewnets.spice "* short line\n.subckt a VDD VSS n\nXM1 n n sg13_lv_nmos\n.ends\n"]
+    expect_fails {*XM1 gives 2 nets*} [write_case fewnets.spice "* short line\n.subckt a VDD VSS n\nXM1 n n sg13_lv_nmos\n.ends\n"]
 }
 test loops_wrong_port_count {
     expect_fails {*ports*} [write_case ports.spice "* port count\n.subckt leaf a b\nR1 a b 1k\n.ends\n.subckt a VDD VSS n\nX1 n leaf\n.ends\n"]
@@ -464,5 +464,24 @@ test networkx_dense_graphs {
     }
     if {[lsearch -all -not -exact $counts "positive_loops = 0"] eq ""} {
         error "every graph gave no loop"
+    }
+}
+
+# option values and the hierarchy names of compare
+test max_loops_decimal_only {
+    foreach bad {0x10 1e3 -1 " 5" nokit} {
+        if {![catch {gorgeloops::options [list x.spice --max-loops $bad] {max-loops}} message]} {
+            error "accepted --max-loops '$bad'"
+        }
+    }
+    gorgeloops::options {x.spice --max-loops 0} {max-loops}
+}
+test compare_hierarchy_separators {
+    set dotted "loop 1 weight 2: x1.a x1.b\n  x1.a x1.b weight 1: X1.M1\n  x1.b x1.a weight 1: X1.M2\npositive_loops = 1\n"
+    if {[llength [compare_lists $dotted [string map {x1. x1_} $dotted]]]} {error "x1.a and x1_a differ"}
+}
+test pieces_only_in_the_last_name {
+    foreach {net base} {vss__3 vss x1.vss__a_3#n2 x1.vss xs__1.n xs__1.n a__b.c__d a__b.c} {
+        if {[gorgeloops::piece_base $net] ne $base} {error "$net gives [gorgeloops::piece_base $net]"}
     }
 }
