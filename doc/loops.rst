@@ -278,7 +278,8 @@ edge list that the tool wrote for it, each as a whole process, three times,
 and checks that the two give the same loop headers. The edge list is written
 beforehand and is not timed, so networkx is spared the reading of SPICE. The
 table gives the medians of the last of five runs made on 2026-12-25 on the
-sources of commit 00a4b41, on an 8-core machine.
+sources of commit 3e55f08, on an 8-core machine with no other job of the
+project running.
 
 .. list-table::
    :header-rows: 1
@@ -292,36 +293,36 @@ sources of commit 00a4b41, on an 8-core machine.
    * - beta, 83 cells
      - 996
      - 664
-     - 0.168
-     - 0.391
-     - 0.42
+     - 0.128
+     - 0.476
+     - 0.26
    * - beta, 833 cells
      - 9,996
      - 6,664
-     - 1.155
-     - 1.074
-     - 1.07
+     - 1.838
+     - 1.339
+     - 1.37
    * - chain, 250 stages
      - 1,001
      - 0
-     - 0.042
-     - 0.271
-     - 0.15
+     - 0.068
+     - 0.296
+     - 0.23
    * - chain, 2,500 stages
      - 10,001
      - 0
-     - 0.490
-     - 0.404
-     - 1.21
+     - 0.847
+     - 0.455
+     - 1.86
 
-Over the five runs the ratio of the beta netlists lay between 0.35 and 0.52
-at 1,000 devices and between 0.98 and 1.35 at 10,000, and that of the chains
-between 0.15 and 0.23 and between 1.11 and 1.42. The machine's load moves it
-by about a third. At 1,000
-devices most of networkx's time is the start of Python and networkx. At 10,000
-devices the tool is up to 1.4 times slower. About 0.4 s of its time there goes
-to reading, flattening and merging the SPICE text, which networkx never does,
-and the search itself is interpreted Tcl.
+Over the five runs the ratio of the beta netlists lay between 0.26 and 0.40
+at 1,000 devices and between 1.09 and 1.78 at 10,000, and that of the chains
+between 0.18 and 0.25 and between 1.46 and 1.86. The same process timed twice
+can differ by a factor of 2 on this machine, so only the order of the ratio
+is firm. At 1,000 devices most of networkx's time is the start of Python and
+networkx. At 10,000 devices the tool is up to 1.9 times slower. About 0.4 s of
+its time there goes to reading, flattening and merging the SPICE text, which
+networkx never does, and the search itself is interpreted Tcl.
 
 Limits
 ------
