@@ -320,9 +320,10 @@ at 1,000 devices and between 1.09 and 1.78 at 10,000, and that of the chains
 between 0.18 and 0.25 and between 1.46 and 1.86. The same process timed twice
 can differ by a factor of 2 on this machine, so only the order of the ratio
 is firm. At 1,000 devices most of networkx's time is the start of Python and
-networkx. At 10,000 devices the tool is up to 1.9 times slower. About 0.4 s of
-its time there goes to reading, flattening and merging the SPICE text, which
-networkx never does, and the search itself is interpreted Tcl.
+networkx. At 10,000 devices the tool is up to 1.9 times slower. Timed step by
+step, 0.3 to 0.6 s of its time there goes to reading, flattening and merging
+the SPICE text, which networkx never does, and the search itself is
+interpreted Tcl.
 
 Limits
 ------
