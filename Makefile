@@ -15,7 +15,7 @@ LIBRARY = $(wildcard lib/gorgebias/*.tcl)
 export PDK_ROOT PYTHON_EXE
 export OMP_NUM_THREADS = 1
 
-.PHONY: all layout schematics netlist test unit loops bench-loops signoff study clean
+.PHONY: all layout schematics netlist test unit loops bench-loops signoff study plots clean
 
 all: layout netlist signoff
 
@@ -65,10 +65,13 @@ signoff: layout schematics
 		signoff run signoff/$$config.toml || exit 1; \
 	done
 
-# start-up study of ref10u, outside CI: the opened loop and the ramp without start-up
+# ref10u without its start-up, outside CI: the supply ramp and the return map at nine points
 study: schematics
-	tclsh benches/ref10u/study.tcl map
-	tclsh benches/ref10u/study.tcl nostartup
+	tclsh benches/ref10u/study.tcl
+
+# return maps of ref10u at tt, 27 C and slow, -40 C, outside CI
+plots: schematics
+	bash benches/ref10u/plots.sh
 
 clean:
 	rm -rf build

@@ -18,6 +18,7 @@ Use
    tclsh loops/gorgeloops.tcl loops FILE [--subckt NAME] [--schematic FILE] [--fixed NETS] [--max-loops N]
    tclsh loops/gorgeloops.tcl graph FILE [same options]
    tclsh loops/gorgeloops.tcl compare EXPECTED ACTUAL
+   tclsh loops/gorgeloops.tcl returnmap FILE --subckt NAME [options below, under Return map]
 
 .. list-table::
    :header-rows: 1
@@ -266,6 +267,95 @@ again with networkx's ``simple_cycles`` and the same weight and conduction
 rules. The unit tests compare its loop headers with the tool's for ``ref10u``,
 its copy without start-up, every case, and six dense graphs of seven nodes
 whose edges, weights and kinds are drawn from a fixed sequence.
+
+Return map
+----------
+
+.. code-block:: sh
+
+   tclsh loops/gorgeloops.tcl returnmap [FILE] --subckt NAME [--schematic FILE] [--header FILE]
+       [--hold NET=VALUE ...] [--design VALUE] [--dir DIR] [--fixed NETS] [--max-loops N]
+
+``returnmap`` breaks the positive loops of a subcircuit and sweeps the break,
+after the thesis on operating-point uniqueness (sections 4.1 and 4.2). A node
+can be a break node only if every positive loop through it leaves it through
+an edge whose devices all have their gate or base there and are not
+diode-connected. Those gate and base terminals, and only those, move to a new
+node N'' driven by Vx. Every other terminal stays on the break node N', which
+a current-controlled current source loads with the current drawn from Vx. The
+gate of a mirror diode closed through its own cascode therefore stays on N'.
+Break nodes are taken until every loop is open, each time the node on the
+most loops not yet open, the name that sorts first among equals. In
+``ref10u`` the node is ``pg``, and the gates of MP1 and MP4 move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Meaning
+   * - ``FILE``
+     - The netlist, by default ``$SIGNOFF_NETLIST``. It must be flat where a
+       break node is, because the moved terminals are rewritten in its lines.
+   * - ``--header FILE``
+     - ``.lib`` lines, ``.temp`` and ``.param vdd``, by default
+       ``$SIGNOFF_HEADER``. The sweep runs from 0 to this vdd.
+   * - ``--hold NET=VALUE``
+     - A port held by a source, repeated. VDD is held at ``vdd`` and VSS at 0
+       unless given. A value that is not a number is a parameter expression
+       (``vdd``). The held ports are the held nets of the graph unless
+       ``--fixed`` is given.
+   * - ``--design VALUE``
+     - The designed voltage of the first break node (``vdd-1.1``), which
+       picks ``op_v`` among several stable crossings. Without it the lowest
+       is taken.
+   * - ``--dir DIR``
+     - Run folder, by default ``$SIGNOFF_DIR``, else ``returnmap_NAME``.
+
+One break node is swept with ``.dc Vx 0 vdd 1m`` and ``wrdata``, at
+``reltol=1e-5`` and ``vntol=1e-8``. A crossing is a sign change of V1 - Vx
+between two points, placed by linear interpolation, or an end of the sweep
+within 1 mV of the diagonal. Sign changes within 5 mV of each other are one
+crossing, whose slope is fitted over the group and 5 mV beyond it, and it is
+stable where the slope is below 1. ``gap_mv`` is the least distance of V1 from
+Vx outside 50 mV of every crossing.
+
+Two break nodes are swept together, Vx2 in 20 mV steps and Vx1 in 2 mV steps.
+Along each row the zeros of V1 - Vx1 are found, and where V2 - Vx2 changes
+sign between rows along a zero, a crossing lies between them. A second sweep
+of 1 mV steps over 20 mV around it places the crossing on the grid point
+nearest to returning both inputs, and gives the slope matrix J there by
+differences of one step. A crossing is stable for any node capacitance where
+J11 < 1, J22 < 1 and det(I - J) > 0, a saddle where det(I - J) < 0, and
+otherwise it is decided by the transients below. ``gap_mv`` is then the least
+of max(abs(V1 - Vx1), abs(V2 - Vx2)) over the coarse grid, outside 50 mV of
+every crossing on both axes.
+
+Every stable or undecided crossing is simulated again as a closed loop: two
+transients of 5 us with Gear integration, started with each break node 20 mV
+above and 20 mV below it (kept inside 0 to vdd) through ``.ic``. A stable
+crossing must be reached again within 10 mV by both, or the run fails. An
+undecided crossing counts as stable where both return.
+
+The sweep and the transients converge at some corners only with a shunt from
+every node to ground. Each deck is run first with 1e15 Ohm and, where that
+fails, with 1e12 Ohm, and the output names the shunt used. A shunt of R
+leaks V/R from every node (3 pA at 3 V for 1e12 Ohm), which moves a map whose
+currents are that small: without its start-up, the dead state of ``ref10u``
+carries currents of that order.
+
+The tool prints the break nodes with their moved devices, each crossing, and
+then ``crossings``, ``stable_crossings``, ``op_v`` (the stable crossing
+nearest ``--design``, for the first break node) and ``gap_mv``. It exits
+non-zero, with no figures, where the netlist has no positive loop, a break
+node moves nothing, a loop is left that no break node opens, three or more
+break nodes are needed, the map is flat (slope under 0.01 over the whole
+sweep), ngspice fails at both shunts, a ``wrdata`` line is garbled, or a
+closed loop does not start where it was set or does not return to a stable
+crossing.
+
+As the ``returnmap`` bench of ``signoff/ref10u.toml`` it runs with
+``--schematic build/netlist/ref10u.spice``, EN held at vdd, IOUT at 1.0 V and
+``--design vdd-1.1``, at every corner, temperature and mismatch sample.
 
 Benchmark
 ---------

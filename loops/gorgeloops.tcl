@@ -21,6 +21,7 @@ namespace eval gorgeloops {
         .title .lib .endl .param .params}
     variable held_default {vdd vss en iout}
     variable max_default 100000
+    variable shunts {1e15 1e12}
     variable conduction {channel diode resistive}
 }
 
@@ -1125,9 +1126,753 @@ proc gorgeloops::compare {expected actual} {
     return $lines
 }
 
+# break nodes
+
+# break nodes until every loop is open: {node devices} with the devices whose
+# gate or base moves to the new node
+proc gorgeloops::break_nodes {loops edges} {
+    set open {}
+    for {set index 0} {$index < [llength $loops]} {incr index} {
+        lappend open $index
+    }
+    set breaks {}
+    while {[llength $open]} {
+        array unset through
+        array unset closed
+        array unset moved
+        foreach index $open {
+            foreach edge [lindex $loops $index 2] {
+                lassign $edge from to weight
+                lappend through($from) $index
+                foreach device [dict get $edges [list $from $to $weight]] {
+                    set colon [string first : $device]
+                    if {[string range $device 0 $colon-1] eq "control"} {
+                        lappend moved($from) [string range $device $colon+1 end]
+                    } else {
+                        set closed($from) 1
+                    }
+                }
+            }
+        }
+
+        # the node on most loops, the name first among equals
+        set best ""
+        foreach node [lsort [array names through]] {
+            if {![info exists closed($node)] && ($best eq "" || [llength $through($node)] > [llength $through($best)])} {
+                set best $node
+            }
+        }
+        if {$best eq ""} {
+            set left {}
+            foreach index $open {
+                lappend left "weight [lindex $loops $index 1]: [join [lindex $loops $index 0] { }]"
+            }
+            fail "no break node opens these loops: [join $left {; }]"
+        }
+        lappend breaks [list $best [lsort -unique $moved($best)]]
+        set still {}
+        foreach index $open {
+            if {$index ni $through($best)} {
+                lappend still $index
+            }
+        }
+        set open $still
+    }
+    return $breaks
+}
+
+# map judgement
+
+# points {vx v1} of a map written by wrdata
+proc gorgeloops::map_read {path} {
+    if {[catch {open $path} handle]} {
+        fail "no map $path"
+    }
+    set points {}
+    set number 0
+    foreach line [split [read $handle] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]] || ![string is double -strict [lindex $words 1]]} {
+            close $handle
+            fail "unparsed line [file tail $path]:$number: $line"
+        }
+        lappend points $words
+    }
+    close $handle
+    if {[llength $points] < 3} {
+        fail "[file tail $path] holds [llength $points] points"
+    }
+    return $points
+}
+
+# slope of V1 over Vx by least squares on the points within width of x
+proc gorgeloops::map_slope {points x width} {
+    set n 0
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach point $points {
+        lassign $point vx v1
+        if {abs($vx - $x) <= $width} {
+            incr n
+            set sx [expr {$sx + $vx}]
+            set sy [expr {$sy + $v1}]
+            set sxx [expr {$sxx + $vx * $vx}]
+            set sxy [expr {$sxy + $vx * $v1}]
+        }
+    }
+    set denominator [expr {$n * $sxx - $sx * $sx}]
+    if {$n < 2 || $denominator == 0} {
+        fail "no slope at $x"
+    }
+    return [expr {($n * $sxy - $sx * $sy) / $denominator}]
+}
+
+# crossings {{vx slope} ...}, stable count and gap_mv of a one-node map
+proc gorgeloops::map_judge {points} {
+    set points [lsort -real -index 0 $points]
+
+    # a map that never moves means that nothing was broken
+    set steepest 0.0
+    set previous {}
+    foreach point $points {
+        if {$previous ne "" && [lindex $point 0] > [lindex $previous 0]} {
+            set slope [expr {abs(([lindex $point 1] - [lindex $previous 1]) / ([lindex $point 0] - [lindex $previous 0]))}]
+            if {$slope > $steepest} {
+                set steepest $slope
+            }
+        }
+        set previous $point
+    }
+    if {$steepest < 0.01} {
+        fail "the map is flat (slope under 0.01 over the whole sweep), so the break node moves nothing"
+    }
+
+    set changes {}
+    set previous {}
+    foreach point $points {
+        lassign $point vx v1
+        set difference [expr {$v1 - $vx}]
+        if {$previous ne ""} {
+            lassign $previous px pd
+            if {($pd < 0) != ($difference < 0)} {
+                lappend changes [expr {$px + ($vx - $px) * $pd / ($pd - $difference)}]
+            }
+        }
+        set previous [list $vx $difference]
+    }
+
+    # ends of the sweep within 1 mV of the diagonal count too, and the grouping
+    # below merges such an end with a sign change beside it
+    foreach end [list [lindex $points 0] [lindex $points end]] {
+        lassign $end vx v1
+        if {abs($v1 - $vx) < 1e-3} {
+            lappend changes $vx
+        }
+    }
+    set changes [lsort -real $changes]
+
+    # sign changes within 5 mV of each other are one crossing
+    set groups {}
+    foreach x $changes {
+        if {[llength $groups] && $x - [lindex $groups end end] <= 5e-3} {
+            lset groups end end+1 $x
+        } else {
+            lappend groups [list $x]
+        }
+    }
+    set crossings {}
+    set stable 0
+    foreach group $groups {
+        set low [lindex $group 0]
+        set high [lindex $group end]
+        set centre [expr {($low + $high) / 2.0}]
+        set slope [map_slope $points $centre [expr {($high - $low) / 2.0 + 5e-3}]]
+        lappend crossings [list $centre $slope]
+        if {$slope < 1} {
+            incr stable
+        }
+    }
+
+    set gap ""
+    foreach point $points {
+        lassign $point vx v1
+        set near 0
+        foreach crossing $crossings {
+            if {abs($vx - [lindex $crossing 0]) <= 0.05} {
+                set near 1
+            }
+        }
+        if {!$near && ($gap eq "" || abs($v1 - $vx) < $gap)} {
+            set gap [expr {abs($v1 - $vx)}]
+        }
+    }
+    if {$gap eq ""} {
+        fail "every point lies within 50 mV of a crossing"
+    }
+    return [dict create crossings $crossings stable $stable gap_mv [expr {$gap * 1000}]]
+}
+
+# stable for any node capacitance, a saddle, or left to the transients
+proc gorgeloops::classify {j11 j12 j21 j22} {
+    set determinant [expr {(1 - $j11) * (1 - $j22) - $j12 * $j21}]
+    if {$determinant < 0} {
+        return saddle
+    }
+    if {$j11 < 1 && $j22 < 1 && $determinant > 0} {
+        return stable
+    }
+    return undecided
+}
+
+# the stable crossing nearest the designed point, or the lowest without one
+proc gorgeloops::nearest {places design} {
+    set best ""
+    foreach place [lsort -real $places] {
+        if {$best eq "" || ($design ne "" && abs($place - $design) < abs($best - $design))} {
+            set best $place
+        }
+    }
+    return $best
+}
+
+# simulation
+
+# the netlist with the moved terminals on gorge_x1 (and gorge_x2), the new
+# nodes and the break nodes added to the ports of the subcircuit
+proc gorgeloops::open_netlist {path subckt breaks output} {
+    set moved [dict create]
+    set extra {}
+    set number 0
+    foreach item $breaks {
+        lassign $item node devices
+        incr number
+        if {[string first . $node] >= 0} {
+            fail "break node $node lies inside an instance; give a flat netlist"
+        }
+        foreach device $devices {
+            if {[string first . $device] >= 0} {
+                fail "break node $node moves the gate of $device, inside an instance; give a flat netlist"
+            }
+            dict set moved [string tolower $device] gorge_x$number
+        }
+        lappend extra gorge_x$number $node
+    }
+
+    set lines {}
+    set inside 0
+    set done {}
+    foreach item [logical_lines $path] {
+        lassign $item where text
+        set words [tokens $text $where]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq $subckt} {
+            set inside 1
+            set ports [lmap word [lrange $words 2 end] {string tolower $word}]
+            set added {}
+            foreach {new node} $extra {
+                lappend added $new
+                if {$node ni $ports && $node ni $added} {
+                    lappend added $node
+                }
+            }
+            set text "[join $words { }] [join $added { }]"
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [dict exists $moved $first]} {
+            set text [join [lreplace $words 2 2 [dict get $moved $first]] " "]
+            lappend done $first
+        }
+        lappend lines $text
+    }
+    if {[llength [lsort -unique $done]] != [dict size $moved]} {
+        fail "not every moved device was found in subcircuit $subckt"
+    }
+    set handle [open $output w]
+    puts $handle "* $subckt opened at [join [lmap item $breaks {lindex $item 0}] { and }], written by gorgeloops.tcl"
+    puts $handle [join $lines \n]
+    close $handle
+    return $added
+}
+
+# vdd of a header, from its .param line
+proc gorgeloops::header_vdd {header} {
+    if {[catch {open $header} handle]} {
+        fail "cannot read the header $header"
+    }
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase -line {^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$} $text -> vdd] || ![string is double -strict $vdd]} {
+        fail "the header $header sets no .param vdd"
+    }
+    return $vdd
+}
+
+# top-level instance of the cell with every port held or left on its own net
+proc gorgeloops::instance_lines {cell ports holds} {
+    set nets {}
+    set sources {}
+    foreach port $ports {
+        set key [string tolower $port]
+        if {[dict exists $holds $key]} {
+            set value [dict get $holds $key]
+            if {$value eq "0"} {
+                lappend nets 0
+            } else {
+                lappend nets gorge_hold_$key
+                set shown [expr {[string is double -strict $value] ? $value : "{$value}"}]
+                lappend sources "VHOLD_$key gorge_hold_$key 0 $shown"
+            }
+        } else {
+            lappend nets gorge_port_$key
+        }
+    }
+    return [list "XDUT [join $nets { }] $cell" {*}$sources]
+}
+
+proc gorgeloops::run_ngspice {folder deck} {
+    set log [file rootname $deck].log
+    if {![info exists ::env(SPICE_USERINIT_DIR)]} {
+        set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+        if {![file exists [file join $folder .spiceinit]]} {
+            file copy -force $init [file join $folder .spiceinit]
+            set handle [open [file join $folder .spiceinit] a]
+            puts $handle "set num_threads=1"
+            close $handle
+        }
+        set ::env(PDK) ihp-sg13g2
+    }
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    set code [catch {exec ngspice -b $deck > $log 2>@1}]
+    cd $here
+    set handle [open [file join $folder $log]]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line -nocase {^\s*(error|fatal)\M.*$|timestep too small.*$|simulation\(s\) aborted.*$|no such command.*$|unable to open.*$} $text found]} {
+        fail "ngspice failed in [file join $folder $deck]: [string trim $found]"
+    }
+    if {$code} {
+        fail "ngspice exited with an error in [file join $folder $deck], see $log"
+    }
+    return $text
+}
+
+# points {x1 x2 v1 v2} of a nested sweep written by wrdata
+proc gorgeloops::grid_read {path} {
+    if {[catch {open $path} handle]} {
+        fail "no map $path"
+    }
+    set points {}
+    set number 0
+    set row 0
+    set last ""
+    foreach line [split [read $handle] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 4 || [lsearch -not -regexp $words {^[-+0-9.eE]+$}] >= 0
+                || ![string is double -strict [lindex $words 0]] || ![string is double -strict [lindex $words 1]]
+                || ![string is double -strict [lindex $words 3]]} {
+            close $handle
+            fail "unparsed line [file tail $path]:$number: $line"
+        }
+        lassign $words x1 v1 - v2
+        if {$last ne "" && $x1 < $last} {
+            incr row
+        }
+        set last $x1
+        lappend points [list $x1 $row $v1 $v2]
+    }
+    close $handle
+    if {[llength $points] < 9} {
+        fail "[file tail $path] holds [llength $points] points"
+    }
+    return $points
+}
+
+# approximate crossings of a two-node map: zeros of v1 - x1 along each row,
+# followed from row to row until v2 - x2 changes sign
+proc gorgeloops::grid_crossings {points step2} {
+    set rows {}
+    foreach point $points {
+        dict lappend rows [lindex $point 1] $point
+    }
+    set zeros [dict create]
+    dict for {row list} $rows {
+        set x2 [expr {$row * $step2}]
+        set found {}
+        set previous {}
+        foreach point $list {
+            lassign $point x1 - v1 v2
+            set f [expr {$v1 - $x1}]
+            if {$previous ne ""} {
+                lassign $previous px pf pv2
+                if {($pf < 0) != ($f < 0)} {
+                    set t [expr {$pf / ($pf - $f)}]
+                    set zx [expr {$px + ($x1 - $px) * $t}]
+                    set zv2 [expr {$pv2 + ($v2 - $pv2) * $t}]
+                    lappend found [list $zx [expr {$zv2 - $x2}]]
+                }
+            }
+            set previous [list $x1 $f $v2]
+        }
+        dict set zeros $row $found
+    }
+    set crossings {}
+    set rows [lsort -integer [dict keys $zeros]]
+    foreach row [lrange $rows 0 end-1] next [lrange $rows 1 end] {
+        set here [dict get $zeros $row]
+        set there [dict get $zeros $next]
+        if {[llength $here] != [llength $there]} {
+            continue
+        }
+        foreach a $here b $there {
+            lassign $a ax ag
+            lassign $b bx bg
+            if {($ag < 0) != ($bg < 0)} {
+                set t [expr {$ag / ($ag - $bg)}]
+                lappend crossings [list [expr {$ax + ($bx - $ax) * $t}] [expr {($row + $t) * $step2}]]
+            }
+        }
+    }
+    return $crossings
+}
+
+# the point of a local grid (rows start at x2 = origin) nearest to returning
+# both inputs, and the slope matrix there by differences over one step
+proc gorgeloops::grid_place {points origin step} {
+    set best ""
+    foreach point $points {
+        lassign $point x1 row v1 v2
+        set column [expr {int(round(($x1 - [lindex $points 0 0]) / $step))}]
+        set at($column,$row) [list $x1 [expr {$origin + $row * $step}] $v1 $v2]
+        set distance [expr {max(abs($v1 - $x1), abs($v2 - ($origin + $row * $step)))}]
+        if {$best eq "" || $distance < $best} {
+            set best $distance
+            set place [list $column $row]
+        }
+    }
+    lassign $place column row
+    set slopes {}
+    foreach {dc dr} {1 0 0 1} {
+        set low [list [expr {$column - $dc}] [expr {$row - $dr}]]
+        set high [list [expr {$column + $dc}] [expr {$row + $dr}]]
+        if {![info exists at([join $low ,])]} {
+            set low $place
+        }
+        if {![info exists at([join $high ,])]} {
+            set high $place
+        }
+        if {$low eq $high} {
+            fail "the local grid near the crossing has no neighbour for a slope"
+        }
+        set a $at([join $low ,])
+        set b $at([join $high ,])
+        set run [expr {$dc ? [lindex $b 0] - [lindex $a 0] : [lindex $b 1] - [lindex $a 1]}]
+        lappend slopes [expr {([lindex $b 2] - [lindex $a 2]) / $run}] [expr {([lindex $b 3] - [lindex $a 3]) / $run}]
+    }
+    lassign $slopes j11 j21 j12 j22
+    lassign $at($column,$row) x1 x2
+    return [list $x1 $x2 $j11 $j12 $j21 $j22]
+}
+
+proc gorgeloops::write_file {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
+# A deck whose first operating point or sweep fails is run again with a
+# smaller shunt to ground on every node. The shunt leaks V/R from each node, so
+# the largest that converges is kept and named in the output.
+proc gorgeloops::run_shunted {folder deck lines} {
+    variable shunts
+    foreach shunt $shunts {
+        write_file [file join $folder $deck] [string map [list @SHUNT@ $shunt] [join $lines \n]]
+        if {![catch {run_ngspice $folder $deck} text]} {
+            puts "$deck converged with rshunt $shunt ohm"
+            return $text
+        }
+    }
+    fail $text
+}
+
+# closed-loop transients from 20 mV above and below each crossing, kept
+# inside 0 to vdd: 1 where both runs end within 10 mV of it on every node
+proc gorgeloops::confirm {folder header netlist cell ports holds nodes crossings vdd} {
+    set lines [list "* closed loop of $cell from both sides of each crossing, written by gorgeloops.tcl" \
+        ".include $header" ".include $netlist" {*}[instance_lines $cell $ports $holds]]
+    set probes {}
+    set number 0
+    foreach node $nodes {
+        incr number
+        set probe [expr {$node in [lmap port $ports {string tolower $port}] ? "gorge_port_$node" : "xdut.$node"}]
+        lappend probes "v($probe)"
+        lappend lines ".param start$number=0" ".ic v($probe)={start$number}"
+    }
+    lappend lines ".option method=gear reltol=1e-5 vntol=1e-8 rshunt=@SHUNT@" ".control"
+    set run 0
+    set wanted [dict create]
+    foreach crossing $crossings {
+        foreach side {1 -1} {
+            incr run
+            set index 0
+            foreach place $crossing probe $probes {
+                incr index
+                set start [expr {min($vdd, max(0.0, $place + 0.02 * $side))}]
+                dict set wanted $run $index $start
+                lappend lines "alterparam start$index = $start"
+            }
+            lappend lines "reset" "tran 2n 5u 0 5n"
+            set index 0
+            foreach probe $probes {
+                incr index
+                lappend lines "let first = $probe\[0\]" "echo \"start_${run}_$index = \$&first\"" \
+                    "let last = $probe\[length($probe) - 1\]" "echo \"end_${run}_$index = \$&last\""
+            }
+            lappend lines "destroy all"
+        }
+    }
+    lappend lines ".endc" ".end"
+    set text [run_shunted $folder closed.sp $lines]
+
+    set results {}
+    set run 0
+    foreach crossing $crossings {
+        set back 1
+        foreach side {1 -1} {
+            incr run
+            set index 0
+            foreach place $crossing {
+                incr index
+                foreach name {start end} {
+                    if {![regexp -line "^${name}_${run}_$index = (\\S+)" $text -> value($name)] || ![string is double -strict $value($name)]} {
+                        fail "the closed-loop run $run printed no $name value"
+                    }
+                }
+                if {abs($value(start) - [dict get $wanted $run $index]) > 0.002} {
+                    fail "the closed-loop run $run started at $value(start) V, not at [dict get $wanted $run $index] V"
+                }
+                if {abs($value(end) - $place) > 0.01} {
+                    set back 0
+                }
+            }
+        }
+        lappend results $back
+    }
+    return $results
+}
+
+proc gorgeloops::returnmap {options} {
+    variable held_default
+
+    # inputs, from the sign-off command where it runs one
+    foreach {key variable} {file SIGNOFF_NETLIST header SIGNOFF_HEADER dir SIGNOFF_DIR} {
+        if {![dict exists $options $key] && [info exists ::env($variable)]} {
+            dict set options $key $::env($variable)
+        }
+    }
+    foreach key {file header subckt} {
+        if {![dict exists $options $key]} {
+            fail "returnmap needs [dict get {file "a netlist" header "--header" subckt "--subckt"} $key]"
+        }
+    }
+    set cell [string tolower [dict get $options subckt]]
+    set folder [file normalize [expr {[dict exists $options dir] ? [dict get $options dir] : "returnmap_$cell"}]]
+    file mkdir $folder
+    set header [file normalize [dict get $options header]]
+    set netlist [file normalize [dict get $options file]]
+    set vdd [header_vdd $header]
+    set holds [dict create vdd vdd vss 0]
+    foreach hold [expr {[dict exists $options hold] ? [dict get $options hold] : {}}] {
+        if {![regexp {^([^=]+)=(.+)$} $hold -> net value]} {
+            fail "--hold needs NET=VALUE, not $hold"
+        }
+        dict set holds [string tolower $net] $value
+    }
+    if {![dict exists $options fixed]} {
+        dict set options fixed [join [dict keys $holds] ,]
+    }
+
+    # loops and break nodes
+    set edges [circuit $netlist $options]
+    set loops [positive_loops $edges [dict get $options max-loops]]
+    if {![llength $loops]} {
+        fail "$cell has no positive loop, so there is nothing to break"
+    }
+    set breaks [break_nodes $loops $edges]
+    if {[llength $breaks] > 2} {
+        fail "$cell needs [llength $breaks] break nodes ([join [lmap item $breaks {lindex $item 0}] {, }]), and a map of three or more is not proven"
+    }
+    foreach item $breaks {
+        lassign $item node devices
+        if {![llength $devices]} {
+            fail "break node $node moves no terminal"
+        }
+        puts "break node $node: [join $devices { }]"
+    }
+    set nodes [lmap item $breaks {lindex $item 0}]
+
+    # the opened netlist and its sweep
+    set ports [dict get [parse $netlist] subckts $cell ports]
+    set added [open_netlist $netlist $cell $breaks [file join $folder open.spice]]
+    set top_ports $ports
+    set number 0
+    foreach node $nodes {
+        incr number
+        lappend top_ports gorge_x$number
+        if {$node ni $ports} {
+            lappend top_ports $node
+        }
+    }
+    set instance [instance_lines $cell $top_ports $holds]
+    set instance [string map [list gorge_port_gorge_x gorge_x] $instance]
+    set probes {}
+    foreach node $nodes {
+        lappend probes "v(gorge_port_$node)"
+    }
+    set lines [list "* return map of $cell opened at [join $nodes { and }], written by gorgeloops.tcl" \
+        ".include $header" ".include [file join $folder open.spice]" {*}$instance]
+    set number 0
+    foreach node $nodes {
+        incr number
+        lappend lines "VX$number gorge_x$number 0 0" "FX$number gorge_port_$node 0 VX$number -1"
+    }
+    lappend lines ".option reltol=1e-5 vntol=1e-8 rshunt=@SHUNT@"
+    set base $lines
+    lappend lines ".control"
+    if {[llength $nodes] == 1} {
+        lappend lines "dc vx1 0 $vdd 0.001" "wrdata map.txt [join $probes { }]" ".endc" ".end"
+    } else {
+        lappend lines "dc vx1 0 $vdd 0.002 vx2 0 $vdd 0.02" "wrdata map.txt [join $probes { }]" ".endc" ".end"
+    }
+    run_shunted $folder map.sp $lines
+
+    if {[llength $nodes] == 1} {
+        set judged [map_judge [map_read [file join $folder map.txt]]]
+        set crossings {}
+        set kinds {}
+        foreach crossing [dict get $judged crossings] {
+            lassign $crossing place slope
+            lappend crossings [list $place]
+            lappend kinds [expr {$slope < 1 ? "stable" : "unstable"}]
+            puts [format "crossing %.4f V, slope %.3f" $place $slope]
+        }
+        set gap [dict get $judged gap_mv]
+    } else {
+        lassign [two_node_map $folder $base $probes $vdd] crossings kinds gap
+    }
+
+    # stable crossings are confirmed, undecided ones decided, by closed-loop transients
+    set checked {}
+    foreach crossing $crossings kind $kinds {
+        if {$kind in {stable undecided}} {
+            lappend checked $crossing
+        }
+    }
+    set stable {}
+    if {[llength $checked]} {
+        set back [confirm $folder $header $netlist $cell $ports $holds $nodes $checked $vdd]
+        set index 0
+        foreach crossing $crossings kind $kinds {
+            if {$kind ni {stable undecided}} {
+                continue
+            }
+            set returned [lindex $back $index]
+            incr index
+            if {$kind eq "stable" && !$returned} {
+                fail "the closed loop did not return to the stable crossing at [join $crossing {, }] V"
+            }
+            if {$returned} {
+                lappend stable [lindex $crossing 0]
+            }
+        }
+    }
+
+    puts "crossings = [llength $crossings]"
+    puts "stable_crossings = [llength $stable]"
+    if {[llength $stable]} {
+        set design ""
+        if {[dict exists $options design]} {
+            set design [expr [string map [list vdd $vdd] [dict get $options design]]]
+        }
+        puts [format "op_v = %.4f" [nearest $stable $design]]
+    }
+    puts [format "gap_mv = %.2f" $gap]
+}
+
+# crossings, their kinds and gap_mv of a map with two break nodes
+proc gorgeloops::two_node_map {folder base probes vdd} {
+    set coarse [grid_read [file join $folder map.txt]]
+    set guesses [grid_crossings $coarse 0.02]
+
+    # each guess placed by a local sweep of 1 mV steps
+    set lines [list {*}$base ".control"]
+    set windows {}
+    set number 0
+    foreach guess $guesses {
+        incr number
+        set window {}
+        foreach value $guess {
+            set low [expr {max(0.0, round($value * 1000 - 10) / 1000.0)}]
+            set high [expr {min($vdd, round($value * 1000 + 10) / 1000.0)}]
+            lappend window $low $high
+        }
+        lassign $window low1 high1 low2 high2
+        lappend windows $low2
+        lappend lines "dc vx1 $low1 $high1 0.001 vx2 $low2 $high2 0.001" "wrdata local$number.txt [join $probes { }]"
+    }
+    lappend lines ".endc" ".end"
+    set crossings {}
+    set kinds {}
+    if {[llength $guesses]} {
+        run_shunted $folder local.sp $lines
+        set number 0
+        foreach low2 $windows {
+            incr number
+            lassign [grid_place [grid_read [file join $folder local$number.txt]] $low2 0.001] c1 c2 j11 j12 j21 j22
+            set place [list [expr {round($c1 * 1000) / 1000.0}] [expr {round($c2 * 1000) / 1000.0}]]
+            set kind [classify $j11 $j12 $j21 $j22]
+            puts [format "crossing %.3f V, %.3f V, slopes %.3f %.3f %.3f %.3f, %s" {*}$place $j11 $j12 $j21 $j22 $kind]
+            lappend crossings $place
+            lappend kinds $kind
+        }
+    }
+
+    # least distance from the diagonal outside 50 mV of every crossing
+    set gap ""
+    foreach point $coarse {
+        lassign $point x1 row v1 v2
+        set x2 [expr {$row * 0.02}]
+        set near 0
+        foreach crossing $crossings {
+            if {abs($x1 - [lindex $crossing 0]) <= 0.05 && abs($x2 - [lindex $crossing 1]) <= 0.05} {
+                set near 1
+            }
+        }
+        set distance [expr {max(abs($v1 - $x1), abs($v2 - $x2))}]
+        if {!$near && ($gap eq "" || $distance < $gap)} {
+            set gap $distance
+        }
+    }
+    if {$gap eq ""} {
+        fail "every point lies within 50 mV of a crossing"
+    }
+    return [list $crossings $kinds [expr {$gap * 1000}]]
+}
+
 # command line
 
-proc gorgeloops::options {arguments allowed} {
+proc gorgeloops::options {arguments allowed {optional 0}} {
     variable max_default
     set options [dict create max-loops $max_default]
     set files {}
@@ -1142,21 +1887,27 @@ proc gorgeloops::options {arguments allowed} {
                 fail "$word needs a value"
             }
             set arguments [lassign $arguments value]
-            dict set options $key $value
+            if {$key eq "hold"} {
+                dict lappend options hold $value
+            } else {
+                dict set options $key $value
+            }
         } else {
             lappend files $word
         }
     }
-    if {[llength $files] != 1} {
+    if {[llength $files] > 1 || (![llength $files] && !$optional)} {
         fail "give exactly one netlist"
     }
     check_limit [dict get $options max-loops]
-    dict set options file [lindex $files 0]
+    if {[llength $files]} {
+        dict set options file [lindex $files 0]
+    }
     return $options
 }
 
 proc gorgeloops::main {arguments} {
-    set usage "usage: gorgeloops.tcl loops|graph|compare FILE \[--subckt NAME\] \[--schematic FILE\] \[--fixed NETS\] \[--max-loops N\]"
+    set usage "usage: gorgeloops.tcl loops|graph|returnmap|compare FILE \[--subckt NAME\] \[--schematic FILE\] \[--fixed NETS\] \[--max-loops N\]"
     set arguments [lassign $arguments command]
     switch -- $command {
         loops {
@@ -1170,6 +1921,10 @@ proc gorgeloops::main {arguments} {
             if {$text ne ""} {
                 puts $text
             }
+        }
+        returnmap {
+            set options [options $arguments {subckt schematic fixed max-loops header hold dir design} 1]
+            returnmap $options
         }
         compare {
             if {[llength $arguments] != 2} {

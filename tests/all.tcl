@@ -354,67 +354,6 @@ test measure_missing_deck {
     if {![catch {deck_figures no_such_deck.sp}]} {error "no error"}
 }
 
-# the return-map judgement of the start-up study, on synthetic maps
-source [file join $root benches ref10u mapgap.tcl]
-
-proc synthetic_map {expression {low 0.0} {high 2.0}} {
-    set points {}
-    for {set step 0} {$low + $step * 1e-3 <= $high + 1e-9} {incr step} {
-        set vx [expr {$low + $step * 1e-3}]
-        lappend points [list $vx [expr $expression]]
-    }
-    return $points
-}
-
-proc expect_map {points crossings stable {gap_low ""} {gap_high ""}} {
-    set result [map_judge $points]
-    set found [llength [dict get $result crossings]]
-    if {$found != $crossings || [dict get $result stable] != $stable} {
-        error "$found crossings, [dict get $result stable] stable: [dict get $result crossings]"
-    }
-    if {$gap_low ne "" && ([dict get $result gap_mv] < $gap_low || [dict get $result gap_mv] > $gap_high)} {
-        error "gap_mv [dict get $result gap_mv], expected $gap_low to $gap_high"
-    }
-    return $result
-}
-
-test map_one_stable_crossing {
-    set result [expect_map [synthetic_map {0.5 * $vx + 0.5}] 1 1 24.9 25.1]
-    lassign [lindex [dict get $result crossings] 0] place slope
-    if {abs($place - 1.0) > 1e-6 || abs($slope - 0.5) > 1e-6} {error "crossing $place, slope $slope"}
-}
-test map_unstable_crossing {expect_map [synthetic_map {1.5 * $vx - 0.5}] 1 0}
-test map_slope_just_under_one {expect_map [synthetic_map {0.99 * $vx + 0.01}] 1 1}
-test map_slope_just_over_one {expect_map [synthetic_map {1.01 * $vx - 0.01}] 1 0}
-test map_noisy_changes_are_one {
-    expect_map [synthetic_map {$vx + ((abs($vx - 1.0015) < 2.5e-3) ? (int(round($vx * 1000)) % 2 ? 1e-4 : -1e-4) : 0.2 * (1.0 - $vx))}] 1 1
-}
-test map_two_crossings_6mv_apart {expect_map [synthetic_map {$vx + 10 * ($vx - 1.0) * ($vx - 1.0065)}] 2 1}
-test map_two_crossings_either_order {
-    set points [synthetic_map {$vx + 10 * ($vx - 1.0) * ($vx - 1.0065)}]
-    expect_map [lreverse $points] 2 1
-}
-test map_gap_just_inside_window {
-    # the map comes within 4 mV of the diagonal 49 mV from its crossing, which the window hides
-    expect_map [synthetic_map {$vx + ((abs($vx - 1.049) < 5e-4) ? -4e-3 : 0.5 * (1.0 - $vx))}] 1 1 24.9 25.1
-}
-test map_gap_just_past_window {
-    expect_map [synthetic_map {$vx + ((abs($vx - 1.051) < 5e-4) ? -4e-3 : 0.5 * (1.0 - $vx))}] 1 1 3.9 4.1
-}
-test map_end_within_1mv {expect_map [synthetic_map {$vx + 9e-4 + 0.2 * $vx}] 1 0}
-test map_end_and_change_are_one {expect_map [synthetic_map {$vx - 5e-4 + 0.2 * $vx}] 1 0}
-test map_end_past_1mv {expect_map [synthetic_map {$vx + 1.1e-3 + 0.2 * $vx}] 0 0}
-test map_missing_file {
-    if {![catch {map_read [file join $build no_such_map.txt]}]} {error "no error"}
-}
-test map_garbled_line {
-    set path [file join $build garbled_map.txt]
-    set handle [open $path w]
-    puts $handle "0.0 0.5\n0.001 0.5005\n0.002 O.501\n0.003 0.5015"
-    close $handle
-    if {![catch {map_read $path} message] || ![string match *unparsed* $message]} {error "no error: $message"}
-}
-
 source [file join $root tests loops.tcl]
 
 puts "$missed listed misses"

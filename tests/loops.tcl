@@ -485,3 +485,223 @@ test pieces_only_in_the_last_name {
         if {[gorgeloops::piece_base $net] ne $base} {error "$net gives [gorgeloops::piece_base $net]"}
     }
 }
+
+# the return-map judgement, on synthetic maps
+proc synthetic_map {expression {low 0.0} {high 2.0}} {
+    set points {}
+    for {set step 0} {$low + $step * 1e-3 <= $high + 1e-9} {incr step} {
+        set vx [expr {$low + $step * 1e-3}]
+        lappend points [list $vx [expr $expression]]
+    }
+    return $points
+}
+
+proc expect_map {points crossings stable {gap_low ""} {gap_high ""}} {
+    set result [gorgeloops::map_judge $points]
+    set found [llength [dict get $result crossings]]
+    if {$found != $crossings || [dict get $result stable] != $stable} {
+        error "$found crossings, [dict get $result stable] stable: [dict get $result crossings]"
+    }
+    if {$gap_low ne "" && ([dict get $result gap_mv] < $gap_low || [dict get $result gap_mv] > $gap_high)} {
+        error "gap_mv [dict get $result gap_mv], expected $gap_low to $gap_high"
+    }
+    return $result
+}
+
+test map_one_stable_crossing {
+    set result [expect_map [synthetic_map {0.5 * $vx + 0.5}] 1 1 24.9 25.1]
+    lassign [lindex [dict get $result crossings] 0] place slope
+    if {abs($place - 1.0) > 1e-6 || abs($slope - 0.5) > 1e-6} {error "crossing $place, slope $slope"}
+}
+test map_unstable_crossing {expect_map [synthetic_map {1.5 * $vx - 0.5}] 1 0}
+test map_slope_just_under_one {expect_map [synthetic_map {0.99 * $vx + 0.01}] 1 1}
+test map_slope_just_over_one {expect_map [synthetic_map {1.01 * $vx - 0.01}] 1 0}
+test map_noisy_changes_are_one {
+    expect_map [synthetic_map {$vx + ((abs($vx - 1.0015) < 2.5e-3) ? (int(round($vx * 1000)) % 2 ? 1e-4 : -1e-4) : 0.2 * (1.0 - $vx))}] 1 1
+}
+test map_two_crossings_6mv_apart {expect_map [synthetic_map {$vx + 10 * ($vx - 1.0) * ($vx - 1.0065)}] 2 1}
+test map_two_crossings_either_order {
+    set points [synthetic_map {$vx + 10 * ($vx - 1.0) * ($vx - 1.0065)}]
+    expect_map [lreverse $points] 2 1
+}
+test map_gap_just_inside_window {
+    # the map comes within 4 mV of the diagonal 49 mV from its crossing, which the window hides
+    expect_map [synthetic_map {$vx + ((abs($vx - 1.049) < 5e-4) ? -4e-3 : 0.5 * (1.0 - $vx))}] 1 1 24.9 25.1
+}
+test map_gap_just_past_window {
+    expect_map [synthetic_map {$vx + ((abs($vx - 1.051) < 5e-4) ? -4e-3 : 0.5 * (1.0 - $vx))}] 1 1 3.9 4.1
+}
+test map_low_end_within_1mv {expect_map [synthetic_map {$vx + 9e-4 + 0.2 * $vx}] 1 0}
+test map_low_end_past_1mv {expect_map [synthetic_map {$vx + 1.1e-3 + 0.2 * $vx}] 0 0}
+test map_high_end_within_1mv {expect_map [synthetic_map {$vx - 9e-4 + 0.5 * ($vx - 2.0)}] 1 0}
+test map_high_end_past_1mv {expect_map [synthetic_map {$vx - 1.1e-3 + 0.5 * ($vx - 2.0)}] 0 0}
+test map_end_and_change_are_one {expect_map [synthetic_map {$vx - 5e-4 + 0.2 * $vx}] 1 0}
+test map_flat_is_an_error {
+    if {![catch {gorgeloops::map_judge [synthetic_map {1.0 + 0.009 * $vx}]} message] || ![string match *flat* $message]} {
+        error "accepted: $message"
+    }
+    expect_map [synthetic_map {1.0 + 0.011 * $vx}] 1 1
+}
+test map_missing_file {
+    if {![catch {gorgeloops::map_read [file join $build no_such_map.txt]}]} {error "no error"}
+}
+test map_garbled_line {
+    set path [write_case garbled_map.txt "0.0 0.5\n0.001 0.5005\n0.002 O.501\n0.003 0.5015\n"]
+    if {![catch {gorgeloops::map_read $path} message] || ![string match *unparsed* $message]} {error "no error: $message"}
+}
+test grid_garbled_line {
+    set path [write_case garbled_grid.txt "0.0 0.5 0.0 0.4\n0.002 0.5 0.002 O.4\n"]
+    if {![catch {gorgeloops::grid_read $path} message] || ![string match *unparsed* $message]} {error "no error: $message"}
+}
+
+# stability of a crossing of two break nodes
+test classify_stable {
+    if {[set kind [gorgeloops::classify 0.5 0.2 0.1 0.5]] ne "stable"} {error $kind}
+}
+test classify_saddle {
+    if {[set kind [gorgeloops::classify 2.0 0.0 0.0 0.5]] ne "saddle"} {error $kind}
+}
+test classify_undecided {
+    # stable with C2 = 4 C1, so the transients decide
+    if {[set kind [gorgeloops::classify 0 -2 2 2.5]] ne "undecided"} {error $kind}
+}
+test classify_bounds {
+    if {[gorgeloops::classify 0.999 0 0 0.5] ne "stable" || [gorgeloops::classify 1.001 0 0 0.5] ne "saddle"} {
+        error "J11 at 1 is not the bound"
+    }
+    if {[gorgeloops::classify 0.5 0 0 0.999] ne "stable" || [gorgeloops::classify 0.5 0 0 1.001] ne "saddle"} {
+        error "J22 at 1 is not the bound"
+    }
+}
+test nearest_either_order {
+    foreach places {{1.2 2.2} {2.2 1.2}} {
+        if {[gorgeloops::nearest $places 2.0] != 2.2 || [gorgeloops::nearest $places 1.5] != 1.2} {
+            error "order $places"
+        }
+    }
+    if {[gorgeloops::nearest {2.2 1.2} ""] != 1.2} {error "no design point does not give the lowest"}
+}
+
+# the local grid places a crossing on its nearest point and gives the slopes
+test grid_place_plane {
+    set points {}
+    for {set row 0} {$row <= 20} {incr row} {
+        set x2 [expr {0.99 + $row * 0.001}]
+        for {set step 0} {$step <= 20} {incr step} {
+            set x1 [expr {0.49 + $step * 0.001}]
+            set v1 [expr {0.5 + 0.3 * ($x1 - 0.5) - 0.2 * ($x2 - 1.0)}]
+            set v2 [expr {1.0 + 0.1 * ($x1 - 0.5) + 0.6 * ($x2 - 1.0)}]
+            lappend points [list $x1 $row $v1 $v2]
+        }
+    }
+    lassign [gorgeloops::grid_place $points 0.99 0.001] c1 c2 j11 j12 j21 j22
+    foreach {name value want} [list c1 $c1 0.5 c2 $c2 1.0 j11 $j11 0.3 j12 $j12 -0.2 j21 $j21 0.1 j22 $j22 0.6] {
+        if {abs($value - $want) > 1e-6} {error "$name = $value, not $want"}
+    }
+}
+
+# break nodes by the rule of a gate or base leaving every loop
+proc break_names {list} {
+    set edges [edges_of $list]
+    return [lmap item [gorgeloops::break_nodes [gorgeloops::positive_loops $edges 1000] $edges] {lindex $item 0}]
+}
+test break_not_on_a_cascode_node {
+    # m lies on both loops but leaves each through a channel
+    set names [break_names {{a m 1 control} {m b 2 channel} {b a 1 control} {c m 1 control} {m d 2 channel} {d c 1 control}}]
+    if {$names ne {a c}} {error "broken at $names"}
+}
+test break_most_loops_first {
+    set names [break_names {{a b 1 control} {b a 1 control} {b c 1 control} {c b 1 control}}]
+    if {$names ne {b}} {error "broken at $names"}
+}
+test break_none_opens {
+    if {![catch {break_names {{a b 2 channel} {b c 0 resistive} {c a 0 resistive}}} message] || ![string match "*no break node*" $message]} {
+        error "no error: $message"
+    }
+}
+test break_ref10u_moves_only_loop_gates {
+    set edges [gorgeloops::circuit [file join $root build netlist ref10u.spice] {}]
+    set breaks [gorgeloops::break_nodes [gorgeloops::positive_loops $edges 1000] $edges]
+    if {$breaks ne {{pg {XMP1 XMP4}}}} {error "breaks $breaks"}
+}
+
+# return maps simulated at tt, 27 C
+source [file join $root benches ref10u header.tcl]
+write_header tt 27 [file join $build header_tt_27.spice]
+
+proc returnmap_run {netlist subckt args} {
+    global root build
+    set folder [file join $build returnmap_$subckt]
+    file delete -force $folder
+    set code [catch {exec tclsh [file join $root loops gorgeloops.tcl] returnmap $netlist --subckt $subckt \
+        --header [file join $build header_tt_27.spice] --dir $folder {*}$args 2>@1} output]
+    if {$code} {
+        error "exit status not 0: $output"
+    }
+    set figures [dict create]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc expect_crossings {figures crossings stable} {
+    if {[dict get $figures crossings] != $crossings || [dict get $figures stable_crossings] != $stable} {
+        error "crossings [dict get $figures crossings], stable [dict get $figures stable_crossings]"
+    }
+}
+
+test returnmap_ref10u_against_dc_bench {
+    set netlist [file join $root build netlist ref10u.spice]
+    set figures [returnmap_run $netlist ref10u --schematic $netlist --hold EN=vdd --hold IOUT=1.0 --design vdd-1.1]
+    expect_crossings $figures 1 1
+
+    # the dc bench at the same corner, as a second simulation of the break node
+    set folder [file join $build dc_tt_27]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    file copy [file join $root benches ref10u vce.inc] $folder
+    set handle [open [file join $root benches ref10u dc.sp]]
+    set body [lrange [split [read $handle] \n] 1 end]
+    close $handle
+    set handle [open [file join $folder run.sp] w]
+    puts $handle "* dc bench of ref10u at tt, 27 C\n.include [file join $build header_tt_27.spice]\n.include $netlist"
+    puts $handle [join $body \n]
+    close $handle
+    set log [exec sh -c "cd '$folder' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp 2>&1"]
+    if {![regexp -line {^pg_v = (\S+)} $log -> pg]} {error "the dc bench printed no pg_v"}
+    set difference [expr {abs([dict get $figures op_v] - $pg)}]
+    puts "      op_v [dict get $figures op_v] V, dc bench pg_v $pg V"
+    if {$difference > 0.01} {error "op_v [dict get $figures op_v] V and pg_v $pg V differ by more than 10 mV"}
+}
+test returnmap_diode_latch_two_states {
+    expect_crossings [returnmap_run [file join $cases loops_diode_latch.spice] diode_latch] 3 2
+}
+test returnmap_s1_latch_two_break_nodes {
+    expect_crossings [returnmap_run [file join $cases loops_s1_latch.spice] s1_latch --hold IOUT=1.0] 3 2
+}
+test returnmap_self_biased_one_state {
+    expect_crossings [returnmap_run [file join $cases rm_self_biased.spice] self_biased --hold IOUT=1.0] 1 1
+}
+test returnmap_no_loop_fails {
+    if {![catch {returnmap_run [file join $cases loops_mirror.spice] mirror} message] || ![string match "*no positive loop*" $message]} {
+        error "no error: $message"
+    }
+}
+test returnmap_three_latches_fail {
+    if {![catch {returnmap_run [file join $cases rm_three_latches.spice] three_latches} message] || ![string match "*3 break nodes*" $message]} {
+        error "no error: $message"
+    }
+}
+test returnmap_ngspice_failure_fails {
+    set header [write_case header_nokit.spice ".lib [file join $build nokit.lib] nokit\n.temp 27\n.param vdd=3.3\n"]
+    set code [catch {exec tclsh [file join $root loops gorgeloops.tcl] returnmap [file join $cases loops_diode_latch.spice] \
+        --subckt diode_latch --header $header --dir [file join $build returnmap_nokit] 2>@1} output]
+    if {!$code || ![string match "*ngspice*" $output]} {error "exit status $code: $output"}
+}
+test returnmap_hold_needs_a_value {
+    if {![catch {returnmap_run [file join $cases loops_diode_latch.spice] diode_latch --hold EN} message] || ![string match "*NET=VALUE*" $message]} {
+        error "no error: $message"
+    }
+}

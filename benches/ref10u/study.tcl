@@ -1,34 +1,20 @@
 #!/usr/bin/env tclsh
-# start-up study of ref10u outside CI, at the three locked corners and three temperatures
-#   study.tcl map        return map opened at the gate of the PMOS mirror, start-up included
-#   study.tcl nostartup  supply-ramp bench with the start-up branch removed
-# run from the project's root after make schematics; results in build/study/KIND/
+# start-up study of ref10u without its start-up, outside CI: at the three locked
+# corners and three temperatures, the supply-ramp bench and the return map
+# run from the project's root after make schematics; results in build/study/nostartup/
 
 set root [pwd]
-source [file join $root benches ref10u mapgap.tcl]
+source [file join $root benches ref10u header.tcl]
 
 proc fail {message} {
     puts stderr "study.tcl: $message"
     exit 1
 }
 
-set kind [lindex $argv 0]
-if {[llength $argv] != 1 || $kind ni {map nostartup}} {
-    fail "usage: study.tcl map|nostartup"
-}
 set netlist [file join $root build netlist ref10u.spice]
 if {![file exists $netlist]} {
     fail "no $netlist, run make schematics first"
 }
-
-# name process vdd res, cap and hbt
-set corners {
-    tt tt 3.3 typ
-    slow ss 3.0 wcs
-    fast ff 3.6 bcs
-}
-set temperatures {-40 27 125}
-set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
 # a bench deck with its own includes written out
 proc deck_body {path} {
@@ -48,38 +34,32 @@ proc deck_body {path} {
     return [join $body \n]
 }
 
-if {$kind eq "map"} {
-    set variant open
-    set bench [file join $root benches ref10u map_open.sp]
-} else {
-    set variant nostartup
-    set bench [file join $root benches ref10u ramp.sp]
-}
-set base [file join $root build study $kind]
+set base [file join $root build study nostartup]
 file delete -force $base
 file mkdir $base
-exec tclsh [file join $root benches ref10u variant.tcl] $variant $netlist [file join $base ref10u_$variant.spice]
+set copy [file join $base ref10u_nostartup.spice]
+exec tclsh [file join $root tests cases nostartup.tcl] $netlist $copy
+set ramp [deck_body [file join $root benches ref10u ramp.sp]]
 
 set jobs {}
 set points {}
-foreach {name process vdd passive} $corners {
-    foreach temperature $temperatures {
-        set folder [file join $base ${name}_$temperature]
+foreach corner {tt slow fast} {
+    foreach temperature {-40 27 125} {
+        set folder [file join $base ${corner}_$temperature]
         file mkdir $folder
         file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+        write_header $corner $temperature [file join $folder header.spice]
         set handle [open [file join $folder run.sp] w]
-        puts $handle "* ref10u $kind study at $name, $temperature C"
-        foreach {file section} [list MOSlv mos_$process MOShv mos_$process RES res_$passive CAP cap_$passive HBT hbt_$passive DIO dio_$process] {
-            puts $handle ".lib $models/corner$file.lib $section"
-        }
-        puts $handle ".temp $temperature"
-        puts $handle ".param vdd=$vdd"
-        puts $handle ".include ../ref10u_$variant.spice"
-        puts $handle [deck_body $bench]
+        puts $handle "* ref10u without start-up, supply ramp at $corner, $temperature C"
+        puts $handle ".include header.spice"
+        puts $handle ".include ../ref10u_nostartup.spice"
+        puts $handle $ramp
         puts $handle ".end"
         close $handle
-        lappend jobs "(cd '$folder' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1)"
-        lappend points [list $name $temperature $folder]
+        lappend jobs "(cd '$folder' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1;\
+            tclsh '$root/loops/gorgeloops.tcl' returnmap '$copy' --subckt ref10u --header header.spice\
+            --hold EN=vdd --hold IOUT=1.0 --design vdd-1.1 --dir map > returnmap.txt 2>&1)"
+        lappend points [list $corner $temperature $folder]
     }
 }
 exec sh -c "[join $jobs { & }] & wait"
@@ -87,36 +67,23 @@ exec sh -c "[join $jobs { & }] & wait"
 set summary [open [file join $base summary.txt] w]
 set status 0
 foreach point $points {
-    lassign $point name temperature folder
+    lassign $point corner temperature folder
     set handle [open [file join $folder run.log]]
     set log [read $handle]
     close $handle
-    if {[regexp -line {^\s*(Error.*)$} $log -> message]} {
-        set line "$name $temperature C: ngspice failed: $message"
+    set handle [open [file join $folder returnmap.txt]]
+    set map [read $handle]
+    close $handle
+    if {![regexp -line {^settle_us = (\S+)} $log -> settle] || ![regexp -line {^iout_end_ua = (\S+)} $log -> final]} {
+        set line "$corner $temperature C: the ramp printed no figures"
         set status 1
-    } elseif {$kind eq "map"} {
-        if {[catch {map_judge [map_read [file join $folder map.txt]]} result]} {
-            set line "$name $temperature C: $result"
-            set status 1
-        } else {
-            set places {}
-            foreach crossing [dict get $result crossings] {
-                lappend places [format "%.4f V (slope %.3f)" {*}$crossing]
-            }
-            set line [format "%s %s C: crossings %d at %s, stable %d, gap_mv %.2f" $name $temperature \
-                [llength [dict get $result crossings]] [join $places {, }] [dict get $result stable] [dict get $result gap_mv]]
-        }
+    } elseif {![regexp -line {^stable_crossings = (\S+)} $map -> stable] || ![regexp -line {^gap_mv = (\S+)} $map -> gap]} {
+        set line "$corner $temperature C: the return map failed: [string trim $map]"
+        set status 1
     } else {
-        regexp -line {^settle_us = (\S+)} $log -> settle
-        regexp -line {^iout_end_ua = (\S+)} $log -> final
-        if {![info exists settle] || ![info exists final]} {
-            set line "$name $temperature C: no figures"
-            set status 1
-        } else {
-            set state [expr {$final < 1 ? "stays dead" : "starts"}]
-            set line "$name $temperature C: iout_end_ua $final, settle_us $settle, $state"
-        }
-        unset -nocomplain settle final
+        set state [expr {$final < 1 ? "stays dead" : "starts"}]
+        set places [join [regexp -all -inline -line {^crossing .*$} $map] {; }]
+        set line "$corner $temperature C: ramp iout_end_ua $final ($state); map $places, stable $stable, gap_mv $gap"
     }
     puts $line
     puts $summary $line

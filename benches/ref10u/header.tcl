@@ -1,0 +1,33 @@
+#!/usr/bin/env tclsh
+# header.tcl CORNER TEMP OUT: a model header like the sign-off command's, for runs outside it
+# The corner mapping is copied from the sign-off runs' headers and does not follow a change there.
+
+set corners {
+    tt {tt 3.3 typ}
+    slow {ss 3.0 wcs}
+    fast {ff 3.6 bcs}
+}
+
+proc write_header {corner temperature path} {
+    global corners
+    if {![dict exists $corners $corner] || ![string is double -strict $temperature]} {
+        error "no corner $corner at $temperature C"
+    }
+    lassign [dict get $corners $corner] process vdd passive
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set handle [open $path w]
+    puts $handle "* run at $corner, $vdd V, $temperature C, written by benches/ref10u/header.tcl"
+    foreach {file section} [list MOSlv mos_$process MOShv mos_$process RES res_$passive CAP cap_$passive HBT hbt_$passive DIO dio_$process] {
+        puts $handle ".lib $models/corner$file.lib $section"
+    }
+    puts $handle ".temp $temperature"
+    puts $handle ".param vdd=$vdd"
+    close $handle
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3 || [catch {write_header {*}$argv} message]} {
+        puts stderr "header.tcl: [expr {[info exists message] ? $message : "usage: header.tcl CORNER TEMP OUT"}]"
+        exit 1
+    }
+}

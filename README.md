@@ -37,8 +37,10 @@ with Johnson's algorithm:
 tclsh loops/gorgeloops.tcl loops build/netlist/ref10u.spice
 ```
 
-Its options, output, errors and the rules that go beyond the thesis are in the
-loop tool manual. `make loops` compares the list of `ref10u`
+Its `returnmap` command breaks the loops at the node that the rules allow,
+sweeps the break in ngspice and counts the stable crossings of the return map.
+It is the `returnmap` bench of `signoff/ref10u.toml`. Its options, output,
+errors and the rules that go beyond the thesis are in the loop tool manual. `make loops` compares the list of `ref10u`
 with `tests/cases/ref10u.loops` and fails on a new or a missing loop. The
 unit tests run the tool on its cases in `tests/cases/` and compare every list
 with networkx's `simple_cycles` on the same edge list.
@@ -89,7 +91,8 @@ On a fresh machine with the tools below:
 ```
 make          # layouts, schematic netlists, extracted netlists and the sign-off runs
 make test     # unit tests, then the sign-off runs
-make study    # start-up study of ref10u, outside CI: the opened loop and the ramp without start-up
+make study    # ref10u without its start-up, outside CI: the ramp and the return map at nine points
+make plots    # return maps of ref10u at tt, 27 C and slow, -40 C, outside CI (needs gnuplot)
 make loops    # the loop list of ref10u against tests/cases/ref10u.loops
 make bench-loops  # loop tool against networkx on large netlists, outside CI
 ```
@@ -108,6 +111,7 @@ which runs the unit tests, `make loops` and the sign-off runs.
 | ngspice 45 | benches |
 | tclsh 8.6 | the unit tests and the loop tool |
 | Python 3 with networkx (`python3` on PATH) | the second computation of the loop lists |
+| gnuplot | `make plots` only |
 | `signoff` | the project's sign-off |
 | the IHP SG13G2 kit under `$PDK_ROOT` | models, Magic technology and DRC deck |
 
