@@ -17,10 +17,10 @@ reference ``ref10u`` now exists as an xschem schematic with the benches
 ``signoff run signoff/ref10u.toml`` judges every row whose bench exists on the
 schematic (the items ``ROW/schematic``) at the three locked corners, at -40,
 27 and 125 C, and over the 40 locked mismatch samples. The loop tool
-``loops/gorgeloops.tcl`` lists the positive loops of any netlist, with its
-cases in ``tests/cases/``. The layout, the return map and the sequencer are
-not built, so the rows and covering tests that need them are marked not built
-yet.
+``loops/gorgeloops.tcl`` lists the positive loops of any netlist and sweeps
+the return map, which is the ``returnmap`` bench of ``ref10u``, with its cases
+in ``tests/cases/``. The layout and the sequencer are not built, so the rows
+and covering tests that need them are marked not built yet.
 
 Findings of the design review of the architecture
 -------------------------------------------------
@@ -55,7 +55,7 @@ Findings of the design review of the architecture
        whose cascode bias is copied from ``pg``, and whose Trojan loop is
        separate from the main loop. The Trojan latch ``[[fault]]`` on
        ``spec:returnmap_stable`` must be reported as caught.
-     - not built yet
+     - rule built in the return map (``break_not_on_a_cascode_node``, ``break_ref10u_moves_only_loop_gates``, the S1 latch case with its loop apart from the core); the Trojan fault not built yet
    * - 2
      - The drain of MN2 sits at VDD - VSG and moves with the supply. The kit
        model shifts VGS of a 10/2 device by about 4 mV/V, which puts the
@@ -76,7 +76,7 @@ Findings of the design review of the architecture
      - ``returnmap_stable_mc`` and ``ramp_iout_mc_cold``. The return map
        without start-up at three temperatures must show one stable crossing
        above ``va`` = 0.1 V.
-     - R2B built 20 % below R2A; ramp_iout_mc_cold met on the schematic; returnmap_stable_mc not built yet
+     - R2B built 20 % below R2A; ramp_iout_mc_cold and returnmap_stable_mc met on the schematic; without start-up the map shows one stable crossing at nine points and runs within a few tenths of a millivolt of the diagonal in the dead region (``make study``)
    * - 4
      - The kit gives the area of each npn13G2 instance a 10 % sigma
        regardless of its emitter count. The offset of a 10/2 NMOS pair has
@@ -216,7 +216,7 @@ plan. The plan was changed for each of them as its row states.
      - The latch as a case in ``tests/cases/``, for which the return map
        must show two stable states, and ``returnmap_stable`` at every
        corner.
-     - not built yet
+     - met on its case: ``returnmap_s1_latch_two_break_nodes`` gives two break nodes and two stable crossings; returnmap_stable met on the schematic at every corner
    * - S2
      - Loop tool, element table and cleaning of extracted netlists. Magic
        assigns source and drain of a MOS by geometry, and LVS treats the two
@@ -283,9 +283,8 @@ plan. The plan was changed for each of them as its row states.
        ``biastree8``.
      - rows built on the schematic; the biastree8 bench not built yet
 
-S1 stays open until the return map is built, S2 until the extracted ``ref10u``
-is read with ``--schematic``, and the bench of S4 until ``biastree8`` is
-designed.
+S2 stays open until the extracted ``ref10u`` is read with ``--schematic``, and
+the bench of S4 until ``biastree8`` is designed.
 
 Review of the changed plan
 --------------------------
@@ -346,7 +345,7 @@ states.
        and below it, in place of ``.op``.
      - Unit cases of the classifier, one for each of the three outcomes,
        and the latch case of S1.
-     - not built yet
+     - met: ``classify_stable``, ``classify_saddle``, ``classify_undecided``, ``classify_bounds`` and the S1 latch case
    * - C4
      - A MOS switch whose channel spans an rppd segment gives the edges
        (A, B, 2) and (B, A, 0). They form a loop of length 2 and weight 2
@@ -416,7 +415,7 @@ architecture, section Findings of a schematic study.
        at the gate of the PMOS mirror and sweeps it at the nine corner and
        temperature points, and its results are given in the ref10u
        datasheet, section Start-up.
-     - hand map built; rows returnmap_gap and returnmap_gap_mc not built yet
+     - rows returnmap_gap and returnmap_gap_mc met on the schematic (least 17.5 mV at slow, -40 C and 15.1 mV over the samples); not yet after extraction
    * - M2
      - At slow, -40 C and 3.0 V the devices of the PMOS mirror keep only
        0.09 V above VDSAT and MN2C only 0.15 V. The device that sets the
@@ -440,4 +439,4 @@ architecture, section Findings of a schematic study.
        apart are taken as one crossing whose slope is fitted over the whole
        group.
      - A synthetic map with noisy sign changes among the return-map tests.
-     - not built yet
+     - met: ``map_noisy_changes_are_one`` and ``map_two_crossings_6mv_apart``

@@ -318,23 +318,23 @@ These aims go beyond the rows and gate nothing.
 Start-up
 --------
 
-Two studies run outside CI with ``make study``, at the three locked corners
-and three temperatures. Their decks are ``benches/ref10u/map_open.sp`` and
-``benches/ref10u/ramp.sp``, written out around a copy of the netlist by
-``benches/ref10u/variant.tcl`` and run by ``benches/ref10u/study.tcl``. The
-figures below come from the run of 2026-12-25 on the sources of commit
-``fc79113``.
+The start-up is judged by the return map of the loop tool, which is the
+``returnmap`` bench of ``signoff/ref10u.toml``. Every positive loop of the
+reference passes ``pg``, so the tool opens it there. The gates of MP1 and MP4
+move to a new node driven by Vx, and every other terminal stays on ``pg``, so
+MP2 keeps its diode load through its cascode and the start-up still pulls on
+``pg``. Vx is swept from 0 to VDD in 1 mV steps, and each stable crossing is
+confirmed by two closed-loop transients from 20 mV above and below it. The
+method and its rules are in the loop tool manual.
 
-The return map opens the loop at ``pg``. The gates of MP1 and MP4 move to a
-new node driven by Vx, and every other terminal stays on ``pg``, so MP2 keeps
-its diode load through its cascode and the start-up still pulls on ``pg``.
-Vx is swept from 0 to VDD in 1 mV steps with ``reltol=1e-5`` and
-``vntol=1e-8``. Sign changes of V(pg) - Vx within 5 mV form one crossing, its
-slope is fitted over 5 mV on each side, and the gap is the least distance from
-the diagonal outside 50 mV of every crossing. The deck sets ``rshunt=1e12``,
-because its first operating point was singular at slow, 27 C without it.
+.. figure:: returnmap_ref10u.png
 
-.. list-table:: Return map with the start-up
+   Return map at tt, 27 C and at slow, -40 C, drawn by ``make plots`` on the
+   sources of commit ``f4f1b1c``. Above about 2.5 V (2.1 V at slow) MP1 and
+   MP4 are off, the start-up pulls ``pg`` down and V1 falls far below the
+   diagonal.
+
+.. list-table:: Return map with the start-up, ``signoff sim signoff/ref10u.toml returnmap --schematic`` on the sources of commit ``f4f1b1c``
    :header-rows: 1
 
    * - Corner
@@ -355,14 +355,44 @@ because its first operating point was singular at slow, 27 C without it.
      - 2.5975 V (0.486), 24.6 mV
 
 Each map has exactly one crossing, and it is stable. The least gap is
-17.5 mV at slow, -40 C, against the 5 mV that the project asks for. The
-crossing at tt, 27 C (2.2181 V) agrees with ``pg`` of the dc bench at the same
-point (2.2181 V) to the printed digits.
+17.5 mV at slow, -40 C, against the 5 mV that the project asks for. Over the
+40 mismatch samples at tt every map has one stable crossing as well.
 
-The supply-ramp bench with the start-up branch (MPS1, MPS2 and MNS1 to MNS4)
-removed leaves the core dead at all nine points. The output current at the
-end of the 20 us run is 0.01 to 4.9 nA, and the settle time is reported as
-the whole run.
+.. list-table:: Return map over 40 mismatch samples at tt, same run
+   :header-rows: 1
+
+   * - Temperature
+     - ``op_v``
+     - Sigma of ``op_v``
+     - Gap
+   * - -40 C
+     - 2.1953 to 2.2046 V
+     - 1.7 mV
+     - 15.1 to 20.2 mV
+   * - 27 C
+     - 2.2101 to 2.2230 V
+     - 2.4 mV
+     - 20.5 to 23.2 mV
+   * - 125 C
+     - 2.2526 to 2.2725 V
+     - 3.8 mV
+     - 24.3 to 25.4 mV
+
+The crossing at tt, 27 C is compared with ``pg`` of the dc bench at the same
+point by the unit test ``returnmap_ref10u_against_dc_bench``: both give
+2.2181 V.
+
+Without its start-up (MPS1, MPS2 and MNS1 to MNS4 removed) the reference is
+studied outside CI by ``make study``, which runs the supply-ramp bench and the
+return map at the nine points. The supply ramp leaves the core dead at every
+point, with 0.01 to 4.9 nA of output after 20 us. The return map still shows
+a single stable crossing, at the operating point, but in the dead region it
+runs within 0.09 to 2.1 mV of the diagonal, below it. A map that close to the
+diagonal moves so slowly that the core does not leave it within the run, and
+a small error of the models or of mismatch can turn it into a second stable
+state. The gap row, which asks for 5 mV, fails every one of these maps, which
+is why it is a row. The figures come from the run of ``make study`` on the
+sources of commit ``f4f1b1c``.
 
 Hand calculations
 -----------------
