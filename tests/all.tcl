@@ -354,6 +354,46 @@ test measure_missing_deck {
     if {![catch {deck_figures no_such_deck.sp}]} {error "no error"}
 }
 
+# the CI time summary, on made-up run folders
+proc ci_time_tree {name report} {
+    global build
+    set top [file join $build ci_time $name]
+    file delete -force $top
+    set folder [file join $top build signoff demo]
+    file mkdir [file join $folder spec dc tt_temp_27]
+    set handle [open [file join $folder report.json] w]
+    puts $handle $report
+    close $handle
+    foreach file {run.sp run.log} {
+        close [open [file join $folder spec dc tt_temp_27 $file] w]
+    }
+    return $top
+}
+proc ci_time_run {top} {
+    global root
+    return [exec sh -c "cd '$top' && tclsh '[file join $root benches ci_time.tcl]' demo 2>&1"]
+}
+test ci_time_reads_checks_and_runs {
+    set output [ci_time_run [ci_time_tree good {{"checks": {"spec": {"seconds": 12.5}}}}]]
+    if {![string match "*spec*12.5 s*" $output] || ![string match "*dc*1 runs*" $output]} {error "read as: $output"}
+}
+test ci_time_garbled_report {
+    if {![catch {ci_time_run [ci_time_tree garbled {{"checks": {"spec": }}}]} output]} {error "accepted: $output"}
+}
+test ci_time_check_without_seconds {
+    if {![catch {ci_time_run [ci_time_tree noseconds {{"checks": {"spec": {"status": "pass"}}}}]} output]} {error "accepted: $output"}
+}
+test ci_time_missing_report {
+    set top [ci_time_tree missing {{"checks": {}}}]
+    file delete [file join $top build signoff demo report.json]
+    if {![catch {ci_time_run $top} output]} {error "accepted: $output"}
+}
+test ci_time_run_without_log {
+    set top [ci_time_tree nolog {{"checks": {"spec": {"seconds": 1.0}}}}]
+    file delete [file join $top build signoff demo spec dc tt_temp_27 run.log]
+    if {![catch {ci_time_run $top} output]} {error "accepted: $output"}
+}
+
 source [file join $root tests loops.tcl]
 
 puts "$missed listed misses"

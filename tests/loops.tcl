@@ -595,8 +595,8 @@ test grid_place_plane {
         }
     }
     lassign [gorgeloops::grid_place $points 0.99 0.001] c1 c2 j11 j12 j21 j22
-    foreach {name value want} [list c1 $c1 0.5 c2 $c2 1.0 j11 $j11 0.3 j12 $j12 -0.2 j21 $j21 0.1 j22 $j22 0.6] {
-        if {abs($value - $want) > 1e-6} {error "$name = $value, not $want"}
+    foreach {name found want} [list c1 $c1 0.5 c2 $c2 1.0 j11 $j11 0.3 j12 $j12 -0.2 j21 $j21 0.1 j22 $j22 0.6] {
+        if {abs($found - $want) > 1e-6} {error "$name = $found, not $want"}
     }
 }
 
@@ -704,4 +704,32 @@ test returnmap_hold_needs_a_value {
     if {![catch {returnmap_run [file join $cases loops_diode_latch.spice] diode_latch --hold EN} message] || ![string match "*NET=VALUE*" $message]} {
         error "no error: $message"
     }
+}
+
+# the command exits non-zero on a simulator that fails or writes a garbled map
+proc with_fake_ngspice {script body} {
+    global build env
+    set bin [file join $build fakebin]
+    file mkdir $bin
+    set fake [file join $bin ngspice]
+    set handle [open $fake w]
+    puts $handle "#!/bin/sh\n$script"
+    close $handle
+    file attributes $fake -permissions 0755
+    set saved $env(PATH)
+    set env(PATH) "$bin:$saved"
+    set code [catch {uplevel 1 $body} result]
+    set env(PATH) $saved
+    return -code $code $result
+}
+proc returnmap_exit {} {
+    global root build cases
+    return [catch {exec tclsh [file join $root loops gorgeloops.tcl] returnmap [file join $cases loops_diode_latch.spice] \
+        --subckt diode_latch --header [file join $build header_tt_27.spice] --dir [file join $build returnmap_fake] 2>@1} output]
+}
+test returnmap_simulator_exit_fails {
+    if {![with_fake_ngspice {echo "fake simulator stopped"; exit 3} {returnmap_exit}]} {error "exit status 0"}
+}
+test returnmap_garbled_wrdata_fails {
+    if {![with_fake_ngspice {printf '0.0 0.5\n0.001 O.5\n0.002 0.5\n' > map.txt} {returnmap_exit}]} {error "exit status 0"}
 }
