@@ -40,6 +40,8 @@ foreach config $configs {
     foreach folder [lsort [glob -nocomplain -type d [file join build signoff $config spec *]]] {
         set runs 0
         set seconds 0.0
+        set sampled 0
+        set sampled_seconds 0.0
         foreach run [glob -nocomplain -type d [file join $folder *]] {
             set start ""
             set end ""
@@ -60,8 +62,13 @@ foreach config $configs {
             }
             incr runs
             set seconds [expr {$seconds + $end - $start}]
+            if {[string match *_sample_* [file tail $run]]} {
+                incr sampled
+                set sampled_seconds [expr {$sampled_seconds + $end - $start}]
+            }
         }
-        puts [format "bench %-10s %-10s %4d runs %8.1f s" $config [file tail $folder] $runs $seconds]
+        puts [format "bench %-10s %-10s %4d runs %8.1f s, of which %4d mismatch runs %8.1f s" \
+            $config [file tail $folder] $runs $seconds $sampled $sampled_seconds]
         incr total_runs $runs
         set total_seconds [expr {$total_seconds + $seconds}]
     }

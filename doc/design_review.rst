@@ -76,7 +76,7 @@ Findings of the design review of the architecture
      - ``returnmap_stable_mc`` and ``ramp_iout_mc_cold``. The return map
        without start-up at three temperatures must show one stable crossing
        above ``va`` = 0.1 V.
-     - R2B built 20 % below R2A; ramp_iout_mc_cold and returnmap_stable_mc met on the schematic; without start-up the map shows one stable crossing at nine points and runs within a few tenths of a millivolt of the diagonal in the dead region (``make study``)
+     - R2B built 20 % below R2A; ramp_iout_mc_cold and returnmap_stable_mc met on the schematic; without start-up the map shows one stable crossing at eight points, within 0.09 to 2.1 mV of the diagonal in the dead region, and at slow, -40 C five more crossings there (``make study``)
    * - 4
      - The kit gives the area of each npn13G2 instance a 10 % sigma
        regardless of its emitter count. The offset of a 10/2 NMOS pair has

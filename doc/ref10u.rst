@@ -281,10 +281,42 @@ from the worst figure to its nearest limit.
      - slow, -40 C, seed 1
      - 1.36 uA
 
-The rows ``returnmap_stable``, ``returnmap_stable_mc``, ``returnmap_gap``
-and ``returnmap_gap_mc`` wait for the return-map bench, and ``seq_margin``
-and ``seq_delay`` for the sequencer. The stretch rows (noise, PSRR, area and
-all crossings of the return map) have no bench yet.
+.. list-table:: Return-map rows, from the ``.ci/run`` on a clean clone at commit ``f09f739``, which gave every other row the same figure as above
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Margin
+   * - ``returnmap_stable``
+     - exactly 1
+     - 1 at every point
+     -
+     - met
+   * - ``returnmap_stable_mc``
+     - exactly 1
+     - 1 in every sample
+     -
+     - met
+   * - ``returnmap_all`` (stretch)
+     - at most 1
+     - 1 at every point
+     -
+     - met
+   * - ``returnmap_gap`` (project row)
+     - at least 5 mV
+     - 17.52 mV
+     - slow, -40 C
+     - 12.5 mV
+   * - ``returnmap_gap_mc`` (project row)
+     - at least 5 mV
+     - 15.11 mV
+     - tt, -40 C, seed 8
+     - 10.1 mV
+
+The rows ``seq_margin`` and ``seq_delay`` wait for the sequencer. The
+stretch rows noise, PSRR and area have no bench or layout yet.
 
 The output current moves by less than 1 % over temperature at each corner.
 The spread between corners comes from the rppd sheet resistance, which the
@@ -334,7 +366,7 @@ method and its rules are in the loop tool manual.
    MP4 are off, the start-up pulls ``pg`` down and V1 falls far below the
    diagonal.
 
-.. list-table:: Return map with the start-up, ``signoff sim signoff/ref10u.toml returnmap --schematic`` on the sources of commit ``f4f1b1c``
+.. list-table:: Return map with the start-up, from the ``.ci/run`` at commit ``f09f739``
    :header-rows: 1
 
    * - Corner
@@ -358,7 +390,7 @@ Each map has exactly one crossing, and it is stable. The least gap is
 17.5 mV at slow, -40 C, against the 5 mV that the project asks for. Over the
 40 mismatch samples at tt every map has one stable crossing as well.
 
-.. list-table:: Return map over 40 mismatch samples at tt, same run
+.. list-table:: Return map over 40 mismatch samples at tt, same run (op_v read from the runs' logs)
    :header-rows: 1
 
    * - Temperature
@@ -384,15 +416,25 @@ point by the unit test ``returnmap_ref10u_against_dc_bench``: both give
 
 Without its start-up (MPS1, MPS2 and MNS1 to MNS4 removed) the reference is
 studied outside CI by ``make study``, which runs the supply-ramp bench and the
-return map at the nine points. The supply ramp leaves the core dead at every
-point, with 0.01 to 4.9 nA of output after 20 us. The return map still shows
-a single stable crossing, at the operating point, but in the dead region it
-runs within 0.09 to 2.1 mV of the diagonal, below it. A map that close to the
-diagonal moves so slowly that the core does not leave it within the run, and
-a small error of the models or of mismatch can turn it into a second stable
-state. The gap row, which asks for 5 mV, fails every one of these maps, which
-is why it is a row. The figures come from the run of ``make study`` on the
-sources of commit ``f4f1b1c``.
+return map at the nine points. The figures come from its run on the sources of
+commit ``f4f1b1c``. The supply ramp leaves the core dead at every point, with
+0.01 to 4.9 nA of output after 20 us.
+
+At eight points the return map still shows a single stable crossing, at the
+operating point, but in the dead region it runs within 0.09 to 2.1 mV of the
+diagonal, below it. A map that close to the diagonal moves so slowly that the
+core does not leave the dead state within the run, and a small error of the
+models or of mismatch can turn it into a second stable state. The gap row,
+which asks for 5 mV, fails every one of these maps.
+
+At slow, -40 C the sweep converged in the dead region only through ngspice's
+fallbacks at each point (gmin stepping, source stepping and a transient
+operating point), and the map crosses the diagonal five more times between
+2.73 and 2.86 V, three of them with slopes below 1. The dead state is then a
+second stable state, as the ramp shows. The closed-loop check of those
+crossings could not start one transient at its set point (2.927 V against
+2.813 V), so the tool stopped with an error rather than count them, and this
+point has no figures of its own.
 
 Hand calculations
 -----------------
@@ -425,6 +467,16 @@ group in either order, and an output current that rises or falls by
 Simulation notes
 ----------------
 
+The return map runs its sweep and its transients with a shunt of 1e15 Ohm
+from every node to ground, and with 1e12 Ohm where that fails to converge,
+which at slow, 27 C it does. In the ``.ci/run`` at commit ``f09f739`` one
+sweep and one set of transients out of 129 needed the smaller shunt. The
+nominal figures of the map with the start-up come out the same at both shunts
+to the printed digits. Over the samples they do not: an earlier run of the
+bench with 1e12 Ohm in every run gave a least gap of 17.5 mV, and with 1e15
+Ohm it is 15.1 mV (tt, -40 C, seed 8), found at Vx = 2.42 V, where MP1 and MP4
+carry almost no current and the start-up has not yet taken over.
+
 The dc, line and pd decks skip ngspice's first plain Newton step
 (``.option noopiter``), because the long rppd chains left its matrix singular
 in some mismatch samples, and the dc and line decks start the operating point
@@ -437,6 +489,5 @@ Not run
 
 No layout, extraction, LVS or DRC exists for ``ref10u`` yet. The crossing
 corners (slow and cold against fast and hot at 3.0 V, transistors against
-passives), the 300-sample mismatch run, the return-map bench and its
-mismatch rows, the weak start-up and Trojan faults and the sequencer are not
-run.
+passives), the 300-sample mismatch run, the weak start-up and Trojan faults
+and the sequencer are not run. The return map runs on the schematic only.

@@ -1183,12 +1183,12 @@ proc gorgeloops::break_nodes {loops edges} {
 
 # map judgement
 
-# points {vx v1} of a map written by wrdata
-proc gorgeloops::map_read {path} {
+# rows of numbers written by wrdata, each of the count given
+proc gorgeloops::read_columns {path count least} {
     if {[catch {open $path} handle]} {
         fail "no map $path"
     }
-    set points {}
+    set rows {}
     set number 0
     foreach line [split [read $handle] \n] {
         incr number
@@ -1196,17 +1196,23 @@ proc gorgeloops::map_read {path} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]] || ![string is double -strict [lindex $words 1]]} {
+        if {[llength $words] != $count || [lsearch -not -regexp $words {^[-+0-9.eE]+$}] >= 0
+                || [llength [lmap word $words {if {[string is double -strict $word]} continue; set word}]]} {
             close $handle
             fail "unparsed line [file tail $path]:$number: $line"
         }
-        lappend points $words
+        lappend rows $words
     }
     close $handle
-    if {[llength $points] < 3} {
-        fail "[file tail $path] holds [llength $points] points"
+    if {[llength $rows] < $least} {
+        fail "[file tail $path] holds [llength $rows] points"
     }
-    return $points
+    return $rows
+}
+
+# points {vx v1} of a map
+proc gorgeloops::map_read {path} {
+    return [read_columns $path 2 3]
 }
 
 # slope of V1 over Vx by least squares on the points within width of x
@@ -1464,37 +1470,18 @@ proc gorgeloops::run_ngspice {folder deck} {
     return $text
 }
 
-# points {x1 x2 v1 v2} of a nested sweep written by wrdata
+# points {x1 row v1 v2} of a nested sweep, the row counted where x1 starts again
 proc gorgeloops::grid_read {path} {
-    if {[catch {open $path} handle]} {
-        fail "no map $path"
-    }
     set points {}
-    set number 0
     set row 0
     set last ""
-    foreach line [split [read $handle] \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 4 || [lsearch -not -regexp $words {^[-+0-9.eE]+$}] >= 0
-                || ![string is double -strict [lindex $words 0]] || ![string is double -strict [lindex $words 1]]
-                || ![string is double -strict [lindex $words 3]]} {
-            close $handle
-            fail "unparsed line [file tail $path]:$number: $line"
-        }
+    foreach words [read_columns $path 4 9] {
         lassign $words x1 v1 - v2
         if {$last ne "" && $x1 < $last} {
             incr row
         }
         set last $x1
         lappend points [list $x1 $row $v1 $v2]
-    }
-    close $handle
-    if {[llength $points] < 9} {
-        fail "[file tail $path] holds [llength $points] points"
     }
     return $points
 }

@@ -733,3 +733,9 @@ test returnmap_simulator_exit_fails {
 test returnmap_garbled_wrdata_fails {
     if {![with_fake_ngspice {printf '0.0 0.5\n0.001 O.5\n0.002 0.5\n' > map.txt} {returnmap_exit}]} {error "exit status 0"}
 }
+test returnmap_ref10u_without_startup_near_miss {
+    # one stable crossing, but the dead region runs within a millivolt of the diagonal
+    set figures [returnmap_run [file join $cases ref10u_nostartup.spice] ref10u --hold EN=vdd --hold IOUT=1.0 --design vdd-1.1]
+    expect_crossings $figures 1 1
+    if {[dict get $figures gap_mv] >= 5} {error "gap_mv [dict get $figures gap_mv] meets the gap row"}
+}
