@@ -1373,6 +1373,7 @@ proc gorgeloops::open_netlist {path subckt breaks output} {
     set lines {}
     set inside 0
     set done {}
+    set added ""
     foreach item [logical_lines $path] {
         lassign $item where text
         set words [tokens $text $where]
@@ -1395,6 +1396,9 @@ proc gorgeloops::open_netlist {path subckt breaks output} {
             lappend done $first
         }
         lappend lines $text
+    }
+    if {$added eq ""} {
+        fail "[file tail $path] has no subcircuit $subckt to open"
     }
     if {[llength [lsort -unique $done]] != [dict size $moved]} {
         fail "not every moved device was found in subcircuit $subckt"
@@ -1484,6 +1488,35 @@ proc gorgeloops::grid_read {path} {
         lappend points [list $x1 $row $v1 $v2]
     }
     return $points
+}
+
+# break nodes (1, 2) whose own map has a slope under 0.01 over the whole grid
+proc gorgeloops::grid_flat {points step2} {
+    set steepest(1) 0.0
+    set steepest(2) 0.0
+    set last ""
+    foreach point $points {
+        lassign $point x1 row v1 v2
+        if {$last ne "" && [lindex $last 1] == $row && $x1 != [lindex $last 0]} {
+            set slope [expr {abs(($v1 - [lindex $last 2]) / ($x1 - [lindex $last 0]))}]
+            set steepest(1) [expr {max($steepest(1), $slope)}]
+        }
+        set key [format %.6f $x1]
+        if {[info exists above($key)]} {
+            lassign $above($key) previous w2
+            set slope [expr {abs(($v2 - $w2) / (($row - $previous) * $step2))}]
+            set steepest(2) [expr {max($steepest(2), $slope)}]
+        }
+        set above($key) [list $row $v2]
+        set last $point
+    }
+    set flat {}
+    foreach node {1 2} {
+        if {$steepest($node) < 0.01} {
+            lappend flat $node
+        }
+    }
+    return $flat
 }
 
 # approximate crossings of a two-node map: zeros of v1 - x1 along each row,
@@ -1660,8 +1693,6 @@ proc gorgeloops::confirm {folder header netlist cell ports holds nodes crossings
 }
 
 proc gorgeloops::returnmap {options} {
-    variable held_default
-
     # inputs, from the sign-off command where it runs one
     foreach {key variable} {file SIGNOFF_NETLIST header SIGNOFF_HEADER dir SIGNOFF_DIR} {
         if {![dict exists $options $key] && [info exists ::env($variable)]} {
@@ -1800,6 +1831,10 @@ proc gorgeloops::returnmap {options} {
 # crossings, their kinds and gap_mv of a map with two break nodes
 proc gorgeloops::two_node_map {folder base probes vdd} {
     set coarse [grid_read [file join $folder map.txt]]
+    set flat [grid_flat $coarse 0.02]
+    if {[llength $flat]} {
+        fail "the map of break node [join $flat { and }] is flat (slope under 0.01 over the whole sweep), so it moves nothing"
+    }
     set guesses [grid_crossings $coarse 0.02]
 
     # each guess placed by a local sweep of 1 mV steps

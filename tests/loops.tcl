@@ -739,3 +739,23 @@ test returnmap_ref10u_without_startup_near_miss {
     expect_crossings $figures 1 1
     if {[dict get $figures gap_mv] >= 5} {error "gap_mv [dict get $figures gap_mv] meets the gap row"}
 }
+test grid_flat_either_node {
+    foreach {expression2 want} {{0.5 * $x2} {} {1.0 + 0.009 * $x2} 2} {
+        set points {}
+        for {set row 0} {$row <= 10} {incr row} {
+            set x2 [expr {$row * 0.02}]
+            for {set step 0} {$step <= 10} {incr step} {
+                set x1 [expr {$step * 0.002}]
+                lappend points [list $x1 $row [expr {0.3 * $x1}] [expr $expression2]]
+            }
+        }
+        if {[set flat [gorgeloops::grid_flat $points 0.02]] ne $want} {error "flat nodes '$flat' for $expression2"}
+    }
+    set points {}
+    for {set row 0} {$row <= 10} {incr row} {
+        for {set step 0} {$step <= 10} {incr step} {
+            lappend points [list [expr {$step * 0.002}] $row 1.0 [expr {0.5 * $row * 0.02}]]
+        }
+    }
+    if {[set flat [gorgeloops::grid_flat $points 0.02]] ne 1} {error "flat nodes '$flat' for a flat first map"}
+}
