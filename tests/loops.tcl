@@ -15,7 +15,7 @@ proc write_case {name text} {
 
 proc loops_of {path args} {
     return [gorgeloops::format_loops [gorgeloops::positive_loops \
-        [gorgeloops::circuit $path $args] [expr {[dict exists $args max-loops] ? [dict get $args max-loops] : 100000}]]]
+        [gorgeloops::circuit $path $args] [expr {[dict exists $args max-loops] ? [dict get $args max-loops] : $gorgeloops::max_default}]]]
 }
 
 proc count_of {path args} {
@@ -364,17 +364,41 @@ test compare_missing_file {
 }
 
 # the listed cases, each against its expected list
-set handle [open [file join $cases loops_cases.txt]]
-set case_lines [split [string trim [read $handle]] \n]
-close $handle
-foreach line $case_lines {
-    lassign [lmap field [split $line |] {string trim $field}] netlist flags expected
-    set options {}
-    if {$flags ne "-"} {
-        foreach {flag setting} $flags {
-            lappend options [string range $flag 2 end] [file join $root $setting]
+# each line: netlist | options or - | expected list or fails | what it shows
+proc listed_cases {path} {
+    global root
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set result {}
+    foreach line $lines {
+        set fields [lmap field [split $line |] {string trim $field}]
+        lassign $fields netlist flags expected
+        if {[llength $fields] != 4 || ![file exists [file join $root $netlist]]
+                || ($expected ne "fails" && ![file exists [file join $root $expected]])} {
+            error "unparsed case line: $line"
         }
+        set options {}
+        if {$flags ne "-"} {
+            foreach {flag setting} $flags {
+                lappend options [string range $flag 2 end] [file join $root $setting]
+            }
+        }
+        lappend result [list $netlist $options $expected]
     }
+    return $result
+}
+
+set listed {}
+test case_list_reads {
+    set listed [listed_cases [file join $cases loops_cases.txt]]
+    if {[llength $listed] < 20} {error "only [llength $listed] cases"}
+}
+test case_list_refuses_garbled_line {
+    if {![catch {listed_cases [write_case garbled_cases.txt "tests/cases/loops_mirror.spice | - \n"]}]} {error "accepted"}
+}
+foreach item $listed {
+    lassign $item netlist options expected
     set name "case_[file rootname [file tail [expr {$expected eq "fails" ? $netlist : $expected}]]]"
     test $name {
         if {$expected eq "fails"} {
@@ -404,16 +428,10 @@ proc networkx_agrees {path args} {
 
 test networkx_ref10u {networkx_agrees [file join $root build netlist ref10u.spice]}
 test networkx_ref10u_nostartup {networkx_agrees [file join $cases ref10u_nostartup.spice]}
-foreach line $case_lines {
-    lassign [lmap field [split $line |] {string trim $field}] netlist flags expected
+foreach item $listed {
+    lassign $item netlist options expected
     if {$expected eq "fails"} {
         continue
-    }
-    set options {}
-    if {$flags ne "-"} {
-        foreach {flag setting} $flags {
-            lappend options [string range $flag 2 end] [file join $root $setting]
-        }
     }
     test "networkx_[file rootname [file tail $expected]]" {networkx_agrees [file join $root $netlist] {*}$options}
 }
