@@ -1,4 +1,4 @@
-rppd_pair, rppd_pair_wide, rppd_trio and ring_sub_test resistance and matching at 10 uA
+rppd_pair, rppd_pair_wide, rppd_trio, rppd_unequal and ring_sub_test resistance and matching at 10 uA
 X1 a1 0 b1 0 0 rppd_pair
 IA 0 a1 10u
 IB 0 b1 10u
@@ -14,6 +14,11 @@ X4 ta1 0 tb1 0 tc1 0 0 rppd_trio
 ITA 0 ta1 10u
 ITB 0 tb1 10u
 ITC 0 tc1 10u
+
+X5 ua1 0 ub1 0 uc1 0 0 rppd_unequal
+IUA 0 ua1 10u
+IUB 0 ub1 10u
+IUC 0 uc1 10u
 
 .control
 op
@@ -41,5 +46,17 @@ let trio_ra = v(ta1) / 10e-6 / 1000
 let trio_rc = v(tc1) / 10e-6 / 1000
 echo "trio_ra_kohm = $&trio_ra"
 echo "trio_rc_kohm = $&trio_rc"
+
+* rppd_unequal: 2, 20 and 16 units, so B is 10 and C is 8 times A
+let unequal_ra = v(ua1) / 10e-6 / 1000
+let unequal_rb = v(ub1) / 10e-6 / 1000
+let unequal_rc = v(uc1) / 10e-6 / 1000
+let ratio_ba_err = 100 * (unequal_rb / (10 * unequal_ra) - 1)
+let ratio_ca_err = 100 * (unequal_rc / (8 * unequal_ra) - 1)
+echo "unequal_ra_kohm = $&unequal_ra"
+echo "unequal_rb_kohm = $&unequal_rb"
+echo "unequal_rc_kohm = $&unequal_rc"
+echo "unequal_ba_err_pct = $&ratio_ba_err"
+echo "unequal_ca_err_pct = $&ratio_ca_err"
 .endc
 .end

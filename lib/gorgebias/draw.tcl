@@ -1,4 +1,6 @@
-namespace eval gorgebias {}
+namespace eval gorgebias {
+    variable terminals {}
+}
 
 # drawing helpers, all coordinates in um
 
@@ -11,11 +13,37 @@ proc gorgebias::rect {type x1 y1 x2 y2} {
     paint $type
 }
 
+# a labelled terminal on metal.  It becomes a port only through make_ports,
+# which a test cell calls and a block does not.
 proc gorgebias::pin {name type x1 y1 x2 y2} {
+    variable terminals
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $type
     label $name c $type
-    port make
+    lappend terminals [list $name $x1 $y1 $x2 $y2]
+}
+
+# ports of the current cell from the terminals drawn into it, once for
+# each name; with no names given, every terminal becomes a port
+proc gorgebias::make_ports {{names {}}} {
+    variable terminals
+    set done {}
+    foreach terminal $terminals {
+        lassign $terminal name x1 y1 x2 y2
+        if {$name in $done || ([llength $names] && $name ni $names)} {
+            continue
+        }
+        box values [um $x1] [um $y1] [um $x2] [um $y2]
+        port make
+        lappend done $name
+    }
+    foreach name $names {
+        if {$name ni $done} {
+            error "make_ports: no terminal '$name' was drawn"
+        }
+    }
+    set terminals {}
+    return $done
 }
 
 # square via pads between two metal levels, centred on x y.  Magic puts via

@@ -2,7 +2,7 @@ namespace eval gorgebias {
     variable libdir [file dirname [file normalize [info script]]]
 }
 
-foreach part {draw ring npn rppd} {
+foreach part {draw ring npn rppd mos} {
     source [file join $gorgebias::libdir $part.tcl]
 }
 

@@ -6,25 +6,62 @@ namespace eval gorgebias {
     variable rppd_arrays 0
 }
 
-# the order of units along the array: each resistor in turn, mirrored every
-# other round, so that two resistors come out as ABBA ABBA
-proc gorgebias::rppd_order {resistors units} {
-    set order {}
-    for {set round 0} {$round < $units} {incr round} {
-        set names {}
-        for {set index 0} {$index < $resistors} {incr index} {
-            lappend names $index
+# the order of units along the array, as resistor indices.  Equal counts
+# take each resistor in turn, mirrored every other round, so that two
+# resistors come out as ABBA ABBA.  Unequal counts fill one half with the
+# units spread evenly, each unit at its ideal place, and mirror it, with the
+# odd units of each resistor in the middle.
+proc gorgebias::rppd_order {counts} {
+    set resistors [llength $counts]
+    if {[llength [lsort -unique $counts]] == 1} {
+        set order {}
+        for {set round 0} {$round < [lindex $counts 0]} {incr round} {
+            set names {}
+            for {set index 0} {$index < $resistors} {incr index} {
+                lappend names $index
+            }
+            if {$round % 2} {
+                set names [lreverse $names]
+            }
+            lappend order {*}$names
         }
-        if {$round % 2} {
-            set names [lreverse $names]
-        }
-        lappend order {*}$names
+        return $order
     }
-    return $order
+
+    set total 0
+    foreach count $counts {
+        incr total [expr {$count / 2}]
+    }
+    set half {}
+    set placed [lrepeat $resistors 0]
+    for {set slot 0} {$slot < $total} {incr slot} {
+        set best -1
+        for {set index 0} {$index < $resistors} {incr index} {
+            set share [expr {[lindex $counts $index] / 2}]
+            set done [lindex $placed $index]
+            if {$done >= $share} {
+                continue
+            }
+            set due [expr {($done + 0.5) * $total / double($share)}]
+            if {$best < 0 || $due < $best_due} {
+                set best $index
+                set best_due $due
+            }
+        }
+        lappend half $best
+        lset placed $best [expr {[lindex $placed $best] + 1}]
+    }
+    set middle {}
+    for {set index 0} {$index < $resistors} {incr index} {
+        if {[lindex $counts $index] % 2} {
+            lappend middle $index
+        }
+    }
+    return [concat $half $middle [lreverse $half]]
 }
 
-# rppd units of width by length um in a row starting at x y, $units units for
-# each name in $names, interleaved, joined in series on Metal3 and with
+# rppd units of width by length um in a row starting at x y, with $units
+# units for every name in $names or one count for each name, interleaved, joined in series on Metal3 and with
 # $dummies dummy units at each end tied to the top and bottom edges of the
 # returned box, where the caller's substrate ring is placed.  Terminals are
 # labelled NAME1 and NAME2 on Metal2 at the box edges.
@@ -39,16 +76,24 @@ proc gorgebias::rppd_array {x y width length units names {dummies 1} {device rpp
     }
     check_least "rppd_array: width" $width 0.5
     check_least "rppd_array: length" $length 0.5
-    check_count "rppd_array: units" $units 1
     check_count "rppd_array: dummies" $dummies 0
     if {[llength $names] < 1 || [llength [lsort -unique $names]] != [llength $names]} {
         error "rppd_array: resistor names must be distinct and at least one, not '$names'"
     }
-
     set count [llength $names]
+    if {[llength $units] == 1} {
+        set units [lrepeat $count $units]
+    }
+    if {[llength $units] != $count} {
+        error "rppd_array: units needs one count or one for each of $count names, not '$units'"
+    }
+    foreach number $units {
+        check_count "rppd_array: units" $number 1
+    }
+
     set pitch [expr {$width + 1.0}]
     set height [expr {$length + 2 * $rppd_head}]
-    set order [rppd_order $count $units]
+    set order [rppd_order $units]
     set columns [expr {[llength $order] + 2 * $dummies}]
     set level 1.2
     set bottom [expr {$y - 1.0 - $count * $level - 0.6}]
@@ -82,6 +127,7 @@ proc gorgebias::rppd_array {x y width length units names {dummies 1} {device rpp
     # series chain of each resistor: the end pads alternate bottom and top
     for {set index 0} {$index < $count} {incr index} {
         set name [lindex $names $index]
+        set chain [lindex $units $index]
         set columns_of {}
         for {set column 0} {$column < $columns} {incr column} {
             if {[lindex $slot $column] eq $index} {
@@ -91,7 +137,7 @@ proc gorgebias::rppd_array {x y width length units names {dummies 1} {device rpp
         set below [expr {$y - 1.0 - $index * $level}]
         set above [expr {$y + $height + 1.0 + $index * $level}]
 
-        for {set link 0} {$link < $units - 1} {incr link} {
+        for {set link 0} {$link < $chain - 1} {incr link} {
             set first [lindex $columns_of $link]
             set second [lindex $columns_of [expr {$link + 1}]]
             set x1 [expr {$x + $first * $pitch + $width / 2.0}]
@@ -116,7 +162,7 @@ proc gorgebias::rppd_array {x y width length units names {dummies 1} {device rpp
         set last [expr {$x + [lindex $columns_of end] * $pitch + $width / 2.0}]
         rect m2 [expr {$first - 0.15}] $high [expr {$first + 0.15}] $top
         pin ${name}1 m2 [expr {$first - 0.15}] [expr {$top - 0.5}] [expr {$first + 0.15}] $top
-        if {$units % 2 == 0} {
+        if {$chain % 2 == 0} {
             rect m2 [expr {$last - 0.15}] $high [expr {$last + 0.15}] $top
             pin ${name}2 m2 [expr {$last - 0.15}] [expr {$top - 0.5}] [expr {$last + 0.15}] $top
         } else {

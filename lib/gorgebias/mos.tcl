@@ -1,0 +1,494 @@
+namespace eval gorgebias {
+    # rules of the MOS generator, in um on the 5 nm grid.  Magic cuts
+    # contacts on a fixed 0.34 um lattice, so a contact area of 0.54 um
+    # always holds one cut wherever the row lands, and the diffusion, poly
+    # and Metal1 around it are sized from the area, not from the cut.
+    variable mos_rules [dict create \
+        contact 0.54 \
+        contact_to_gate 0.14 \
+        active_past_contact 0.14 \
+        metal_past_contact 0.06 \
+        poly_past_contact 0.07 \
+        gate_overhang 0.2 \
+        pad_gap 0.3 \
+        island_gap 0.42 \
+        riser 0.3 \
+        track 0.4 \
+        track_pitch 0.9 \
+        track_gap 1.0 \
+        strap_pitch 1.0 \
+        well_past_active 0.62 \
+        least_length 0.5 \
+    ]
+
+    variable mos_devices [dict create \
+        sg13_hv_nmos {gate hvnfet diffusion hvndiff contact hvndc well {} dummy VSS} \
+        sg13_hv_pmos {gate hvpfet diffusion hvpdiff contact hvpdc well nwell dummy VDD} \
+    ]
+
+    variable mirror_defaults [dict create \
+        device sg13_hv_pmos w 12 l 6 fingers 2 units {} nets {} dummies 1 dummy_net {} \
+    ]
+
+    variable pair_defaults [dict create \
+        device sg13_hv_nmos w 80 l 6 fingers 8 names {} nets {} dummies 1 dummy_net {} \
+        diffusion separate \
+    ]
+}
+
+# options of a primitive over its defaults; an unknown option is refused
+proc gorgebias::options {what defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "$what: options come in pairs, not '$arguments'"
+    }
+    set result $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            error "$what: unknown option '$key', known are [dict keys $defaults]"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+proc gorgebias::check_mos {what parameters} {
+    variable mos_rules
+    variable mos_devices
+    set device [dict get $parameters device]
+    if {![dict exists $mos_devices $device]} {
+        error "$what: device '$device' is not drawn, only [dict keys $mos_devices]"
+    }
+    check_number "$what: w" [dict get $parameters w]
+    check_least "$what: l" [dict get $parameters l] [dict get $mos_rules least_length]
+    check_count "$what: fingers" [dict get $parameters fingers] 1
+    check_count "$what: dummies" [dict get $parameters dummies] 0
+    set finger [expr {[dict get $parameters w] / double([dict get $parameters fingers])}]
+    set least [expr {[dict get $mos_rules contact] + 2 * [dict get $mos_rules active_past_contact]}]
+    if {$finger < $least - 1e-9} {
+        error "$what: w per finger must be at least $least um, not $finger"
+    }
+    if {abs($finger * 200 - round($finger * 200)) > 1e-6} {
+        error "$what: w per finger $finger um is off the 5 nm grid"
+    }
+    return $finger
+}
+
+# drain, gate and source nets of each name
+proc gorgebias::check_nets {what names nets} {
+    if {[llength $nets] % 2} {
+        error "$what: nets must pair each name with {drain gate source}, not '$nets'"
+    }
+    foreach name $names {
+        if {![dict exists $nets $name]} {
+            error "$what: no nets for '$name'"
+        }
+        set terminals [dict get $nets $name]
+        if {[llength $terminals] != 3 || "" in $terminals} {
+            error "$what: nets of '$name' must be {drain gate source}, not '$terminals'"
+        }
+    }
+    foreach name [dict keys $nets] {
+        if {$name ni $names} {
+            error "$what: nets given for '$name', which is not drawn"
+        }
+    }
+}
+
+# orientation of each finger as {left right} nets, with a flag where the
+# finger starts a new diffusion.  Neighbours share a diffusion where their
+# facing nets agree, and under $separate only within one name.  A symmetric
+# row is oriented on its left half and mirrored, so that both ends match.
+proc gorgebias::mos_orient {sequence nets separate} {
+    set count [llength $sequence]
+    set symmetric [expr {$sequence eq [lreverse $sequence]}]
+    set last [expr {$symmetric ? ($count - 1) / 2 : $count - 1}]
+    set fingers {}
+    set previous {}
+    for {set index 0} {$index <= $last} {incr index} {
+        set name [lindex $sequence $index]
+        lassign [dict get $nets $name] drain gate source
+        set shared 0
+        if {$index > 0} {
+            lassign [lindex $fingers end] before_name before_left before_right
+            set allowed [expr {!$separate || $before_name eq $name || $before_name eq "dummy" || $name eq "dummy"}]
+            if {$allowed && $before_right eq $source} {
+                set left $source
+                set right $drain
+                set shared 1
+            } elseif {$allowed && $before_right eq $drain} {
+                set left $drain
+                set right $source
+                set shared 1
+            }
+        }
+        if {!$shared} {
+            # a new diffusion faces the next finger with the net it can share
+            set left $source
+            set right $drain
+            if {$index + 1 < $count} {
+                lassign [dict get $nets [lindex $sequence [expr {$index + 1}]]] next_drain next_gate next_source
+                if {$source in [list $next_drain $next_source] && $drain ni [list $next_drain $next_source]} {
+                    set left $drain
+                    set right $source
+                }
+            }
+        }
+        lappend fingers [list $name $left $right [expr {!$shared}]]
+    }
+    if {$symmetric} {
+        set first [expr {$count % 2 ? $last - 1 : $last}]
+        for {set index $first} {$index >= 0} {incr index -1} {
+            lassign [lindex $fingers $index] name left right
+            lassign [lindex $fingers end] before_name before_left before_right
+            set allowed [expr {!$separate || $before_name eq $name || $before_name eq "dummy" || $name eq "dummy"}]
+            lappend fingers [list $name $right $left [expr {!($allowed && $before_right eq $right)}]]
+        }
+    }
+    return $fingers
+}
+
+# one row of fingers, lower left corner of the diffusion at x y.  Diffusion
+# nets leave on Metal1 risers to Metal2 tracks above the row, gates on poly
+# pads and risers to tracks below it.  A net on both is strapped on Metal3
+# at the left end.  Dummy fingers tie gate and diffusions to their net.
+proc gorgebias::mos_row {x y device finger length sequence nets separate} {
+    variable mos_rules
+    variable mos_devices
+    dict with mos_rules {}
+    set layers [dict get $mos_devices $device]
+
+    set strip [expr {$contact_to_gate + $contact + $active_past_contact}]
+    set pad [expr {$contact + 2 * $poly_past_contact}]
+    set pad_width [expr {max($length, $pad)}]
+    set pad_top [expr {$y - $pad_gap}]
+    set pad_mid [expr {$pad_top - $pad / 2.0}]
+    set top [expr {$y + $finger}]
+    set half_contact [expr {$contact / 2.0}]
+    set half_metal [expr {$half_contact + $metal_past_contact}]
+    set half_riser [expr {$riser / 2.0}]
+
+    # place the fingers, their diffusion strips and islands
+    set fingers [mos_orient $sequence $nets $separate]
+    set cursor $x
+    set strips {}
+    set gates {}
+    set islands {}
+    set island_left $x
+    set index 0
+    foreach item $fingers {
+        lassign $item name left right fresh
+        if {$fresh} {
+            if {$index > 0} {
+                lappend islands [list $island_left [expr {$cursor + $strip}]]
+                set cursor [expr {$cursor + $strip + $island_gap}]
+                set island_left $cursor
+            }
+            lappend strips [list $left [expr {$cursor + $strip / 2.0}] $name]
+        }
+        lassign [dict get $nets $name] drain gate source
+        lappend gates [list $gate [expr {$cursor + $strip + $length / 2.0}] $name]
+        set cursor [expr {$cursor + $strip + $length}]
+        lappend strips [list $right [expr {$cursor + $strip / 2.0}] $name]
+        incr index
+    }
+    set row_end [expr {$cursor + $strip}]
+    lappend islands [list $island_left $row_end]
+    foreach island $islands {
+        lassign $island left right
+        rect [dict get $layers diffusion] $left $y $right $top
+    }
+    set well [dict get $layers well]
+    if {$well ne ""} {
+        rect $well [expr {$x - $well_past_active}] [expr {$y - $well_past_active}] \
+            [expr {$row_end + $well_past_active}] [expr {$top + $well_past_active}]
+    }
+
+    # tracks: diffusion nets above, gate nets below, in order of appearance
+    set above {}
+    foreach item $strips {
+        set net [lindex $item 0]
+        if {$net ni $above} {
+            lappend above $net
+        }
+    }
+    set below {}
+    foreach item $gates {
+        lassign $item net gate_x name
+        if {$name ne "dummy" && $net ni $below} {
+            lappend below $net
+        }
+    }
+    set straps {}
+    foreach net $below {
+        if {$net in $above} {
+            lappend straps $net
+        }
+    }
+    set track_y [dict create]
+    set level [expr {$top + $gate_overhang + $track_gap}]
+    foreach net $above {
+        dict set track_y $net,above $level
+        set level [expr {$level + $track_pitch}]
+    }
+    set ceiling [expr {$level - $track_pitch + $track / 2.0 + 0.37}]
+    set level [expr {$pad_top - $pad - $track_gap}]
+    foreach net $below {
+        dict set track_y $net,below $level
+        set level [expr {$level - $track_pitch}]
+    }
+    set floor [expr {[llength $below] ? $level + $track_pitch - 0.37 : $pad_top - $pad}]
+
+    # strips: contact, Metal1 and a riser to the net's track
+    set dummy_strips {}
+    foreach item $strips {
+        lassign $item net centre name
+        rect [dict get $layers contact] [expr {$centre - $half_contact}] [expr {$y + $active_past_contact}] \
+            [expr {$centre + $half_contact}] [expr {$top - $active_past_contact}]
+        set metal_top [expr {$top - $active_past_contact + $metal_past_contact}]
+        set metal_bottom [expr {$y + $active_past_contact - $metal_past_contact}]
+        rect m1 [expr {$centre - $half_metal}] $metal_bottom [expr {$centre + $half_metal}] $metal_top
+        set level [dict get $track_y $net,above]
+        rect m1 [expr {$centre - $half_riser}] $metal_top [expr {$centre + $half_riser}] $level
+        via_stack $centre $level 1 2
+        if {$name eq "dummy"} {
+            lappend dummy_strips $centre
+        }
+    }
+
+    # gates: poly past the diffusion, a contacted pad below it, and a riser
+    set index 0
+    foreach item $gates {
+        lassign $item net centre name
+        set left [expr {$centre - $length / 2.0}]
+        set right [expr {$centre + $length / 2.0}]
+        rect [dict get $layers gate] $left $y $right $top
+        rect poly $left $top $right [expr {$top + $gate_overhang}]
+        rect poly $left $pad_top $right $y
+        rect poly [expr {$centre - $pad_width / 2.0}] [expr {$pad_top - $pad}] [expr {$centre + $pad_width / 2.0}] $pad_top
+        rect pc [expr {$centre - $half_contact}] [expr {$pad_mid - $half_contact}] \
+            [expr {$centre + $half_contact}] [expr {$pad_mid + $half_contact}]
+        rect m1 [expr {$centre - $half_metal}] [expr {$pad_mid - $half_metal}] \
+            [expr {$centre + $half_metal}] [expr {$pad_mid + $half_metal}]
+        if {$name eq "dummy"} {
+            # a dummy's gate joins its own strips on the pad's level
+            set left_strip [expr {$centre - $length / 2.0 - $strip / 2.0}]
+            set right_strip [expr {$centre + $length / 2.0 + $strip / 2.0}]
+            foreach strip_x [list $left_strip $right_strip] {
+                rect m1 [expr {$strip_x - $half_riser}] [expr {$pad_mid - $half_metal}] \
+                    [expr {$strip_x + $half_riser}] [expr {$y + $active_past_contact}]
+            }
+            rect m1 [expr {$left_strip - $half_riser}] [expr {$pad_mid - $half_metal}] \
+                [expr {$right_strip + $half_riser}] [expr {$pad_mid + $half_metal}]
+        } else {
+            set level [dict get $track_y $net,below]
+            rect m1 [expr {$centre - $half_riser}] $level [expr {$centre + $half_riser}] $pad_mid
+            via_stack $centre $level 1 2
+        }
+        incr index
+    }
+
+    # straps at the left end, then the tracks and their labels
+    set start [expr {$x - $strap_pitch * ([llength $straps] + 1)}]
+    set index 0
+    foreach net $straps {
+        set strap_x [expr {$x - $strap_pitch * ($index + 1)}]
+        set high [dict get $track_y $net,above]
+        set low [dict get $track_y $net,below]
+        via_stack $strap_x $high 2 3
+        via_stack $strap_x $low 2 3
+        rect m3 [expr {$strap_x - 0.2}] $low [expr {$strap_x + 0.2}] $high
+        incr index
+    }
+    set tracks [dict create]
+    set half_track [expr {$track / 2.0}]
+    foreach key [dict keys $track_y] {
+        lassign [split $key ,] net side
+        set level [dict get $track_y $key]
+        rect m2 $start [expr {$level - $half_track}] [expr {$row_end + 0.2}] [expr {$level + $half_track}]
+        if {![dict exists $tracks $net]} {
+            pin $net m2 $start [expr {$level - $half_track}] [expr {$start + 0.6}] [expr {$level + $half_track}]
+        }
+        dict lappend tracks $net [list $side $level $start [expr {$row_end + 0.2}]]
+    }
+
+    set low [expr {min($floor, $y - $well_past_active)}]
+    set high [expr {max($ceiling, $top + $well_past_active)}]
+    set left [expr {min($start - 0.37, $x - $well_past_active)}]
+    set right [expr {$row_end + $well_past_active}]
+    return [dict create box [list $left $low $right $high] tracks $tracks fingers $fingers]
+}
+
+# finger order of a common-centroid row: each name's fingers split evenly
+# between two mirrored halves, in runs of two so that neighbours share a
+# diffusion, with a name's odd finger at the outer end or the middle
+proc gorgebias::centroid_order {names counts} {
+    set chunks {}
+    set odd {}
+    foreach name $names count $counts {
+        set half [expr {$count / 2}]
+        set pieces {}
+        for {set done 0} {$done + 1 < $half} {incr done 2} {
+            lappend pieces [list $name $name]
+        }
+        if {$half % 2} {
+            lappend odd $name
+        }
+        lappend chunks $pieces
+    }
+
+    # spread the runs of two, each at its ideal place
+    set total 0
+    foreach pieces $chunks {
+        incr total [llength $pieces]
+    }
+    set placed [lrepeat [llength $names] 0]
+    set half_order {}
+    for {set slot 0} {$slot < $total} {incr slot} {
+        set best -1
+        set index 0
+        foreach pieces $chunks {
+            set share [llength $pieces]
+            set done [lindex $placed $index]
+            if {$done < $share} {
+                set due [expr {($done + 0.5) * $total / double($share)}]
+                if {$best < 0 || $due < $best_due} {
+                    set best $index
+                    set best_due $due
+                }
+            }
+            incr index
+        }
+        lappend half_order {*}[lindex $chunks $best [lindex $placed $best]]
+        lset placed $best [expr {[lindex $placed $best] + 1}]
+    }
+
+    # single fingers at the outer end, at the middle, then inside
+    if {[llength $odd] > 0} {
+        set half_order [linsert $half_order 0 [lindex $odd 0]]
+    }
+    if {[llength $odd] > 1} {
+        lappend half_order [lindex $odd 1]
+    }
+    foreach name [lrange $odd 2 end] {
+        set half_order [linsert $half_order [expr {[llength $half_order] / 2}] $name]
+    }
+
+    set middle {}
+    foreach name $names count $counts {
+        if {$count % 2} {
+            lappend middle $name
+        }
+    }
+    return [concat $half_order $middle [lreverse $half_order]]
+}
+
+proc gorgebias::dummy_nets {what device parameters nets} {
+    variable mos_devices
+    set net [dict get $parameters dummy_net]
+    if {$net eq ""} {
+        set net [dict get $mos_devices $device dummy]
+    }
+    if {[dict get $parameters dummies] > 0} {
+        dict set nets dummy [list $net $net $net]
+    }
+    return $nets
+}
+
+# common-centroid row of MOS units.  units pairs each name with its count
+# of units, nets each name with {drain gate source}; w and l are one unit's,
+# which has $fingers fingers.  A single name draws a single transistor.
+proc gorgebias::mirror_cc {x y args} {
+    variable mirror_defaults
+    set what mirror_cc
+    set parameters [options $what $mirror_defaults $args]
+    check_number "$what: x" $x
+    check_number "$what: y" $y
+    set finger [check_mos $what $parameters]
+    set units [dict get $parameters units]
+    if {[llength $units] == 0 || [llength $units] % 2} {
+        error "$what: units must pair each name with a count, not '$units'"
+    }
+    set names [dict keys $units]
+    if {[llength $names] * 2 != [llength $units] || "dummy" in $names} {
+        error "$what: unit names must be distinct and not 'dummy', not '$units'"
+    }
+    set counts {}
+    foreach name $names {
+        set count [dict get $units $name]
+        check_count "$what: units of $name" $count 1
+        lappend counts [expr {$count * [dict get $parameters fingers]}]
+    }
+    set nets [dict get $parameters nets]
+    check_nets $what $names $nets
+    set device [dict get $parameters device]
+    set nets [dummy_nets $what $device $parameters $nets]
+
+    set dummies [lrepeat [dict get $parameters dummies] dummy]
+    set sequence [concat $dummies [centroid_order $names $counts] $dummies]
+    return [mos_row $x $y $device $finger [dict get $parameters l] $sequence $nets 0]
+}
+
+# interdigitated pair, ABBA BAAB from the left, each of the two names with
+# $fingers fingers of w / fingers.  A shared diffusion needs a common
+# source; separate diffusions never join the two devices.
+proc gorgebias::pair_id {x y args} {
+    variable pair_defaults
+    set what pair_id
+    set parameters [options $what $pair_defaults $args]
+    check_number "$what: x" $x
+    check_number "$what: y" $y
+    set finger [check_mos $what $parameters]
+    set names [dict get $parameters names]
+    if {[llength $names] != 2 || [lindex $names 0] eq [lindex $names 1] || "dummy" in $names} {
+        error "$what: names must be two different names, not '$names'"
+    }
+    set nets [dict get $parameters nets]
+    check_nets $what $names $nets
+    lassign $names first second
+    set diffusion [dict get $parameters diffusion]
+    set first_source [lindex [dict get $nets $first] 2]
+    set second_source [lindex [dict get $nets $second] 2]
+    if {$diffusion eq "shared"} {
+        if {$first_source ne $second_source} {
+            error "$what: a shared diffusion needs a common source, not '$first_source' and '$second_source'"
+        }
+        set separate 0
+    } elseif {$diffusion eq "separate"} {
+        set separate 1
+    } else {
+        error "$what: diffusion must be shared or separate, not '$diffusion'"
+    }
+    set device [dict get $parameters device]
+    set nets [dummy_nets $what $device $parameters $nets]
+
+    set order {}
+    for {set index 0} {$index < [dict get $parameters fingers]} {incr index} {
+        if {$index % 2} {
+            lappend order $second $first
+        } else {
+            lappend order $first $second
+        }
+    }
+    set dummies [lrepeat [dict get $parameters dummies] dummy]
+    set sequence [concat $dummies $order $dummies]
+    return [mos_row $x $y $device $finger [dict get $parameters l] $sequence $nets $separate]
+}
+
+# a track of a drawn row carried on Metal2 to x, and down to Metal1 there,
+# where a ring or a wire of the caller takes it
+proc gorgebias::tie {row net x {side above}} {
+    set tracks [dict get $row tracks]
+    if {![dict exists $tracks $net]} {
+        error "tie: the row has no track '$net'"
+    }
+    foreach track [dict get $tracks $net] {
+        lassign $track track_side level x1 x2
+        if {$track_side ne $side} {
+            continue
+        }
+        rect m2 [expr {min($x, $x1)}] [expr {$level - 0.2}] [expr {max($x, $x2)}] [expr {$level + 0.2}]
+        via_stack $x $level 1 2
+        return $level
+    }
+    error "tie: the row has no track '$net' $side it"
+}
