@@ -4,14 +4,18 @@ Design review
 The plan of gorgebias went through a design review before design work began,
 as the gorgebias specification asks in its section Design review. The plan was
 then read a second time, the changed plan was given one more independent
-review, and the changed plan was simulated as a schematic. Each table below
-keeps the findings of one of these steps, under the number they carry in the
+review, and the changed plan was simulated as a schematic. Before the layout
+stage, the plan for that stage and then its work items were each reviewed once
+more. Each table below keeps the findings of one of these steps, under the number they carry in the
 design review of the architecture, with the test or run that covers each. The
 tables are kept true as those tests and runs are built.
 
-The package ``gorgebias`` contains ``npn_array``, ``rppd_array`` and
-``ring_sub``, with the test cells ``npn3x3``, ``rppd_pair`` and
-``ring_sub_test``, and CI signs them off with ``signoff/primitives.toml``. The
+The package ``gorgebias`` contains the primitives ``npn_array``,
+``rppd_array``, ``ring_sub``, ``ring_nwell``, ``mirror_cc`` and ``pair_id``,
+with the test cells ``npn3x3``, ``rppd_pair``, ``rppd_pair_wide``,
+``rppd_trio``, ``rppd_unequal``, ``ring_sub_test``, ``ring_nwell_test``,
+``mirror_p``, ``mirror_n``, ``pair_n_sep`` and ``pair_n_shared``, and CI signs
+them off with ``signoff/primitives.toml``. The
 reference ``ref10u`` now exists as an xschem schematic with the benches
 ``dc``, ``line``, ``pd``, ``ramp`` and ``enable``. The command
 ``signoff run signoff/ref10u.toml`` judges every row whose bench exists on the
@@ -19,8 +23,9 @@ schematic (the items ``ROW/schematic``) at the three locked corners, at -40,
 27 and 125 C, and over the 40 locked mismatch samples. The loop tool
 ``loops/gorgeloops.tcl`` lists the positive loops of any netlist and sweeps
 the return map, which is the ``returnmap`` bench of ``ref10u``, with its cases
-in ``tests/cases/``. The layout and the sequencer are not built, so the rows
-and covering tests that need them are marked not built yet.
+in ``tests/cases/``. The layout of ``ref10u`` is not drawn and the sequencer
+is not built, so the rows and covering tests that need them are marked not
+built yet.
 
 Findings of the design review of the architecture
 -------------------------------------------------
@@ -100,7 +105,7 @@ Findings of the design review of the architecture
        measured times, with 45 minutes planned.
      - The locked rows, and a timed ``.ci/run`` whose run times are summed
        from ``report.json``.
-     - rows built on the schematic; the CI time table not written yet
+     - rows built on the schematic; the CI time document gives the times measured on the schematic, and the two-core time is not measured yet
    * - 6
      - VCE is found in the dc and ramp benches by probing ``va``, ``vb`` and
        ``ve``. A layout fault leaves only the nets with a label in the top
@@ -170,7 +175,7 @@ Findings of the design review of the architecture
      - minor
      - ``pair_id`` can also draw the pair with separate diffusions.
      - LVS of a pair test cell whose two devices share no terminal.
-     - not built yet
+     - met: ``pair_id`` draws the pair with separate diffusions, and ``pair_n_sep`` (MN1 and MN2 of ``ref10u``, 80/6 in 8 fingers, MN1 diode-connected) is clean in the kit's DRC and in LVS with pins and sizes in ``signoff run signoff/primitives.toml``
 
 The design review of the architecture reported no fault in these parts of
 the plan: the headroom at 3.0 V (ss, -40 C), the supply current over all
@@ -440,3 +445,202 @@ architecture, section Findings of a schematic study.
        group.
      - A synthetic map with noisy sign changes among the return-map tests.
      - met: ``map_noisy_changes_are_one`` and ``map_two_crossings_6mv_apart``
+
+Review of the plan for the layout stage
+---------------------------------------
+
+The plan as changed for the slow-state confirmation, the refined sweep, the
+floorplan and the name list of ``mirror_cc`` was given one more independent
+review with the specification. The reviewer worked the cases by hand, read the
+npn13G2 cell of the kit in its GDS and ran single-device ngspice decks on the
+kit models. It gave four cases, listed in the design review of the
+architecture, section Review of the plan for the layout stage, and the plan was
+changed for each as its row states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - L1
+     - Only the nets that a bench probes carry a label, so Magic gives the
+       net between MP3 and its cascode a name of its own (``a_<x>_<y>#``).
+       The extracted MP3 then has the diffusion nets VDD and ``a_...#``,
+       while the schematic MP3 has VDD and a named net. The orientation
+       lookup finds no counterpart for it, and the loop check and every
+       return map of the extracted netlist stop with an error.
+     - blocker
+     - A metal label in the top cell is placed on every net that reaches a
+       MOS terminal. The layout build fails when an extracted netlist
+       carries a generated name on a MOS terminal.
+     - The loop list and the return map of the extracted ``ref10u``, and a
+       build test with one label removed.
+     - not built yet, due with the layout of ``ref10u``; the MOS primitives already label every track with the schematic net name they are given
+   * - L2
+     - A Trojan gated at ``pg`` sees VDD - VSG at 1 uA in the dead state and
+       VDD - VSG at 5 uA when the core runs, about 0.2 V apart. Sweeps of a
+       0.3/20 NMOS on the kit models give a ratio of running to dead
+       current between 1.01 (ss, -40 C) and 2.1 (ff, 125 C). A Trojan that
+       sinks twice the injection when dead therefore takes 2 to 4 uA of the
+       5 uA in MN1 when running, and a hand model of the core has no running
+       point left once 1 uA is taken. The patched copy holds only the dead
+       state, ``returnmap_stable`` passes and the fault is missed.
+     - serious
+     - The Trojan is gated by the start-up sense node ``su``, which sits at
+       VDD in the dead state and close to VSS when the core runs. It sinks
+       twice the injection when dead and less than 1 % of the core current
+       when running.
+     - The Trojan patch must show two stable crossings before it is
+       committed, and its ``[[fault]]`` entries must be reported as caught.
+     - not built yet, due with the faults of the reference
+   * - L3
+     - The latch case (``x`` and ``y``) has its states at 0 V and at VDD. A
+       start 20 mV below the crossing at 0 V is clamped to 0 V, which is the
+       crossing itself. The transient cannot end closer than it began, and
+       the direction rule rejects a state that is truly stable. A sign
+       change at a rail shows only when leakage happens to put V1 - Vx on
+       the right side.
+     - serious
+     - The sweep of a gate break runs from -50 mV to VDD + 50 mV. A crossing
+       within 20 mV of a rail is judged on the start from the inner side
+       alone.
+     - The latch case under the direction rule, and a unit case with a
+       crossing at each rail.
+     - not built yet, due with the return-map work that comes before the layout
+   * - L4
+     - The npn13G2 cell of the kit contains a closed p+ ring of its own,
+       drawn in Activ and pSD with one hole of about 6.3 x 6.7 um and no
+       contacts. A check that takes the innermost closed ring finds 36 of
+       these, one around each device. It still passes when the ring of the
+       group is deleted, and the deleted-ring fault is missed. Test layouts
+       drawn by script would not show this.
+     - serious
+     - A ring counts only if it is contacted along its length and tied to
+       VSS or VDD. Every unit of a group must lie within one such ring, and
+       a group without one fails. The tests of the check use the npn13G2
+       cell of the kit.
+     - Tests of the guard-ring check on the npn13G2 cell of the kit, and the
+       deleted guard-ring ``[[fault]]``.
+     - not built yet, due with the project's own layout checks
+
+That review found no fault in ``ng`` as the single break node of ``ref10u``
+with the Trojan in place, or in the slow-state confirmation. A state held by
+1 pA on 1 pF drifts 3 uV, 30 uV and 0.3 mV over the three lengths of the
+confirmation, so the slope rule decides it, and a crossing at 40 nA with a
+slope of 0.99 is confirmed within 50 us. The weak start-up was found sound as
+well. The kit model gives a 0.3/10 device 29.6 times less current than a 1/1
+device at ff, 125 C and a larger ratio at the other corners, so the nominal
+device is sized at that corner. Nor did the review find a fault in LU.b (the
+npn13G2 cell holds no N+ Activ), in the wide-metal figures against the kit
+rules M1.e, M1.f and TM2.bR, in the half-length rppd (an output near 20 uA) or
+in the CI budget. The budget leaves room for extracted netlists that run about
+1.8 times slower, provided the refined sweep replaces most of the fine sweep.
+This figure was not measured.
+
+Review of the work items for the layout stage
+---------------------------------------------
+
+The five work items that carry the layout stage (the MOS primitives, the
+return map, the layout of the reference, the faults of the reference, and the
+project's own layout checks with the MIM capacitor) were then read by one more
+independent reviewer against the specification, the plan, the manual of the
+sign-off command and the project as it stood, to find faults between the
+parts. Nothing was simulated, and the times given are scaled from the CI times
+measured at the schematic stage. It gave five cases, listed in the design
+review of the architecture, section Review of the work items for the layout
+stage, and the plan and the items were changed for each as its row states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - W1
+     - The reference as built holds eight loops. Two of them, which run
+       through ``nc`` and ``pg`` from the cascode bias, avoid ``ng``, so the
+       tool breaks the reference at ``pg``. The Trojan loop through ``ng``
+       and ``su`` avoids ``pg``, so the Trojan copy needs two break nodes
+       and the nested sweep. That is about 270,000 points a run, 80 times a
+       single sweep, and its ``spec:returnmap_stable`` entry at nine points
+       would take 40 to 60 CPU minutes against 6 for all the faults
+       together. The earlier finding that ``ng`` opens both loops is true
+       only of the circuit as first planned.
+     - blocker
+     - The nested sweep is run coarse, at 20 mV on both axes, and refined in
+       1 mV windows where both differences approach zero. The break nodes
+       and the cost of the fault are recorded before its entry is
+       committed.
+     - The coarse and the full sweep compared on the latch case with two
+       break nodes, and the cost of the fault in the CI time table.
+     - not built yet; the coarse sweep is due with the return-map work and the cost of the fault with the faults of the reference
+   * - W2
+     - The guard-ring check runs on every built layout and fails any layout
+       without a group. Six test cells hold neither an npn group nor a
+       matched MOS group (the rppd cells, the ring test cells and the MIM
+       cell), so ``make test`` would fail on the designs. Dropping the rule
+       instead would let ``ref10u`` pass a check that finds no group in it.
+     - blocker
+     - A single table lists the groups of every built layout, or states
+       that it has none. A layout absent from the table fails, and so does a
+       listed group that the check cannot find.
+     - Tests with a layout left out of the table and with a listed group
+       removed.
+     - not built yet, due with the project's own layout checks; the table must also list the new test cells ``mirror_p``, ``mirror_n``, ``pair_n_sep``, ``pair_n_shared``, ``ring_nwell_test`` and ``rppd_unequal``, which hold MOS groups or no group
+   * - W3
+     - The PMOS group is placed in ``ring_nwell`` inside ``ring_sub``. With
+       the substrate ring deleted the group still lies within a closed and
+       contacted ntap ring, which a rule asking for one ring of either kind
+       accepts. LVS sees ptap as a wire and LU.b finds no N+ there, so no
+       check reports the missing ring. The rule had also lost the condition
+       that a ring contains no other device.
+     - serious
+     - Every kind of ring that the group needs is checked at its innermost
+       ring, ptap always and ntap as well for a group in n-well. That ring
+       may hold only the group, its dummies and the companions listed for
+       it.
+     - A test that deletes the substrate ring of a group in n-well and keeps
+       its n-well ring.
+     - ring built: ``mirror_p`` and ``ring_nwell_test`` draw a PMOS group in ``ring_nwell`` inside ``ring_sub``; the check not built yet, due with the project's own layout checks
+   * - W4
+     - The primitives as first built labelled every terminal with
+       ``port make``. Drawn into the top cell of ``ref10u`` they would add
+       the ports ``C1`` to ``E2`` and ``R11`` to ``R2B2``, so LVS with pins
+       fails, and nets take the names of the primitives, which breaks the
+       label check and the comparison of loop lists. ``rppd_array`` took one
+       unit count for all its resistors, so R1, R2A and R2B (10, 100 and 80
+       units) could not be drawn as one array.
+     - serious
+     - A primitive makes ports only in its own test cell. ``rppd_array``
+       takes a unit count for each resistor and is signed off on a test cell
+       with unequal counts.
+     - A test that draws primitives into another cell and finds no port
+       there, and the test cell ``rppd_unequal``.
+     - met: ``gorgebias::pin`` only labels a terminal and the script of a test cell calls ``gorgebias::make_ports``; ``primitives_in_block_add_no_port`` draws ``npn_array``, ``rppd_array``, ``mirror_cc`` and ``ring_sub`` into one cell and finds no port in it; ``rppd_unequal`` (2, 20 and 16 units) is signed off by ``signoff run signoff/primitives.toml`` with the rows ``unequal_a_value``, ``unequal_b_value`` and ``unequal_c_value`` on each value and ``unequal_ratio_b`` and ``unequal_ratio_c`` on B/A and C/A against the unit counts
+   * - W5
+     - One CI run at the schematic stage took 46 CPU minutes, half of them
+       in the return map at 1 mV. With every row moved to extracted
+       netlists and the fine sweep kept, a slowdown of 1.8 gives about
+       92 CPU minutes, which is 46 minutes on two cores, and a slowdown
+       beyond 2.4 gives more than 60 minutes.
+     - serious
+     - The coarse sweep is built before the layout, as part of the
+       return-map work, and the CI time is measured again once the rows run
+       on extracted netlists.
+     - The two-core ``.ci/run`` timed in the return-map work and again in
+       the layout work.
+     - not built yet; the two-core measurement is due with the return-map work and again with the layout of the reference
+
+That review named no part as sound, because it read the items only to find
+faults between them. W4 is met, and the other findings stay open until the
+return map, the layout of ``ref10u``, its faults and the project's own layout
+checks are built.

@@ -58,11 +58,14 @@ proc magic_run {script env_pairs} {
 }
 
 # one drawing call; returns {refused message} or {drawn result}
-proc draw {call {gds ""}} {
+proc draw {call {gds ""} {mag ""}} {
     global root build
     set pairs [list GORGEBIAS_CALL $call GORGEBIAS_CELL probe]
     if {$gds ne ""} {
         lappend pairs GORGEBIAS_GDS $gds
+    }
+    if {$mag ne ""} {
+        lappend pairs GORGEBIAS_MAG $mag
     }
     set output [magic_run [file join $root tests draw.tcl] $pairs]
     if {![regexp -line {^RESULT (refused|drawn): (.*)$} $output -> outcome message]} {
@@ -150,6 +153,38 @@ proc collectors {path} {
     return $nets
 }
 
+# devices of a model in a flat netlist by their diffusion nets, as a dict
+# from the sorted pair of nets to the count
+proc diffusion_counts {path model} {
+    if {![file exists $path]} {
+        error "no netlist $path"
+    }
+    set handle [open $path]
+    set lines [split [string map [list "\n+" " "] [read $handle]] \n]
+    close $handle
+    set pairs [dict create]
+    foreach line $lines {
+        if {[string match -nocase x* $line] && [string tolower [lindex $line 5]] eq $model} {
+            dict incr pairs [lsort [list [lindex $line 1] [lindex $line 3]]]
+        }
+    }
+    return $pairs
+}
+
+# ports in a saved .mag file
+proc mag_ports {path} {
+    if {![file exists $path]} {
+        error "no layout $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![string match "magic*" $text]} {
+        error "$path is no Magic layout"
+    }
+    return [regexp -all -line {^port } $text]
+}
+
 proc expect_count {counts model number} {
     set found 0
     if {[dict exists $counts $model]} {
@@ -193,15 +228,122 @@ test rppd_array_repeated_names {refuses {gorgebias::rppd_array 0 0 0.5 4 2 {A A}
 test rppd_array_device_name {refuses {gorgebias::rppd_array 0 0 0.5 4 2 {A B} 1 rhigh} *rhigh*}
 test rppd_array_unknown_device {refuses {gorgebias::rppd_array 0 0 0.5 4 2 {A B} 1 nokit_res} *nokit_res*}
 
+test rppd_array_counts_and_names_differ {refuses {gorgebias::rppd_array 0 0 0.5 4 {2 3} {A B C}} *units*}
+test rppd_array_garbled_count {refuses {gorgebias::rppd_array 0 0 0.5 4 {2 x} {A B}} *units*}
+test rppd_array_zero_count {refuses {gorgebias::rppd_array 0 0 0.5 4 {2 0} {A B}} *units*}
+test ring_nwell_empty_box {refuses {gorgebias::ring_nwell 5 0 5 10} *empty*}
+test ring_nwell_narrow {refuses {gorgebias::ring_nwell 0 0 10 10 0.77} *width*}
+test ring_nwell_garbled_corner {refuses {gorgebias::ring_nwell 0 0 ten 10} *x2*}
+test ring_nwell_bad_net {refuses {gorgebias::ring_nwell 0 0 10 10 0.78 {}} *net*}
+
+# the MOS primitives
+set mos_nets {A {da g s} B {db g s}}
+test mirror_cc_negative_w {refuses [list gorgebias::mirror_cc 0 0 w -12 units {A 1 B 1} nets $mos_nets] *w*}
+test mirror_cc_garbled_w {refuses [list gorgebias::mirror_cc 0 0 w twelve units {A 1 B 1} nets $mos_nets] *w*}
+test mirror_cc_empty_names {refuses [list gorgebias::mirror_cc 0 0 units {} nets $mos_nets] *units*}
+test mirror_cc_unknown_kit {refuses [list gorgebias::mirror_cc 0 0 device nokit_pmos units {A 1 B 1} nets $mos_nets] *nokit_pmos*}
+test mirror_cc_short_channel {refuses [list gorgebias::mirror_cc 0 0 l 0.45 units {A 1 B 1} nets $mos_nets] *l*}
+test mirror_cc_narrow_finger {refuses [list gorgebias::mirror_cc 0 0 w 1.6 fingers 2 units {A 1 B 1} nets $mos_nets] *finger*}
+test mirror_cc_off_grid_finger {refuses [list gorgebias::mirror_cc 0 0 w 10 fingers 3 units {A 1 B 1} nets $mos_nets] *grid*}
+test mirror_cc_garbled_count {refuses [list gorgebias::mirror_cc 0 0 units {A 1 B two} nets $mos_nets] *B*}
+test mirror_cc_odd_units {refuses [list gorgebias::mirror_cc 0 0 units {A 1 B} nets $mos_nets] *units*}
+test mirror_cc_repeated_name {refuses [list gorgebias::mirror_cc 0 0 units {A 1 A 2} nets $mos_nets] *distinct*}
+test mirror_cc_missing_nets {refuses {gorgebias::mirror_cc 0 0 units {A 1 B 1} nets {A {da g s}}} *B*}
+test mirror_cc_short_nets {refuses {gorgebias::mirror_cc 0 0 units {A 1} nets {A {da g}}} {*drain gate source*}}
+test mirror_cc_unknown_option {refuses [list gorgebias::mirror_cc 0 0 width 12 units {A 1} nets $mos_nets] *width*}
+test pair_id_negative_w {refuses [list gorgebias::pair_id 0 0 w -80 names {A B} nets $mos_nets] *w*}
+test pair_id_one_name {refuses [list gorgebias::pair_id 0 0 names {A} nets {A {da g s}}] *names*}
+test pair_id_empty_names {refuses [list gorgebias::pair_id 0 0 names {} nets $mos_nets] *names*}
+test pair_id_unknown_kit {refuses [list gorgebias::pair_id 0 0 device nokit_nmos names {A B} nets $mos_nets] *nokit_nmos*}
+test pair_id_shared_without_source {
+    refuses {gorgebias::pair_id 0 0 names {A B} nets {A {da g sa} B {db g sb}} diffusion shared} {*common source*}
+}
+test pair_id_garbled_diffusion {refuses [list gorgebias::pair_id 0 0 names {A B} nets $mos_nets diffusion both] *both*}
+
 # interleaving order
 test rppd_order_two {
     source [file join $root lib gorgebias rppd.tcl]
-    set order [gorgebias::rppd_order 2 4]
+    set order [gorgebias::rppd_order {4 4}]
     if {$order ne {0 1 1 0 0 1 1 0}} {error "order $order"}
 }
 test rppd_order_three {
-    set order [gorgebias::rppd_order 3 2]
+    set order [gorgebias::rppd_order {2 2 2}]
     if {$order ne {0 1 2 2 1 0}} {error "order $order"}
+}
+
+# every name with its count and its centroid in the middle
+proc expect_centroid {order names counts} {
+    set middle [expr {([llength $order] - 1) / 2.0}]
+    foreach name $names count $counts {
+        set places [lsearch -all -exact $order $name]
+        if {[llength $places] != $count} {
+            error "$name placed [llength $places] times, not $count, in $order"
+        }
+        set sum 0.0
+        foreach place $places {
+            set sum [expr {$sum + $place}]
+        }
+        if {abs($sum / $count - $middle) > 1e-9} {
+            error "$name centred at [expr {$sum / $count}], not $middle, in $order"
+        }
+    }
+}
+test rppd_order_unequal {
+    expect_centroid [gorgebias::rppd_order {2 20 16}] {0 1 2} {2 20 16}
+}
+test rppd_order_unequal_reversed {
+    expect_centroid [gorgebias::rppd_order {16 20 2}] {0 1 2} {16 20 2}
+}
+test rppd_order_one_odd_count {
+    expect_centroid [gorgebias::rppd_order {3 4}] {0 1} {3 4}
+}
+test centroid_order_mirror_p {
+    source [file join $root lib gorgebias mos.tcl]
+    set order [gorgebias::centroid_order {MP1 MP2 MP3} {2 2 4}]
+    expect_centroid $order {MP1 MP2 MP3} {2 2 4}
+}
+test centroid_order_reversed {
+    expect_centroid [gorgebias::centroid_order {MP3 MP2 MP1} {4 2 2}] {MP3 MP2 MP1} {4 2 2}
+}
+test centroid_order_one_and_twelve {
+    expect_centroid [gorgebias::centroid_order {MNS1 MNS2} {1 12}] {MNS1 MNS2} {1 12}
+}
+
+# neighbours share a diffusion only where their facing nets agree
+proc breaks {fingers} {
+    set count 0
+    foreach finger [lrange $fingers 1 end] {
+        incr count [lindex $finger 3]
+    }
+    return $count
+}
+test orient_common_source_row {
+    set nets {MP1 {pm1 pg VDD} MP2 {pm2 pg VDD} MP3 {pm3 pg VDD} dummy {VDD VDD VDD}}
+    set sequence {MP1 MP3 MP3 MP2 MP2 MP3 MP3 MP1}
+    set fingers [gorgebias::mos_orient $sequence $nets 0]
+    if {[breaks $fingers] != 0} {error "breaks in $fingers"}
+    foreach left [lrange $fingers 0 end-1] right [lrange $fingers 1 end] {
+        if {[lindex $left 2] ne [lindex $right 1]} {error "unshared neighbours in $fingers"}
+    }
+}
+test orient_separate_pair {
+    set nets {A {ng ng va} B {n2 ng vb}}
+    set fingers [gorgebias::mos_orient {A B B A A B B A} $nets 1]
+    if {[breaks $fingers] != 4} {error "[breaks $fingers] breaks in $fingers"}
+}
+test orient_separate_keeps_common_source_apart {
+    set nets {A {da g s} B {db g s}}
+    set fingers [gorgebias::mos_orient {A B B A} $nets 1]
+    if {[breaks $fingers] != 2} {error "[breaks $fingers] breaks in $fingers"}
+    set fingers [gorgebias::mos_orient {A B B A} $nets 0]
+    if {[breaks $fingers] != 0} {error "[breaks $fingers] breaks in $fingers"}
+}
+test orient_mirrors_the_ends {
+    set nets {A {da g s} B {db g s} dummy {VSS VSS VSS}}
+    set fingers [gorgebias::mos_orient {dummy A B B A dummy} $nets 0]
+    lassign [lindex $fingers 1] name left right
+    lassign [lindex $fingers end-1] end_name end_left end_right
+    if {$left ne $end_right || $right ne $end_left} {error "ends differ in $fingers"}
 }
 
 # the device counter itself
@@ -230,8 +372,12 @@ test extblock_no_argument {
     }
 }
 
-# devices read back from the extracted layouts
-foreach {cell model number} {npn3x3 npn13g2 9 rppd_pair rppd 10 rppd_pair_wide rppd 10 rppd_trio rppd 13 ring_sub_test rppd 1} {
+# devices read back from the extracted layouts, MOS dummies included
+foreach {cell model number} {
+    npn3x3 npn13g2 9 rppd_pair rppd 10 rppd_pair_wide rppd 10 rppd_trio rppd 13 ring_sub_test rppd 1
+    rppd_unequal rppd 40 mirror_p sg13_hv_pmos 10 mirror_n sg13_hv_nmos 15 pair_n_sep sg13_hv_nmos 18
+    pair_n_shared sg13_hv_nmos 10 ring_nwell_test sg13_hv_pmos 1
+} {
     test extracted_$cell {
         expect_count [extracted_counts [file join $root build gds $cell.gds] $cell] $model $number
     }
@@ -251,6 +397,79 @@ test rppd_array_twice_same_names {
     if {$outcome ne "drawn"} {error $message}
     exec $::env(PYTHON_EXE) [file join $root layout extblock.py] $gds
     expect_count [extracted_counts $gds probe] rppd 4
+}
+
+test rppd_array_unequal_counts {
+    set gds [file join $build rppd_unequal_probe.gds]
+    lassign [draw {gorgebias::rppd_array 0 0 0.5 2 {1 3} {A B} 0} $gds] outcome message
+    if {$outcome ne "drawn"} {error $message}
+    exec $::env(PYTHON_EXE) [file join $root layout extblock.py] $gds
+    expect_count [extracted_counts $gds probe] rppd 4
+}
+
+test rppd_array_unequal_counts_reversed {
+    set gds [file join $build rppd_unequal_reversed.gds]
+    lassign [draw {gorgebias::rppd_array 0 0 0.5 2 {3 1} {A B} 0} $gds] outcome message
+    if {$outcome ne "drawn"} {error $message}
+    exec $::env(PYTHON_EXE) [file join $root layout extblock.py] $gds
+    expect_count [extracted_counts $gds probe] rppd 4
+}
+
+# a mirror whose names have different unit counts, in both orders
+foreach {name units} {mirror_one_three {A 1 B 3} mirror_three_one {B 3 A 1}} {
+    test mirror_cc_$name {
+        set gds [file join $build $name.gds]
+        set call [list gorgebias::mirror_cc 0 0 device sg13_hv_nmos w 4 l 1 fingers 1 units $units nets $mos_nets]
+        lassign [draw $call $gds] outcome message
+        if {$outcome ne "drawn"} {error $message}
+        extracted_counts $gds probe
+        set pairs [diffusion_counts [file join $build extract_probe probe.spice] sg13_hv_nmos]
+        set expected [dict create {da s} 1 {db s} 3 {VSS VSS} 2]
+        if {[lsort -stride 2 $pairs] ne [lsort -stride 2 $expected]} {error "devices $pairs"}
+    }
+}
+
+test mirror_cc_single_transistor {
+    set gds [file join $build single_mos.gds]
+    set call {gorgebias::mirror_cc 0 0 device sg13_hv_nmos w 4 l 0.5 fingers 1 dummies 0 units {M 1} nets {M {d g s}}}
+    lassign [draw $call $gds] outcome message
+    if {$outcome ne "drawn"} {error $message}
+    extracted_counts $gds probe
+    set pairs [diffusion_counts [file join $build extract_probe probe.spice] sg13_hv_nmos]
+    if {$pairs ne {{d s} 1}} {error "devices $pairs"}
+}
+
+# a primitive drawn into a block labels its terminals and makes no port
+test primitives_in_block_add_no_port {
+    set mag [file join $build block_probe.mag]
+    file delete $mag
+    set call [list apply {{nets} {
+        gorgebias::npn_array 0 0
+        gorgebias::rppd_array 40 0 0.5 2 {1 3} {A B} 0
+        gorgebias::mirror_cc 0 30 device sg13_hv_nmos w 4 l 1 fingers 1 units {A 1 B 1} nets $nets
+        gorgebias::ring_sub -20 -20 80 60
+    }} $mos_nets]
+    lassign [draw $call "" $mag] outcome message
+    if {$outcome ne "drawn"} {error $message}
+    if {[set ports [mag_ports $mag]] != 0} {error "$ports ports in the block"}
+}
+test make_ports_in_test_cell {
+    set mag [file join $build ported_probe.mag]
+    file delete $mag
+    set call {gorgebias::ring_sub 0 0 10 10; gorgebias::make_ports}
+    lassign [draw $call "" $mag] outcome message
+    if {$outcome ne "drawn"} {error $message}
+    if {[set ports [mag_ports $mag]] != 1} {error "$ports ports, not one"}
+}
+test make_ports_unknown_name {refuses {gorgebias::ring_sub 0 0 10 10; gorgebias::make_ports {VSS VDD}} *VDD*}
+test mag_ports_missing_file {
+    if {![catch {mag_ports [file join $build no_such.mag]}]} {error "no error"}
+}
+test mag_ports_garbled_file {
+    if {![catch {mag_ports [file join $root tests cases garbled.spice]}]} {error "no error"}
+}
+test diffusion_counts_missing_file {
+    if {![catch {diffusion_counts [file join $build no_such.spice] sg13_hv_nmos}]} {error "no error"}
 }
 
 test npn_array_ring_and_centre {

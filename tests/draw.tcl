@@ -10,5 +10,9 @@ if {[catch {eval $env(GORGEBIAS_CALL)} message]} {
     if {[info exists env(GORGEBIAS_GDS)]} {
         gds write $env(GORGEBIAS_GDS)
     }
+    # save renames the cell after the path, so it comes last
+    if {[info exists env(GORGEBIAS_MAG)]} {
+        save $env(GORGEBIAS_MAG)
+    }
 }
 quit -noprompt
