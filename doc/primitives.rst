@@ -1,14 +1,25 @@
 Primitives datasheet
 ====================
 
-The central cells of the reference are drawn by three procedures of the Tcl
-package ``gorgebias``. Each test cell sits in its own substrate ring and is
-signed off by ``signoff run signoff/primitives.toml``, which runs the kit's
-KLayout DRC deck, LVS by Magic extraction and netgen, and the benches on the
-extracted netlists. Every figure below comes from that run, made on
-2026-12-25 with signoff 1.6c on the committed sources, at the corners of the
-locked primitives limits (tt, slow and fast at 27 C) unless a temperature is
-named. The hand calculations beside them were made for this datasheet.
+The cells of the reference are drawn by six procedures of the Tcl package
+``gorgebias``: the npn13G2 array, the rppd array, the common-centroid MOS row
+``mirror_cc``, the interdigitated pair ``pair_id``, and the substrate and
+n-well rings. Each test cell sits in its own substrate ring and is signed off
+by ``signoff run signoff/primitives.toml``, which runs the kit's KLayout DRC
+deck, LVS by Magic extraction and netgen, and the benches on the extracted
+netlists. Every figure below comes from that run with signoff 1.6c on the
+committed sources, at the corners of the locked primitives limits (tt, slow
+and fast at 27 C) unless a temperature is named. The figures of the npn13G2
+array and of the first rppd cells were made at an earlier commit and were the
+same in the run at commit ad82d5a, which made every figure of the MOS cells,
+of ``rppd_unequal`` and of ``ring_nwell_test``. The hand calculations beside
+them were made for this datasheet.
+
+A primitive labels its terminals on metal with the net names it is given and
+makes no port, so that a block drawn from primitives keeps its own ports and
+its schematic's net names. The script of a test cell ends with
+``gorgebias::make_ports``, which turns the labels drawn into that cell into
+ports.
 
 npn13G2 array
 -------------
@@ -128,6 +139,250 @@ Mismatch falls with the square root of area as expected. Scaling the
 ``rppd_pair`` figure by the area ratio of 12 predicts 0.86 % for the wide
 pair. Without mismatch the two resistors of each pair agree within 1e-12 %.
 
+``rppd_array`` also takes one unit count for each resistor. Unequal counts
+fill one half of the row with each resistor's units spread evenly and mirror
+it, so that every resistor's centroid lies at the middle of the row. The odd
+unit of a resistor with an odd count sits in the middle. The test cell
+``rppd_unequal`` holds resistors A, B and C of 2, 20 and 16 units of 1 x 3 um,
+the ratios of R1, R2A and R2B of ``ref10u`` (10, 100 and 80 units).
+
+.. list-table:: ``rppd_unequal``, 10 uA forced into each resistor
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Hand calculation at tt
+   * - A (kOhm)
+     - 1.682
+     - 1.836
+     - 1.527
+     - 1.667
+   * - B (kOhm)
+     - 16.82
+     - 18.36
+     - 15.27
+     - 16.67
+   * - C (kOhm)
+     - 13.45
+     - 14.69
+     - 12.22
+     - 13.33
+   * - B / 10 A - 1 (%)
+     - 2.2e-5
+     - 2.4e-5
+     - 2.0e-5
+     - 0
+   * - C / 8 A - 1 (%)
+     - 1.7e-5
+     - 1.9e-5
+     - 1.5e-5
+     - 0
+
+The hand figures use the unit model above, 0.833 kOhm for a 1 x 3 um unit.
+Every unit carries its own heads, so the ratios equal the unit counts, and
+the rows ask for the ratios within 0.1 %.
+
+MOS rows
+--------
+
+``mirror_cc`` and ``pair_id`` draw a single row of thick-oxide fingers
+(``sg13_hv_nmos`` or ``sg13_hv_pmos``) from Magic's own device layers, so
+that fingers of two devices can share one diffusion. Options are given as
+key and value over a dictionary of defaults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - ``mirror_cc``
+     - ``pair_id``
+     - Meaning
+   * - ``device``
+     - ``sg13_hv_pmos``
+     - ``sg13_hv_nmos``
+     - kit device
+   * - ``w``, ``l``
+     - 12, 6
+     - 80, 6
+     - width and length in um of one unit (``mirror_cc``) or one device (``pair_id``)
+   * - ``fingers``
+     - 2
+     - 8
+     - fingers of that unit or device, each ``w / fingers`` wide
+   * - ``units``
+     - none
+     -
+     - each name with its number of units; one name draws a single transistor
+   * - ``names``
+     -
+     - none
+     - the two devices, A and B
+   * - ``nets``
+     - none
+     - none
+     - each name with its drain, gate and source nets
+   * - ``dummies``
+     - 1
+     - 1
+     - dummy fingers at each end
+   * - ``dummy_net``
+     - VDD
+     - VSS
+     - net of the dummies' gate and diffusions (by default the supply of the device type)
+   * - ``diffusion``
+     -
+     - ``separate``
+     - ``shared`` for a common source, ``separate`` for a pair with no common terminal
+
+``mirror_cc`` splits every name's fingers evenly between two mirrored halves
+of the row, in runs of two, and places a name's single finger at the outer
+end or the middle. Every name with an even number of fingers then has its
+centroid exactly at the middle of the row. ``pair_id`` orders the fingers
+ABBA BAAB from the left. Neighbouring fingers share a diffusion where their
+facing nets are the same, and with ``diffusion separate`` only within one
+device. The orientation is chosen on the left half of a symmetric row and
+mirrored, so the two ends are alike.
+
+Each diffusion strip is contacted over the width of the finger and rises on
+Metal1 to a Metal2 track above the row, one track for each net. Each gate has
+a contacted poly pad below the row and rises to a track below it. A net on
+both a gate and a diffusion (a diode connection) is joined by a Metal3 strap
+at the left end. Dummy fingers tie their gate to their own diffusions on
+Metal1 and rise to the track of their net. Each track carries its net's label
+at its left end, and ``gorgebias::tie`` carries a track to a ring or a wire of
+the caller.
+
+.. list-table:: Rules of the generator
+   :header-rows: 1
+
+   * - Rule
+     - Value (um)
+   * - contact area, diffusion and poly
+     - 0.54
+   * - contact area to gate
+     - 0.14
+   * - diffusion, poly and Metal1 beyond a contact area
+     - 0.14, 0.07, 0.06
+   * - gate length, least
+     - 0.5
+   * - finger width, least
+     - 0.82
+   * - diffusion to diffusion between islands
+     - 0.42
+   * - n-well beyond PMOS diffusion
+     - 0.62
+
+Magic cuts contacts on a fixed 0.34 um lattice. A contact area of 0.54 um
+always holds one cut wherever the row is placed, and the diffusion, poly and
+metal around the area are sized from the area, not from the cut. This sets
+the least finger width of 0.82 um. A narrower finger needs a diffusion wider
+at its contacts than at its gate, which the generator does not draw.
+
+.. list-table:: MOS test cells
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Row, left to right
+   * - ``mirror_p``
+     - MP1, MP2 and MP3 of ``ref10u``, 1, 1 and 2 units of 12/6 in 2 fingers
+     - D MP1 | MP3 MP3 MP2 MP2 MP3 MP3 | MP1 D, sources shared, in ``ring_nwell``
+   * - ``mirror_n``
+     - MNS1 and MNS2 of ``ref10u``, 1 and 12 units of 2/2, MNS1 diode-connected
+     - D | six MNS2, MNS1 | six MNS2 | D
+   * - ``pair_n_sep``
+     - MN1 and MN2 of ``ref10u``, 80/6 in 8 fingers, MN1 diode-connected
+     - ABBA BAAB ABBA BAAB, separate diffusions
+   * - ``pair_n_shared``
+     - MA and MB, 20/2 in 4 fingers, common source
+     - ABBA BAAB, one diffusion
+   * - ``ring_nwell_test``
+     - one 4/1 PMOS
+     - in ``ring_nwell`` inside ``ring_sub``
+
+A bar in the row column marks a break between diffusions, and D a dummy
+finger.
+
+Matching of the MOS cells
+-------------------------
+
+The bench ``mos`` holds the outputs of each mirror at the voltage of its
+diode-connected input, so that only mismatch and layout move the ratio. MP2
+is the input of ``mirror_p`` at 5 uA and MNS1 of ``mirror_n`` at 0.1 uA, the
+currents these devices carry in the reference. The offset of ``pair_n_sep``
+is taken from the current of MN2 at the gate voltage of MN1 (5 uA), divided
+by gm/Id of MN1. ``pair_n_shared`` has both sides diode-connected at 5 uA,
+and its offset is the difference of the two gate voltages. gm/Id is measured
+by the bench from a 1 % step of the input current.
+
+The kit gives every device a threshold sigma of A / sqrt(W L), with A of
+4.5 mV um for ``sg13_hv_pmos`` and 7 mV um for ``sg13_hv_nmos``, and a
+current-factor sigma of 0.4 and 0.5 % um. The hand figure of a ratio error is
+gm/Id times the threshold sigma of the difference, combined with the
+current-factor term. The rows ask the simulated spread to lie within 0.7 to
+1.3 times the hand figure, which the estimate from 40 samples meets at about
+three of its own standard deviations, and which a factor of 2 fails.
+
+.. list-table:: Matching, 40 seeds at tt
+   :header-rows: 1
+
+   * - Figure
+     - gm/Id (1/V)
+     - Threshold sigma of the difference (mV)
+     - Hand figure
+     - Simulated
+     - Row
+   * - MP1 / MP2 - 1 (%)
+     - 4.514
+     - 0.750
+     - 0.345
+     - 0.353
+     - 0.24 to 0.45
+   * - MP3 / 2 MP2 - 1 (%)
+     - 4.514
+     - 0.650
+     - 0.299
+     - 0.348
+     - 0.21 to 0.39
+   * - MNS2 / 12 MNS1 - 1 (%)
+     - 21.99
+     - 3.643
+     - 8.0
+     - 7.14
+     - 5.6 to 10.4
+   * - MN1 and MN2 offset (mV)
+     - 14.98
+     - 0.452
+     - 0.452
+     - 0.478
+     - 0.32 to 0.59
+   * - MA and MB offset (mV)
+     -
+     - 1.565
+     - 1.567
+     - 1.536
+     - 1.10 to 2.04
+
+Without mismatch every ratio error lies under 2e-7 % and every offset under
+2e-8 mV at the three corners, against rows of 0.1 % (0.5 % for MNS2) and
+0.05 mV, which a wrong unit count or a swapped wire fails by far. gm/Id moves
+by under 3 % between the corners (MP2 4.415 to 4.618, MNS1 21.73 to 22.30, MN1
+14.69 to 15.27). The start-up mirror is matched poorly on purpose, because
+its 2/2 units are sized for a small injection, not for accuracy.
+
+N-well ring
+-----------
+
+``ring_nwell`` draws a closed ntap ring, at least 0.78 um wide, outside a
+given box and tied to VDD on Metal1, in an n-well that covers the box and
+reaches 0.62 um past the ring. It returns the well's outline, around which
+the caller places the substrate ring. The 4/1 PMOS of ``ring_nwell_test``,
+diode-connected at 5 uA, has a VSG of 0.919 V at tt, 0.978 V at slow and
+0.860 V at fast (row 0.7 to 1.2 V), and the schematic gives the same 0.919 V
+at tt.
+
 Substrate ring
 --------------
 
@@ -136,7 +391,8 @@ wide, on Metal1 labelled ``VSS``. The contact area is kept 0.14 um inside the
 diffusion, because Magic places contact cuts on a fixed 0.34 um lattice up to
 the edge of the contact area, and a ring flush with it failed Cnt.c and Cnt.g2
 in the kit deck. The 0.5 um contact area that remains always holds a column of
-cuts.
+cuts. ``ring_sub`` and ``ring_nwell`` draw their sides with one helper and
+differ only in the diffusion, the contact and the well.
 
 Layout checks
 -------------
@@ -174,6 +430,42 @@ Layout checks
      - 1.1
      - clean
      - 1 device, 3 ports
+   * - ``rppd_unequal``
+     - 1299.3
+     - 73.4
+     - clean
+     - 38 devices, 7 ports
+   * - ``ring_nwell_test``
+     - 198.1
+     - 4.1
+     - clean
+     - 1 device, 4 ports
+   * - ``mirror_p``
+     - 1637.6
+     - 79.7
+     - clean
+     - 4 devices, 6 ports
+   * - ``mirror_n``
+     - 588.2
+     - 34.5
+     - clean
+     - 2 devices, 3 ports
+   * - ``pair_n_sep``
+     - 3042.9
+     - 214.3
+     - clean
+     - 2 devices, 5 ports
+   * - ``pair_n_shared``
+     - 606.4
+     - 39.5
+     - clean
+     - 2 devices, 6 ports
 
-Density and antenna rules are not run by the sign-off on these cells, and
-the wiring capacitance is extracted without wire resistance.
+The LVS column gives the devices and ports of each schematic. The extracted
+fingers of one device are merged and the dummies, whose terminals are all on
+one supply, are dropped before they are compared. Density and antenna rules are not run by the sign-off on these
+cells, and the wiring capacitance is extracted without wire resistance.
+``pair_n_sep`` measures 142.6 x 21.3 um with its ring in its single row, and
+``mirror_p`` 80.9 x 20.2 um. The reference's floorplan
+plans 60 x 30 um for the mirrors and the pair, which two rows would suit
+better, and the generator draws one row only.

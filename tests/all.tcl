@@ -245,6 +245,8 @@ test mirror_cc_unknown_kit {refuses [list gorgebias::mirror_cc 0 0 device nokit_
 test mirror_cc_short_channel {refuses [list gorgebias::mirror_cc 0 0 l 0.45 units {A 1 B 1} nets $mos_nets] *l*}
 test mirror_cc_narrow_finger {refuses [list gorgebias::mirror_cc 0 0 w 1.6 fingers 2 units {A 1 B 1} nets $mos_nets] *finger*}
 test mirror_cc_off_grid_finger {refuses [list gorgebias::mirror_cc 0 0 w 10 fingers 3 units {A 1 B 1} nets $mos_nets] *grid*}
+test mirror_cc_off_grid_length {refuses [list gorgebias::mirror_cc 0 0 l 1.005 units {A 1 B 1} nets $mos_nets] *grid*}
+test mirror_cc_off_grid_origin {refuses [list gorgebias::mirror_cc 0.003 0 units {A 1 B 1} nets $mos_nets] *grid*}
 test mirror_cc_garbled_count {refuses [list gorgebias::mirror_cc 0 0 units {A 1 B two} nets $mos_nets] *B*}
 test mirror_cc_odd_units {refuses [list gorgebias::mirror_cc 0 0 units {A 1 B} nets $mos_nets] *units*}
 test mirror_cc_repeated_name {refuses [list gorgebias::mirror_cc 0 0 units {A 1 A 2} nets $mos_nets] *distinct*}
@@ -258,6 +260,7 @@ test pair_id_unknown_kit {refuses [list gorgebias::pair_id 0 0 device nokit_nmos
 test pair_id_shared_without_source {
     refuses {gorgebias::pair_id 0 0 names {A B} nets {A {da g sa} B {db g sb}} diffusion shared} {*common source*}
 }
+test pair_id_garbled_origin {refuses [list gorgebias::pair_id 0 south names {A B} nets $mos_nets] *y*}
 test pair_id_garbled_diffusion {refuses [list gorgebias::pair_id 0 0 names {A B} nets $mos_nets diffusion both] *both*}
 
 # interleaving order

@@ -70,6 +70,14 @@ proc gorgebias::check_least {what value least} {
     }
 }
 
+proc gorgebias::check_grid {what value step} {
+    check_number $what $value
+    set steps [expr {$value / $step}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$what $value um is off the [expr {round($step * 1000)}] nm grid"
+    }
+}
+
 proc gorgebias::check_count {what value {least 1}} {
     if {![string is integer -strict $value]} {
         error "$what must be a whole number, not '$value'"

@@ -13,9 +13,13 @@ namespace eval gorgebias {
         pad_gap 0.3 \
         island_gap 0.42 \
         riser 0.3 \
+        via_pad 0.74 \
         track 0.4 \
         track_pitch 0.9 \
         track_gap 1.0 \
+        track_overhang 0.2 \
+        label 0.6 \
+        strap 0.4 \
         strap_pitch 1.0 \
         well_past_active 0.62 \
         least_length 0.5 \
@@ -60,6 +64,8 @@ proc gorgebias::check_mos {what parameters} {
     }
     check_number "$what: w" [dict get $parameters w]
     check_least "$what: l" [dict get $parameters l] [dict get $mos_rules least_length]
+    # the gate's pad is centred on the gate, so its length keeps to 10 nm
+    check_grid "$what: l" [dict get $parameters l] 0.01
     check_count "$what: fingers" [dict get $parameters fingers] 1
     check_count "$what: dummies" [dict get $parameters dummies] 0
     set finger [expr {[dict get $parameters w] / double([dict get $parameters fingers])}]
@@ -67,9 +73,7 @@ proc gorgebias::check_mos {what parameters} {
     if {$finger < $least - 1e-9} {
         error "$what: w per finger must be at least $least um, not $finger"
     }
-    if {abs($finger * 200 - round($finger * 200)) > 1e-6} {
-        error "$what: w per finger $finger um is off the 5 nm grid"
-    }
+    check_grid "$what: w per finger" $finger 0.005
     return $finger
 }
 
@@ -164,6 +168,7 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
     set pad_mid [expr {$pad_top - $pad / 2.0}]
     set top [expr {$y + $finger}]
     set half_contact [expr {$contact / 2.0}]
+    set half_pad [expr {$via_pad / 2.0}]
     set half_metal [expr {$half_contact + $metal_past_contact}]
     set half_riser [expr {$riser / 2.0}]
 
@@ -230,13 +235,13 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
         dict set track_y $net,above $level
         set level [expr {$level + $track_pitch}]
     }
-    set ceiling [expr {$level - $track_pitch + $track / 2.0 + 0.37}]
+    set ceiling [expr {$level - $track_pitch + $half_pad}]
     set level [expr {$pad_top - $pad - $track_gap}]
     foreach net $below {
         dict set track_y $net,below $level
         set level [expr {$level - $track_pitch}]
     }
-    set floor [expr {[llength $below] ? $level + $track_pitch - 0.37 : $pad_top - $pad}]
+    set floor [expr {[llength $below] ? $level + $track_pitch - $half_pad : $pad_top - $pad}]
 
     # strips: contact, Metal1 and a riser to the net's track
     set dummy_strips {}
@@ -296,7 +301,7 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
         set low [dict get $track_y $net,below]
         via_stack $strap_x $high 2 3
         via_stack $strap_x $low 2 3
-        rect m3 [expr {$strap_x - 0.2}] $low [expr {$strap_x + 0.2}] $high
+        rect m3 [expr {$strap_x - $strap / 2.0}] $low [expr {$strap_x + $strap / 2.0}] $high
         incr index
     }
     set tracks [dict create]
@@ -304,16 +309,17 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
     foreach key [dict keys $track_y] {
         lassign [split $key ,] net side
         set level [dict get $track_y $key]
-        rect m2 $start [expr {$level - $half_track}] [expr {$row_end + 0.2}] [expr {$level + $half_track}]
+        set end [expr {$row_end + $track_overhang}]
+        rect m2 $start [expr {$level - $half_track}] $end [expr {$level + $half_track}]
         if {![dict exists $tracks $net]} {
-            pin $net m2 $start [expr {$level - $half_track}] [expr {$start + 0.6}] [expr {$level + $half_track}]
+            pin $net m2 $start [expr {$level - $half_track}] [expr {$start + $label}] [expr {$level + $half_track}]
         }
-        dict lappend tracks $net [list $side $level $start [expr {$row_end + 0.2}]]
+        dict lappend tracks $net [list $side $level $start $end]
     }
 
     set low [expr {min($floor, $y - $well_past_active)}]
     set high [expr {max($ceiling, $top + $well_past_active)}]
-    set left [expr {min($start - 0.37, $x - $well_past_active)}]
+    set left [expr {min($start - $half_pad, $x - $well_past_active)}]
     set right [expr {$row_end + $well_past_active}]
     return [dict create box [list $left $low $right $high] tracks $tracks fingers $fingers]
 }
@@ -401,8 +407,8 @@ proc gorgebias::mirror_cc {x y args} {
     variable mirror_defaults
     set what mirror_cc
     set parameters [options $what $mirror_defaults $args]
-    check_number "$what: x" $x
-    check_number "$what: y" $y
+    check_grid "$what: x" $x 0.005
+    check_grid "$what: y" $y 0.005
     set finger [check_mos $what $parameters]
     set units [dict get $parameters units]
     if {[llength $units] == 0 || [llength $units] % 2} {
@@ -435,8 +441,8 @@ proc gorgebias::pair_id {x y args} {
     variable pair_defaults
     set what pair_id
     set parameters [options $what $pair_defaults $args]
-    check_number "$what: x" $x
-    check_number "$what: y" $y
+    check_grid "$what: x" $x 0.005
+    check_grid "$what: y" $y 0.005
     set finger [check_mos $what $parameters]
     set names [dict get $parameters names]
     if {[llength $names] != 2 || [lindex $names 0] eq [lindex $names 1] || "dummy" in $names} {
@@ -477,6 +483,8 @@ proc gorgebias::pair_id {x y args} {
 # a track of a drawn row carried on Metal2 to x, and down to Metal1 there,
 # where a ring or a wire of the caller takes it
 proc gorgebias::tie {row net x {side above}} {
+    variable mos_rules
+    set half_track [expr {[dict get $mos_rules track] / 2.0}]
     set tracks [dict get $row tracks]
     if {![dict exists $tracks $net]} {
         error "tie: the row has no track '$net'"
@@ -486,7 +494,7 @@ proc gorgebias::tie {row net x {side above}} {
         if {$track_side ne $side} {
             continue
         }
-        rect m2 [expr {min($x, $x1)}] [expr {$level - 0.2}] [expr {max($x, $x2)}] [expr {$level + 0.2}]
+        rect m2 [expr {min($x, $x1)}] [expr {$level - $half_track}] [expr {max($x, $x2)}] [expr {$level + $half_track}]
         via_stack $x $level 1 2
         return $level
     }

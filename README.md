@@ -3,9 +3,11 @@
 gorgebias is a library of Magic layout primitives for IHP SG13G2, written as
 the Tcl package `gorgebias`, and the 10 uA self-biased current reference
 `ref10u` that is built from them. The reference is a delta-VBE/R loop of
-npn13G2 devices in a 1:8 ratio with rppd resistors, so its central cells came
-first: the 3x3 npn13G2 centroid array, the interleaved rppd array and the
-substrate guard ring.
+npn13G2 devices in a 1:8 ratio with rppd resistors. The library draws the
+3x3 npn13G2 centroid array, the interleaved rppd array, the common-centroid
+MOS mirror, the interdigitated MOS pair and the substrate and n-well guard
+rings, each signed off on its own test cells. The MIM capacitor is not drawn
+yet.
 
 ## ref10u
 
@@ -48,14 +50,22 @@ with networkx's `simple_cycles` on the same edge list.
 ## Primitives
 
 The procedures draw into the current Magic cell, take their sizes in um and
-label their terminals on metal. A bad argument is refused with an error that
-names it.
+label their terminals on metal with the net names they are given. A
+primitive makes no port, so a block drawn from primitives keeps its own ports
+and its schematic's net names. A test cell's script ends with
+`gorgebias::make_ports`, which turns the labels drawn into it into ports. A
+bad argument is refused with an error that names it.
 
 | procedure | arguments | draws |
 |---|---|---|
 | `gorgebias::npn_array` | x y ?rows columns centre ring device? | 3x3 npn13G2 array of the kit's cell; the centre unit is group `centre` (default 1), the eight ring units group `ring` (default 2); C, B and E of each group end on Metal4 above the array as `C1`, `B1`, `E1`, `C2`, `B2`, `E2` |
-| `gorgebias::rppd_array` | x y width length units names ?dummies device? | `units` rppd units for each resistor in `names`, interleaved ABBA, joined in series on Metal3, with `dummies` units at each end tied to the substrate ring; terminals `NAME1` and `NAME2` on Metal2; returns the box for the ring |
+| `gorgebias::rppd_array` | x y width length units names ?dummies device? | rppd units for each resistor in `names`, `units` of each or one count for each name, interleaved (ABBA for equal counts, mirrored halves for unequal ones), joined in series on Metal3, with `dummies` units at each end tied to the substrate ring; terminals `NAME1` and `NAME2` on Metal2; returns the box for the ring |
+| `gorgebias::mirror_cc` | x y ?option value ...? | common-centroid row of `sg13_hv_pmos` or `sg13_hv_nmos` units: `device`, `w`, `l` and `fingers` of one unit, `units` (each name with its count, `{MP1 1 MP2 1 MP3 2}`), `nets` (each name with `{drain gate source}`), `dummies` at each end; one name draws a single transistor; returns a dict with the box and the Metal2 tracks of every net |
+| `gorgebias::pair_id` | x y ?option value ...? | interdigitated pair, ABBA BAAB, of `names` A and B with `w`, `l` and `fingers` each, `nets` as above, `diffusion shared` (common source) or `separate` (no common terminal), `dummies` at each end; returns the same dict |
 | `gorgebias::ring_sub` | x1 y1 x2 y2 ?width net? | closed ptap ring outside the box, at least 0.78 um wide (default), on Metal1, labelled `VSS` |
+| `gorgebias::ring_nwell` | x1 y1 x2 y2 ?width net? | closed ntap ring outside the box in an n-well over the box and the ring, on Metal1, labelled `VDD` by default; returns the well's outline |
+| `gorgebias::tie` | row net x ?side? | carries a track of a MOS row on Metal2 to x and down to Metal1, where a ring or a wire takes it |
+| `gorgebias::make_ports` | ?names? | ports of the current cell from the labels drawn into it, once for each name |
 
 In Magic:
 
@@ -67,7 +77,9 @@ package require gorgebias
 The npn13G2 devices are the kit's own cell, read with `gds readonly true`,
 because Magic's npn generator writes GDS that the kit's DRC deck refuses.
 Magic writes rppd without EXTBlock, so `layout/extblock.py` adds it to every
-cell that holds a resistor body after the GDS is written.
+cell that holds a resistor body after the GDS is written. The MOS rows are
+drawn from Magic's thick-oxide device layers, so that fingers of two devices
+can share one diffusion.
 
 ## Test cells
 
@@ -77,7 +89,13 @@ cell that holds a resistor body after the GDS is written.
 | `rppd_pair` | two resistors of four 0.5 x 4 um rppd units, one dummy at each end | A1 A2 B1 B2 VSS |
 | `rppd_pair_wide` | two resistors of four 2 x 12 um rppd units, one dummy at each end | A1 A2 B1 B2 VSS |
 | `rppd_trio` | three resistors of three 1 x 3 um rppd units, two dummies at each end | A1 A2 B1 B2 C1 C2 VSS |
+| `rppd_unequal` | resistors of 2, 20 and 16 units of 1 x 3 um, one dummy at each end | A1 A2 B1 B2 C1 C2 VSS |
 | `ring_sub_test` | one 0.5 x 2 um rppd unit in a 1 um `ring_sub` | R1 R2 VSS |
+| `ring_nwell_test` | one 4/1 PMOS in `ring_nwell` inside `ring_sub` | d g VDD VSS |
+| `mirror_p` | the PMOS mirror of `ref10u`: MP1, MP2 and MP3 of 1, 1 and 2 units of 12/6 in 2 fingers, in `ring_nwell` | pm1 pm2 pm3 pg VDD VSS |
+| `mirror_n` | the start-up mirror of `ref10u`: MNS1 and MNS2 of 1 and 12 units of 2/2 | sb ms VSS |
+| `pair_n_sep` | MN1 and MN2 of `ref10u`, 80/6 in 8 fingers, separate diffusions | ng va n2 vb VSS |
+| `pair_n_shared` | an NMOS pair of 20/2 in 4 fingers with a common source, shared diffusion | da ga db gb s VSS |
 
 Each script in `layout/` draws one cell, and `layout/build.tcl` runs it in
 Magic and writes `build/gds/CELL.gds`. The schematics in `cells/` are written
