@@ -30,6 +30,10 @@ ISB 0 b 5u
 X5 d d vdd 0 ring_nwell_test
 ID d 0 5u
 
+* gm/Id comes from a difference of two operating points a few mV apart,
+* which the default tolerances move by about 0.5 %
+.options reltol=1e-7 vntol=1e-10 abstol=1e-15
+
 .control
 op
 let mp1_err = 100 * (i(v1) / 5e-6 - 1)

@@ -576,6 +576,31 @@ test measure_missing_deck {
     if {![catch {deck_figures no_such_deck.sp}]} {error "no error"}
 }
 
+# the mos bench on stand-in cells whose answers are known
+proc mos_bench_on {cells} {
+    global root build
+    set handle [open [file join $root benches mos_match.sp]]
+    set text [read $handle]
+    close $handle
+    set include ".param vdd=3.3\n.include [file join $root tests cases $cells]\n.end"
+    set deck [file join $build mos_bench_[file rootname $cells].sp]
+    set handle [open $deck w]
+    puts -nonewline $handle [regsub -line {^\.end$} $text $include]
+    close $handle
+    return $deck
+}
+set mos_deck [mos_bench_on mos_fake_cells.spice]
+test mos_mirror_p_ratio_high {expect_figure $mos_deck mp1_err_pct 0.999 1.001}
+test mos_mirror_p_ratio_low {expect_figure $mos_deck mp3_err_pct -1.001 -0.999}
+test mos_mirror_p_gm_id {expect_figure $mos_deck mp_gm_id 3.98 4.02}
+test mos_mirror_n_ratio {expect_figure $mos_deck mns2_err_pct 1.999 2.001}
+test mos_mirror_n_gm_id {expect_figure $mos_deck mns_gm_id 24.9 25.1}
+test mos_pair_sep_offset {expect_figure $mos_deck sep_offset_mv 0.985 0.995}
+test mos_pair_sep_gm_id {expect_figure $mos_deck sep_gm_id 19.9 20.1}
+test mos_pair_shared_offset {expect_figure $mos_deck shared_offset_mv -1.501 -1.499}
+test mos_ring_vsg {expect_figure $mos_deck ring_vsg_v 0.8999 0.9001}
+test mos_missing_cell {expect_refused [mos_bench_on mos_fake_cells_missing.spice] shared_offset_mv}
+
 # the CI time summary, on made-up run folders
 proc ci_time_tree {name report} {
     global build
