@@ -11,7 +11,7 @@ netlists. Every figure below comes from that run with signoff 1.6c on the
 committed sources, at the corners of the locked primitives limits (tt, slow
 and fast at 27 C) unless a temperature is named. The figures of the npn13G2
 array and of the first rppd cells were made at an earlier commit and were the
-same in the run at commit ad82d5a, which made every figure of the MOS cells,
+same in the run at commit 89eb8c7, which made every figure of the MOS cells,
 of ``rppd_unequal`` and of ``ring_nwell_test``. The hand calculations beside
 them were made for this datasheet.
 
@@ -315,7 +315,10 @@ currents these devices carry in the reference. The offset of ``pair_n_sep``
 is taken from the current of MN2 at the gate voltage of MN1 (5 uA), divided
 by gm/Id of MN1. ``pair_n_shared`` has both sides diode-connected at 5 uA,
 and its offset is the difference of the two gate voltages. gm/Id is measured
-by the bench from a 1 % step of the input current.
+by the bench from a 1 % step of the input current, with tolerances tight
+enough that the step itself is resolved. The unit tests run the bench on
+stand-in cells of exponential devices whose ratios, offsets and gm/Id are
+known, where ngspice's default tolerances had put gm/Id 0.5 % low.
 
 The kit gives every device a threshold sigma of A / sqrt(W L), with A of
 4.5 mV um for ``sg13_hv_pmos`` and 7 mV um for ``sg13_hv_nmos``, and a
@@ -436,28 +439,28 @@ Layout checks
      - clean
      - 38 devices, 7 ports
    * - ``ring_nwell_test``
-     - 198.1
+     - 195.7
      - 4.1
      - clean
      - 1 device, 4 ports
    * - ``mirror_p``
-     - 1637.6
-     - 79.7
+     - 1621.4
+     - 79.9
      - clean
      - 4 devices, 6 ports
    * - ``mirror_n``
-     - 588.2
-     - 34.5
+     - 578.0
+     - 34.6
      - clean
      - 2 devices, 3 ports
    * - ``pair_n_sep``
-     - 3042.9
-     - 214.3
+     - 3014.4
+     - 214.5
      - clean
      - 2 devices, 5 ports
    * - ``pair_n_shared``
-     - 606.4
-     - 39.5
+     - 599.0
+     - 39.6
      - clean
      - 2 devices, 6 ports
 
@@ -465,7 +468,7 @@ The LVS column gives the devices and ports of each schematic. The extracted
 fingers of one device are merged and the dummies, whose terminals are all on
 one supply, are dropped before they are compared. Density and antenna rules are not run by the sign-off on these
 cells, and the wiring capacitance is extracted without wire resistance.
-``pair_n_sep`` measures 142.6 x 21.3 um with its ring in its single row, and
-``mirror_p`` 80.9 x 20.2 um. The reference's floorplan
+``pair_n_sep`` measures 142.6 x 21.1 um with its ring in its single row, and
+``mirror_p`` 80.9 x 20.0 um. The reference's floorplan
 plans 60 x 30 um for the mirrors and the pair, which two rows would suit
 better, and the generator draws one row only.
