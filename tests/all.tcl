@@ -402,20 +402,15 @@ test rppd_array_twice_same_names {
     expect_count [extracted_counts $gds probe] rppd 4
 }
 
-test rppd_array_unequal_counts {
-    set gds [file join $build rppd_unequal_probe.gds]
-    lassign [draw {gorgebias::rppd_array 0 0 0.5 2 {1 3} {A B} 0} $gds] outcome message
-    if {$outcome ne "drawn"} {error $message}
-    exec $::env(PYTHON_EXE) [file join $root layout extblock.py] $gds
-    expect_count [extracted_counts $gds probe] rppd 4
-}
-
-test rppd_array_unequal_counts_reversed {
-    set gds [file join $build rppd_unequal_reversed.gds]
-    lassign [draw {gorgebias::rppd_array 0 0 0.5 2 {3 1} {A B} 0} $gds] outcome message
-    if {$outcome ne "drawn"} {error $message}
-    exec $::env(PYTHON_EXE) [file join $root layout extblock.py] $gds
-    expect_count [extracted_counts $gds probe] rppd 4
+# an rppd array whose resistors have different unit counts, in both orders
+foreach {name units} {rppd_one_three {1 3} rppd_three_one {3 1}} {
+    test rppd_array_$name {
+        set gds [file join $build $name.gds]
+        lassign [draw [list gorgebias::rppd_array 0 0 0.5 2 $units {A B} 0] $gds] outcome message
+        if {$outcome ne "drawn"} {error $message}
+        exec $::env(PYTHON_EXE) [file join $root layout extblock.py] $gds
+        expect_count [extracted_counts $gds probe] rppd 4
+    }
 }
 
 # a mirror whose names have different unit counts, in both orders

@@ -55,9 +55,11 @@ proc gorgebias::options {what defaults arguments} {
     return $result
 }
 
-proc gorgebias::check_mos {what parameters} {
+proc gorgebias::check_mos {what x y parameters} {
     variable mos_rules
     variable mos_devices
+    check_grid "$what: x" $x 0.005
+    check_grid "$what: y" $y 0.005
     set device [dict get $parameters device]
     if {![dict exists $mos_devices $device]} {
         error "$what: device '$device' is not drawn, only [dict keys $mos_devices]"
@@ -388,16 +390,18 @@ proc gorgebias::centroid_order {names counts} {
     return [concat $half_order $middle [lreverse $half_order]]
 }
 
-proc gorgebias::dummy_nets {what device parameters nets} {
+# dummies at both ends, tied to the dummy net, then the row
+proc gorgebias::mos_draw {x y parameters finger order nets separate} {
     variable mos_devices
+    set device [dict get $parameters device]
     set net [dict get $parameters dummy_net]
     if {$net eq ""} {
         set net [dict get $mos_devices $device dummy]
     }
-    if {[dict get $parameters dummies] > 0} {
-        dict set nets dummy [list $net $net $net]
-    }
-    return $nets
+    dict set nets dummy [list $net $net $net]
+    set dummies [lrepeat [dict get $parameters dummies] dummy]
+    set sequence [concat $dummies $order $dummies]
+    return [mos_row $x $y $device $finger [dict get $parameters l] $sequence $nets $separate]
 }
 
 # common-centroid row of MOS units.  units pairs each name with its count
@@ -407,9 +411,7 @@ proc gorgebias::mirror_cc {x y args} {
     variable mirror_defaults
     set what mirror_cc
     set parameters [options $what $mirror_defaults $args]
-    check_grid "$what: x" $x 0.005
-    check_grid "$what: y" $y 0.005
-    set finger [check_mos $what $parameters]
+    set finger [check_mos $what $x $y $parameters]
     set units [dict get $parameters units]
     if {[llength $units] == 0 || [llength $units] % 2} {
         error "$what: units must pair each name with a count, not '$units'"
@@ -426,12 +428,7 @@ proc gorgebias::mirror_cc {x y args} {
     }
     set nets [dict get $parameters nets]
     check_nets $what $names $nets
-    set device [dict get $parameters device]
-    set nets [dummy_nets $what $device $parameters $nets]
-
-    set dummies [lrepeat [dict get $parameters dummies] dummy]
-    set sequence [concat $dummies [centroid_order $names $counts] $dummies]
-    return [mos_row $x $y $device $finger [dict get $parameters l] $sequence $nets 0]
+    return [mos_draw $x $y $parameters $finger [centroid_order $names $counts] $nets 0]
 }
 
 # interdigitated pair, ABBA BAAB from the left, each of the two names with
@@ -441,9 +438,7 @@ proc gorgebias::pair_id {x y args} {
     variable pair_defaults
     set what pair_id
     set parameters [options $what $pair_defaults $args]
-    check_grid "$what: x" $x 0.005
-    check_grid "$what: y" $y 0.005
-    set finger [check_mos $what $parameters]
+    set finger [check_mos $what $x $y $parameters]
     set names [dict get $parameters names]
     if {[llength $names] != 2 || [lindex $names 0] eq [lindex $names 1] || "dummy" in $names} {
         error "$what: names must be two different names, not '$names'"
@@ -464,9 +459,6 @@ proc gorgebias::pair_id {x y args} {
     } else {
         error "$what: diffusion must be shared or separate, not '$diffusion'"
     }
-    set device [dict get $parameters device]
-    set nets [dummy_nets $what $device $parameters $nets]
-
     set order {}
     for {set index 0} {$index < [dict get $parameters fingers]} {incr index} {
         if {$index % 2} {
@@ -475,9 +467,7 @@ proc gorgebias::pair_id {x y args} {
             lappend order $first $second
         }
     }
-    set dummies [lrepeat [dict get $parameters dummies] dummy]
-    set sequence [concat $dummies $order $dummies]
-    return [mos_row $x $y $device $finger [dict get $parameters l] $sequence $nets $separate]
+    return [mos_draw $x $y $parameters $finger $order $nets $separate]
 }
 
 # a track of a drawn row carried on Metal2 to x, and down to Metal1 there,
