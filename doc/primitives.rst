@@ -240,7 +240,7 @@ key and value over a dictionary of defaults.
 of the row, in runs of two, and places a name's single finger at the outer
 end or the middle. Every name with an even number of fingers then has its
 centroid exactly at the middle of the row. ``pair_id`` orders the fingers
-ABBA BAAB from the left. Neighbouring fingers share a diffusion where their
+ABBA ABBA from the left. Neighbouring fingers share a diffusion where their
 facing nets are the same, and with ``diffusion separate`` only within one
 device. The orientation is chosen on the left half of a symmetric row and
 mirrored, so the two ends are alike.
@@ -291,13 +291,13 @@ at its contacts than at its gate, which the generator does not draw.
      - D MP1 | MP3 MP3 MP2 MP2 MP3 MP3 | MP1 D, sources shared, in ``ring_nwell``
    * - ``mirror_n``
      - MNS1 and MNS2 of ``ref10u``, 1 and 12 units of 2/2, MNS1 diode-connected
-     - D | six MNS2, MNS1 | six MNS2 | D
+     - D, six MNS2, MNS1 | six MNS2, D, sources and dummies shared
    * - ``pair_n_sep``
      - MN1 and MN2 of ``ref10u``, 80/6 in 8 fingers, MN1 diode-connected
-     - ABBA BAAB ABBA BAAB, separate diffusions
+     - ABBA ABBA ABBA ABBA, separate diffusions
    * - ``pair_n_shared``
      - MA and MB, 20/2 in 4 fingers, common source
-     - ABBA BAAB, one diffusion
+     - ABBA ABBA, one diffusion
    * - ``ring_nwell_test``
      - one 4/1 PMOS
      - in ``ring_nwell`` inside ``ring_sub``

@@ -109,7 +109,6 @@ proc gorgebias::mos_orient {sequence nets separate} {
     set symmetric [expr {$sequence eq [lreverse $sequence]}]
     set last [expr {$symmetric ? ($count - 1) / 2 : $count - 1}]
     set fingers {}
-    set previous {}
     for {set index 0} {$index <= $last} {incr index} {
         set name [lindex $sequence $index]
         lassign [dict get $nets $name] drain gate source
@@ -234,19 +233,18 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
     set track_y [dict create]
     set level [expr {$top + $gate_overhang + $track_gap}]
     foreach net $above {
-        dict set track_y $net,above $level
+        dict set track_y [list $net above] $level
         set level [expr {$level + $track_pitch}]
     }
     set ceiling [expr {$level - $track_pitch + $half_pad}]
     set level [expr {$pad_top - $pad - $track_gap}]
     foreach net $below {
-        dict set track_y $net,below $level
+        dict set track_y [list $net below] $level
         set level [expr {$level - $track_pitch}]
     }
     set floor [expr {[llength $below] ? $level + $track_pitch - $half_pad : $pad_top - $pad}]
 
     # strips: contact, Metal1 and a riser to the net's track
-    set dummy_strips {}
     foreach item $strips {
         lassign $item net centre name
         rect [dict get $layers contact] [expr {$centre - $half_contact}] [expr {$y + $active_past_contact}] \
@@ -254,16 +252,12 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
         set metal_top [expr {$top - $active_past_contact + $metal_past_contact}]
         set metal_bottom [expr {$y + $active_past_contact - $metal_past_contact}]
         rect m1 [expr {$centre - $half_metal}] $metal_bottom [expr {$centre + $half_metal}] $metal_top
-        set level [dict get $track_y $net,above]
+        set level [dict get $track_y [list $net above]]
         rect m1 [expr {$centre - $half_riser}] $metal_top [expr {$centre + $half_riser}] $level
         via_stack $centre $level 1 2
-        if {$name eq "dummy"} {
-            lappend dummy_strips $centre
-        }
     }
 
     # gates: poly past the diffusion, a contacted pad below it, and a riser
-    set index 0
     foreach item $gates {
         lassign $item net centre name
         set left [expr {$centre - $length / 2.0}]
@@ -287,11 +281,10 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
             rect m1 [expr {$left_strip - $half_riser}] [expr {$pad_mid - $half_metal}] \
                 [expr {$right_strip + $half_riser}] [expr {$pad_mid + $half_metal}]
         } else {
-            set level [dict get $track_y $net,below]
+            set level [dict get $track_y [list $net below]]
             rect m1 [expr {$centre - $half_riser}] $level [expr {$centre + $half_riser}] $pad_mid
             via_stack $centre $level 1 2
         }
-        incr index
     }
 
     # straps at the left end, then the tracks and their labels
@@ -299,8 +292,8 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
     set index 0
     foreach net $straps {
         set strap_x [expr {$x - $strap_pitch * ($index + 1)}]
-        set high [dict get $track_y $net,above]
-        set low [dict get $track_y $net,below]
+        set high [dict get $track_y [list $net above]]
+        set low [dict get $track_y [list $net below]]
         via_stack $strap_x $high 2 3
         via_stack $strap_x $low 2 3
         rect m3 [expr {$strap_x - $strap / 2.0}] $low [expr {$strap_x + $strap / 2.0}] $high
@@ -309,7 +302,7 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
     set tracks [dict create]
     set half_track [expr {$track / 2.0}]
     foreach key [dict keys $track_y] {
-        lassign [split $key ,] net side
+        lassign $key net side
         set level [dict get $track_y $key]
         set end [expr {$row_end + $track_overhang}]
         rect m2 $start [expr {$level - $half_track}] $end [expr {$level + $half_track}]
@@ -431,7 +424,7 @@ proc gorgebias::mirror_cc {x y args} {
     return [mos_draw $x $y $parameters $finger [centroid_order $names $counts] $nets 0]
 }
 
-# interdigitated pair, ABBA BAAB from the left, each of the two names with
+# interdigitated pair, ABBA ABBA from the left, each of the two names with
 # $fingers fingers of w / fingers.  A shared diffusion needs a common
 # source; separate diffusions never join the two devices.
 proc gorgebias::pair_id {x y args} {

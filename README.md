@@ -61,7 +61,7 @@ bad argument is refused with an error that names it.
 | `gorgebias::npn_array` | x y ?rows columns centre ring device? | 3x3 npn13G2 array of the kit's cell; the centre unit is group `centre` (default 1), the eight ring units group `ring` (default 2); C, B and E of each group end on Metal4 above the array as `C1`, `B1`, `E1`, `C2`, `B2`, `E2` |
 | `gorgebias::rppd_array` | x y width length units names ?dummies device? | rppd units for each resistor in `names`, `units` of each or one count for each name, interleaved (ABBA for equal counts, mirrored halves for unequal ones), joined in series on Metal3, with `dummies` units at each end tied to the substrate ring; terminals `NAME1` and `NAME2` on Metal2; returns the box for the ring |
 | `gorgebias::mirror_cc` | x y ?option value ...? | common-centroid row of `sg13_hv_pmos` or `sg13_hv_nmos` units: `device`, `w`, `l` and `fingers` of one unit, `units` (each name with its count, `{MP1 1 MP2 1 MP3 2}`), `nets` (each name with `{drain gate source}`), `dummies` at each end; one name draws a single transistor; returns a dict with the box and the Metal2 tracks of every net |
-| `gorgebias::pair_id` | x y ?option value ...? | interdigitated pair, ABBA BAAB, of `names` A and B with `w`, `l` and `fingers` each, `nets` as above, `diffusion shared` (common source) or `separate` (no common terminal), `dummies` at each end; returns the same dict |
+| `gorgebias::pair_id` | x y ?option value ...? | interdigitated pair, ABBA ABBA, of `names` A and B with `w`, `l` and `fingers` each, `nets` as above, `diffusion shared` (common source) or `separate` (no common terminal), `dummies` at each end; returns the same dict |
 | `gorgebias::ring_sub` | x1 y1 x2 y2 ?width net? | closed ptap ring outside the box, at least 0.78 um wide (default), on Metal1, labelled `VSS` |
 | `gorgebias::ring_nwell` | x1 y1 x2 y2 ?width net? | closed ntap ring outside the box in an n-well over the box and the ring, on Metal1, labelled `VDD` by default; returns the well's outline |
 | `gorgebias::tie` | row net x ?side? | carries a track of a MOS row on Metal2 to x and down to Metal1, where a ring or a wire takes it |
