@@ -5,7 +5,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM = xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1'
 
-CELLS = npn3x3 rppd_pair rppd_pair_wide rppd_trio rppd_unequal ring_sub_test ring_nwell_test mirror_p mirror_n pair_n_sep pair_n_shared
+CELLS = npn3x3 rppd_pair rppd_pair_wide rppd_trio rppd_unequal ring_sub_test ring_nwell_test mirror_p mirror_n pair_n_sep pair_n_shared single_n single_p
 BLOCKS = ref10u
 CONFIGS = primitives ref10u
 GDS = $(CELLS:%=build/gds/%.gds)

@@ -268,7 +268,11 @@ the caller.
    * - gate length, least
      - 0.5
    * - finger width, least
+     - 0.3
+   * - finger width below which the diffusion is a dog-bone
      - 0.82
+   * - dog-bone's wide part to the gate
+     - 0.14
    * - diffusion to diffusion between islands
      - 0.42
    * - n-well beyond PMOS diffusion
@@ -276,9 +280,12 @@ the caller.
 
 Magic cuts contacts on a fixed 0.34 um lattice. A contact area of 0.54 um
 always holds one cut wherever the row is placed, and the diffusion, poly and
-metal around the area are sized from the area, not from the cut. This sets
-the least finger width of 0.82 um. A narrower finger needs a diffusion wider
-at its contacts than at its gate, which the generator does not draw.
+metal around the area are sized from the area, not from the cut. A contacted
+strip is therefore 0.82 um tall. A narrower finger gets a dog-bone diffusion:
+the strips keep their 0.82 um, centred on the finger, and stand 0.14 um off
+the gate poly, and the gate's pad moves down to clear them. The least finger
+is 0.3 um, the width of the start-up devices of ``ref10u``, and widths keep
+to the 10 nm grid so that a dog-bone's centre lies on the 5 nm grid.
 
 .. list-table:: MOS test cells
    :header-rows: 1
@@ -301,6 +308,12 @@ at its contacts than at its gate, which the generator does not draw.
    * - ``ring_nwell_test``
      - one 4/1 PMOS
      - in ``ring_nwell`` inside ``ring_sub``
+   * - ``single_n``
+     - MNS4 (0.5/4) and MNI (1/0.5) of ``ref10u`` and a 0.3/20 NMOS, each drawn alone
+     - one row each, stacked
+   * - ``single_p``
+     - MPS1 (0.3/30) and MPI (1/0.5) of ``ref10u``, each drawn alone
+     - one row each, stacked, in ``ring_nwell``
 
 A bar in the row column marks a break between diffusions, and D a dummy
 finger.

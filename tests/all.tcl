@@ -234,6 +234,7 @@ test rppd_array_zero_count {refuses {gorgebias::rppd_array 0 0 0.5 4 {2 0} {A B}
 test ring_nwell_empty_box {refuses {gorgebias::ring_nwell 5 0 5 10} *empty*}
 test ring_nwell_narrow {refuses {gorgebias::ring_nwell 0 0 10 10 0.77} *width*}
 test ring_nwell_garbled_corner {refuses {gorgebias::ring_nwell 0 0 ten 10} *x2*}
+test ring_nwell_negative_width {refuses {gorgebias::ring_nwell 0 0 10 10 -1} *width*}
 test ring_nwell_bad_net {refuses {gorgebias::ring_nwell 0 0 10 10 0.78 {}} *net*}
 
 # the MOS primitives
@@ -243,7 +244,7 @@ test mirror_cc_garbled_w {refuses [list gorgebias::mirror_cc 0 0 w twelve units 
 test mirror_cc_empty_names {refuses [list gorgebias::mirror_cc 0 0 units {} nets $mos_nets] *units*}
 test mirror_cc_unknown_kit {refuses [list gorgebias::mirror_cc 0 0 device nokit_pmos units {A 1 B 1} nets $mos_nets] *nokit_pmos*}
 test mirror_cc_short_channel {refuses [list gorgebias::mirror_cc 0 0 l 0.45 units {A 1 B 1} nets $mos_nets] *l*}
-test mirror_cc_narrow_finger {refuses [list gorgebias::mirror_cc 0 0 w 1.6 fingers 2 units {A 1 B 1} nets $mos_nets] *finger*}
+test mirror_cc_narrow_finger {refuses [list gorgebias::mirror_cc 0 0 w 0.58 fingers 2 units {A 1 B 1} nets $mos_nets] *finger*}
 test mirror_cc_off_grid_finger {refuses [list gorgebias::mirror_cc 0 0 w 10 fingers 3 units {A 1 B 1} nets $mos_nets] *grid*}
 test mirror_cc_off_grid_length {refuses [list gorgebias::mirror_cc 0 0 l 1.005 units {A 1 B 1} nets $mos_nets] *grid*}
 test mirror_cc_off_grid_origin {refuses [list gorgebias::mirror_cc 0.003 0 units {A 1 B 1} nets $mos_nets] *grid*}
@@ -259,6 +260,16 @@ test pair_id_empty_names {refuses [list gorgebias::pair_id 0 0 names {} nets $mo
 test pair_id_unknown_kit {refuses [list gorgebias::pair_id 0 0 device nokit_nmos names {A B} nets $mos_nets] *nokit_nmos*}
 test pair_id_shared_without_source {
     refuses {gorgebias::pair_id 0 0 names {A B} nets {A {da g sa} B {db g sb}} diffusion shared} {*common source*}
+}
+test tie_unknown_net {
+    refuses [list apply {{nets} {
+        gorgebias::tie [gorgebias::mirror_cc 0 0 device sg13_hv_nmos w 4 l 1 fingers 1 units {A 1 B 1} nets $nets] nosuch -2
+    }} $mos_nets] *nosuch*
+}
+test tie_wrong_side {
+    refuses [list apply {{nets} {
+        gorgebias::tie [gorgebias::mirror_cc 0 0 device sg13_hv_nmos w 4 l 1 fingers 1 units {A 1 B 1} nets $nets] da -2 below
+    }} $mos_nets] *below*
 }
 test pair_id_garbled_origin {refuses [list gorgebias::pair_id 0 south names {A B} nets $mos_nets] *y*}
 test pair_id_garbled_diffusion {refuses [list gorgebias::pair_id 0 0 names {A B} nets $mos_nets diffusion both] *both*}
@@ -379,7 +390,7 @@ test extblock_no_argument {
 foreach {cell model number} {
     npn3x3 npn13g2 9 rppd_pair rppd 10 rppd_pair_wide rppd 10 rppd_trio rppd 13 ring_sub_test rppd 1
     rppd_unequal rppd 40 mirror_p sg13_hv_pmos 10 mirror_n sg13_hv_nmos 15 pair_n_sep sg13_hv_nmos 18
-    pair_n_shared sg13_hv_nmos 10 ring_nwell_test sg13_hv_pmos 1
+    pair_n_shared sg13_hv_nmos 10 ring_nwell_test sg13_hv_pmos 1 single_n sg13_hv_nmos 3 single_p sg13_hv_pmos 2
 } {
     test extracted_$cell {
         expect_count [extracted_counts [file join $root build gds $cell.gds] $cell] $model $number
@@ -425,6 +436,21 @@ foreach {name units} {mirror_one_three {A 1 B 3} mirror_three_one {B 3 A 1}} {
         set expected [dict create {da s} 1 {db s} 3 {VSS VSS} 2]
         if {[lsort -stride 2 $pairs] ne [lsort -stride 2 $expected]} {error "devices $pairs"}
     }
+}
+
+# a finger narrower than its contacts gets a dog-bone diffusion
+test mirror_cc_least_finger {
+    set gds [file join $build least_finger.gds]
+    set call {gorgebias::mirror_cc 0 0 device sg13_hv_nmos w 0.6 l 2 fingers 2 dummies 0 units {M 1} nets {M {d g s}}}
+    lassign [draw $call $gds] outcome message
+    if {$outcome ne "drawn"} {error $message}
+    extracted_counts $gds probe
+    set pairs [diffusion_counts [file join $build extract_probe probe.spice] sg13_hv_nmos]
+    if {$pairs ne {{d s} 2}} {error "devices $pairs"}
+    set handle [open [file join $build extract_probe probe.spice]]
+    set text [read $handle]
+    close $handle
+    if {[regexp -all { w=0\.3u } $text] != 2} {error "fingers are not 0.3 um wide"}
 }
 
 test mirror_cc_single_transistor {

@@ -22,7 +22,9 @@ namespace eval gorgebias {
         strap 0.4 \
         strap_pitch 1.0 \
         well_past_active 0.62 \
+        dogbone_gap 0.14 \
         least_length 0.5 \
+        least_width 0.3 \
     ]
 
     variable mos_devices [dict create \
@@ -71,11 +73,11 @@ proc gorgebias::check_mos {what x y parameters} {
     check_count "$what: fingers" [dict get $parameters fingers] 1
     check_count "$what: dummies" [dict get $parameters dummies] 0
     set finger [expr {[dict get $parameters w] / double([dict get $parameters fingers])}]
-    set least [expr {[dict get $mos_rules contact] + 2 * [dict get $mos_rules active_past_contact]}]
+    set least [dict get $mos_rules least_width]
     if {$finger < $least - 1e-9} {
         error "$what: w per finger must be at least $least um, not $finger"
     }
-    check_grid "$what: w per finger" $finger 0.005
+    check_grid "$what: w per finger" $finger 0.01
     return $finger
 }
 
@@ -162,12 +164,26 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
     dict with mos_rules {}
     set layers [dict get $mos_devices $device]
 
-    set strip [expr {$contact_to_gate + $contact + $active_past_contact}]
+    # a finger narrower than a contacted strip gets a dog-bone diffusion,
+    # whose wide part keeps its own gap to the gate poly
+    set top [expr {$y + $finger}]
+    set strip_height [expr {$contact + 2 * $active_past_contact}]
+    set gap $contact_to_gate
+    set contact_low [expr {$y + $active_past_contact}]
+    set contact_high [expr {$top - $active_past_contact}]
+    if {$finger < $strip_height - 1e-9} {
+        set gap [expr {$dogbone_gap + $active_past_contact}]
+        set middle [expr {$y + $finger / 2.0}]
+        set contact_low [expr {$middle - $contact / 2.0}]
+        set contact_high [expr {$middle + $contact / 2.0}]
+    }
+    set active_low [expr {min($y, $contact_low - $active_past_contact)}]
+    set active_high [expr {max($top, $contact_high + $active_past_contact)}]
+    set strip [expr {2 * $gap + $contact}]
     set pad [expr {$contact + 2 * $poly_past_contact}]
     set pad_width [expr {max($length, $pad)}]
-    set pad_top [expr {$y - $pad_gap}]
+    set pad_top [expr {$active_low - $pad_gap}]
     set pad_mid [expr {$pad_top - $pad / 2.0}]
-    set top [expr {$y + $finger}]
     set half_contact [expr {$contact / 2.0}]
     set half_pad [expr {$via_pad / 2.0}]
     set half_metal [expr {$half_contact + $metal_past_contact}]
@@ -203,10 +219,18 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
         lassign $island left right
         rect [dict get $layers diffusion] $left $y $right $top
     }
+    if {$active_low < $y} {
+        set half_bone [expr {$contact / 2.0 + $active_past_contact}]
+        foreach item $strips {
+            set centre [lindex $item 1]
+            rect [dict get $layers diffusion] [expr {$centre - $half_bone}] $active_low \
+                [expr {$centre + $half_bone}] $active_high
+        }
+    }
     set well [dict get $layers well]
     if {$well ne ""} {
-        rect $well [expr {$x - $well_past_active}] [expr {$y - $well_past_active}] \
-            [expr {$row_end + $well_past_active}] [expr {$top + $well_past_active}]
+        rect $well [expr {$x - $well_past_active}] [expr {$active_low - $well_past_active}] \
+            [expr {$row_end + $well_past_active}] [expr {$active_high + $well_past_active}]
     }
 
     # tracks: diffusion nets above, gate nets below, in order of appearance
@@ -231,7 +255,7 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
         }
     }
     set track_y [dict create]
-    set level [expr {$top + $gate_overhang + $track_gap}]
+    set level [expr {$active_high + $gate_overhang + $track_gap}]
     foreach net $above {
         dict set track_y [list $net above] $level
         set level [expr {$level + $track_pitch}]
@@ -247,10 +271,10 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
     # strips: contact, Metal1 and a riser to the net's track
     foreach item $strips {
         lassign $item net centre name
-        rect [dict get $layers contact] [expr {$centre - $half_contact}] [expr {$y + $active_past_contact}] \
-            [expr {$centre + $half_contact}] [expr {$top - $active_past_contact}]
-        set metal_top [expr {$top - $active_past_contact + $metal_past_contact}]
-        set metal_bottom [expr {$y + $active_past_contact - $metal_past_contact}]
+        rect [dict get $layers contact] [expr {$centre - $half_contact}] $contact_low \
+            [expr {$centre + $half_contact}] $contact_high
+        set metal_top [expr {$contact_high + $metal_past_contact}]
+        set metal_bottom [expr {$contact_low - $metal_past_contact}]
         rect m1 [expr {$centre - $half_metal}] $metal_bottom [expr {$centre + $half_metal}] $metal_top
         set level [dict get $track_y [list $net above]]
         rect m1 [expr {$centre - $half_riser}] $metal_top [expr {$centre + $half_riser}] $level
@@ -276,7 +300,7 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
             set right_strip [expr {$centre + $length / 2.0 + $strip / 2.0}]
             foreach strip_x [list $left_strip $right_strip] {
                 rect m1 [expr {$strip_x - $half_riser}] [expr {$pad_mid - $half_metal}] \
-                    [expr {$strip_x + $half_riser}] [expr {$y + $active_past_contact}]
+                    [expr {$strip_x + $half_riser}] $contact_low
             }
             rect m1 [expr {$left_strip - $half_riser}] [expr {$pad_mid - $half_metal}] \
                 [expr {$right_strip + $half_riser}] [expr {$pad_mid + $half_metal}]
@@ -312,8 +336,8 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
         dict lappend tracks $net [list $side $level $start $end]
     }
 
-    set low [expr {min($floor, $y - $well_past_active)}]
-    set high [expr {max($ceiling, $top + $well_past_active)}]
+    set low [expr {min($floor, $active_low - $well_past_active)}]
+    set high [expr {max($ceiling, $active_high + $well_past_active)}]
     set left [expr {min($start - $half_pad, $x - $well_past_active)}]
     set right [expr {$row_end + $well_past_active}]
     return [dict create box [list $left $low $right $high] tracks $tracks fingers $fingers]

@@ -96,6 +96,8 @@ can share one diffusion.
 | `mirror_n` | the start-up mirror of `ref10u`: MNS1 and MNS2 of 1 and 12 units of 2/2 | sb ms VSS |
 | `pair_n_sep` | MN1 and MN2 of `ref10u`, 80/6 in 8 fingers, separate diffusions | ng va n2 vb VSS |
 | `pair_n_shared` | an NMOS pair of 20/2 in 4 fingers with a common source, shared diffusion | da ga db gb s VSS |
+| `single_n` | MNS4 (0.5/4) and MNI (1/0.5) of `ref10u` and a 0.3/20 NMOS, each a `mirror_cc` of one name | su ng enb en dw gw sw VSS |
+| `single_p` | MPS1 (0.3/30) and MPI (1/0.5) of `ref10u`, each a `mirror_cc` of one name, in `ring_nwell` | sb gs enb en VDD VSS |
 
 Each script in `layout/` draws one cell, and `layout/build.tcl` runs it in
 Magic and writes `build/gds/CELL.gds`. The schematics in `cells/` are written
