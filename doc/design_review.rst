@@ -14,8 +14,8 @@ The package ``gorgebias`` contains the primitives ``npn_array``,
 ``rppd_array``, ``ring_sub``, ``ring_nwell``, ``mirror_cc`` and ``pair_id``,
 with the test cells ``npn3x3``, ``rppd_pair``, ``rppd_pair_wide``,
 ``rppd_trio``, ``rppd_unequal``, ``ring_sub_test``, ``ring_nwell_test``,
-``mirror_p``, ``mirror_n``, ``pair_n_sep`` and ``pair_n_shared``, and CI signs
-them off with ``signoff/primitives.toml``. The
+``mirror_p``, ``mirror_n``, ``pair_n_sep``, ``pair_n_shared``, ``single_n``
+and ``single_p``, and CI signs them off with ``signoff/primitives.toml``. The
 reference ``ref10u`` now exists as an xschem schematic with the benches
 ``dc``, ``line``, ``pd``, ``ramp`` and ``enable``. The command
 ``signoff run signoff/ref10u.toml`` judges every row whose bench exists on the
@@ -595,7 +595,7 @@ stage, and the plan and the items were changed for each as its row states.
        listed group that the check cannot find.
      - Tests with a layout left out of the table and with a listed group
        removed.
-     - not built yet, due with the project's own layout checks; the table must also list the new test cells ``mirror_p``, ``mirror_n``, ``pair_n_sep``, ``pair_n_shared``, ``ring_nwell_test`` and ``rppd_unequal``, which hold MOS groups or no group
+     - not built yet, due with the project's own layout checks; the table must also list the new test cells ``mirror_p``, ``mirror_n``, ``pair_n_sep``, ``pair_n_shared``, ``single_n``, ``single_p``, ``ring_nwell_test`` and ``rppd_unequal``, which hold MOS groups, single devices or no group
    * - W3
      - The PMOS group is placed in ``ring_nwell`` inside ``ring_sub``. With
        the substrate ring deleted the group still lies within a closed and
