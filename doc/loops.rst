@@ -2,8 +2,9 @@ Loop tool
 =========
 
 ``loops/gorgeloops.tcl`` lists the positive feedback loops of a SPICE
-netlist. It follows the thesis on operating-point uniqueness (sections 2.5 to
-3.4): every device is mapped to a small directed graph with weighted edges, the
+netlist. It follows the thesis "A graphical method for determining the
+uniqueness of operating points in self-biasing circuits" (Iowa State
+University, 2015), sections 2.5 to 3.4: every device is mapped to a small directed graph with weighted edges, the
 union of these graphs is the circuit graph, the held nodes are merged into
 ground and ground is dropped, and every elementary cycle whose weight is even
 and at least 2 is a positive feedback loop. A circuit with such a loop can hold
@@ -274,19 +275,19 @@ Return map
 .. code-block:: sh
 
    tclsh loops/gorgeloops.tcl returnmap [FILE] --subckt NAME [--schematic FILE] [--header FILE]
-       [--hold NET=VALUE ...] [--design VALUE] [--dir DIR] [--fixed NETS] [--max-loops N]
+       [--hold NET=VALUE ...] [--design VALUE] [--dir DIR] [--sweep refined|full] [--fixed NETS] [--max-loops N]
 
 ``returnmap`` breaks the positive loops of a subcircuit and sweeps the break,
-after the thesis on operating-point uniqueness (sections 4.1 and 4.2). A node
-can be a break node only if every positive loop through it leaves it through
-an edge whose devices all have their gate or base there and are not
-diode-connected. Those gate and base terminals, and only those, move to a new
-node N'' driven by Vx. Every other terminal stays on the break node N', which
-a current-controlled current source loads with the current drawn from Vx. The
-gate of a mirror diode closed through its own cascode therefore stays on N'.
-Break nodes are taken until every loop is open, each time the node on the
-most loops not yet open, the name that sorts first among equals. In
-``ref10u`` the node is ``pg``, and the gates of MP1 and MP4 move.
+after sections 4.1 and 4.2 of the thesis. A node can be a break node only if
+every positive loop through it leaves it through an edge whose devices all
+have their gate or base there and are not diode-connected. Those gate and base
+terminals, and only those, move to a new node N'' driven by Vx. Every other
+terminal stays on the break node N', which a current-controlled current
+source loads with the current drawn from Vx. The gate of a mirror diode
+closed through its own cascode therefore stays on N'. Break nodes are taken
+until every loop is open, each time the node on the most loops not yet open,
+the name that sorts first among equals. In ``ref10u`` the node is ``pg``, and
+the gates of MP1 and MP4 move.
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +299,7 @@ most loops not yet open, the name that sorts first among equals. In
        break node is, because the moved terminals are rewritten in its lines.
    * - ``--header FILE``
      - ``.lib`` lines, ``.temp`` and ``.param vdd``, by default
-       ``$SIGNOFF_HEADER``. The sweep runs from 0 to this vdd.
+       ``$SIGNOFF_HEADER``.
    * - ``--hold NET=VALUE``
      - A port held by a source, repeated. VDD is held at ``vdd`` and VSS at 0
        unless given. A value that is not a number is a parameter expression
@@ -310,31 +311,87 @@ most loops not yet open, the name that sorts first among equals. In
        is taken.
    * - ``--dir DIR``
      - Run folder, by default ``$SIGNOFF_DIR``, else ``returnmap_NAME``.
+   * - ``--sweep MODE``
+     - ``refined`` (default) or ``full``, below.
 
-One break node is swept with ``.dc Vx 0 vdd 1m`` and ``wrdata``, at
-``reltol=1e-5`` and ``vntol=1e-8``. A crossing is a sign change of V1 - Vx
-between two points, placed by linear interpolation, or an end of the sweep
-within 1 mV of the diagonal. Sign changes within 5 mV of each other are one
-crossing, whose slope is fitted over the group and 5 mV beyond it, and it is
-stable where the slope is below 1. ``gap_mv`` is the least distance of V1 from
-Vx outside 50 mV of every crossing.
+Every command prints its options with ``--help``.
 
-Two break nodes are swept together, Vx2 in 20 mV steps and Vx1 in 2 mV steps.
-Along each row the zeros of V1 - Vx1 are found, and where V2 - Vx2 changes
-sign between rows along a zero, a crossing lies between them. A second sweep
-of 1 mV steps over 20 mV around it places the crossing on the grid point
-nearest to returning both inputs, and gives the slope matrix J there by
+Sweep
+~~~~~
+
+A break node at a gate is swept from 50 mV below VSS to 50 mV above vdd, so
+that a latch state held at a rail shows as a sign change. A break node that
+moves an npn base is swept from 0 to vdd only, because an ideal source drives
+the junction far forward past it. All decks run at ``reltol=1e-5``,
+``vntol=1e-8`` and ``abstol=1e-16``. The default current tolerance of 1 pA
+left a node carried by femtoamperes wherever the iteration happened to stop,
+which moved the dead region of a map by up to 180 mV between two sweeps
+(case ``rm_dead_core``).
+
+One break node is swept in 20 mV steps, and again in 1 mV steps over every
+span between two coarse points where V1 - Vx changes sign or lies within
+20 mV of zero, and around every coarse point nearer the diagonal than both
+its neighbours, where the least distance may fall between points. The fine
+points replace the coarse ones inside their spans. A span whose fine sweep
+does not meet the coarse points at its ends within 1 mV stops the tool,
+because one of the two sweeps has followed a false branch. With
+``--sweep full`` the whole range is swept in 1 mV steps.
+
+A crossing is a sign change of V1 - Vx between two points, placed by linear
+interpolation, or an end of the sweep within 1 mV of the diagonal. Sign
+changes within 5 mV of each other are one crossing, whose slope is fitted
+over the group and 5 mV beyond it, and it is stable where the slope is below
+1. ``gap_mv`` is the least distance of V1 from Vx outside 50 mV of every
+crossing, with the map taken between points at the edges of each 50 mV
+window. A map whose slope stays under 0.01 over the whole sweep is no error:
+a held net switches off every loop through the break node (a latch whose
+clock holds it transparent), the map crosses the diagonal once at its level,
+and that crossing is confirmed like any other. The tool notes such a map.
+
+Two break nodes are swept together in 20 mV steps on both (``full``: 2 mV
+steps on the first). Along each row the zeros of V1 - Vx1 are found, and
+where V2 - Vx2 changes sign between rows along a zero, a crossing lies
+between them. A second sweep of 1 mV steps over 20 mV around it places the
+crossing on the grid point nearest to returning both inputs (the larger of
+the two distances, then their sum), and gives the slope matrix J there by
 differences of one step. A crossing is stable for any node capacitance where
 J11 < 1, J22 < 1 and det(I - J) > 0, a saddle where det(I - J) < 0, and
-otherwise it is decided by the transients below. ``gap_mv`` is then the least
-of max(abs(V1 - Vx1), abs(V2 - Vx2)) over the coarse grid, outside 50 mV of
-every crossing on both axes.
+otherwise it is decided by the closed loop below. A flat map of one node and
+the crossings of the other are counted together. ``gap_mv`` is the least of
+max(abs(V1 - Vx1), abs(V2 - Vx2)) over the coarse grid, outside 50 mV of every
+crossing on both axes, so it is read on 20 mV steps.
 
-Every stable or undecided crossing is simulated again as a closed loop: two
-transients of 5 us with Gear integration, started with each break node 20 mV
-above and 20 mV below it (kept inside 0 to vdd) through ``.ic``. A stable
-crossing must be reached again within 10 mV by both, or the run fails. An
-undecided crossing counts as stable where both return.
+Closed loop
+~~~~~~~~~~~
+
+Every stable or undecided crossing is simulated again as a closed loop, with
+Gear integration, from each break node 20 mV above and 20 mV below the
+crossing (set through ``.ic``). A node within 20 mV of a rail starts on the
+inward side only, because a start clamped to the rail would begin on the
+crossing itself. Each run lasts 5 us with steps of at most 50 ns. The
+judgement is the direction of motion, taken as the larger distance of the
+break nodes from the crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Motion
+     - Meaning
+   * - nearer
+     - every run ends nearer the crossing than it started, and a node moved
+       1 mV or more
+   * - away
+     - a run ends farther from the crossing than it started
+   * - slow
+     - no node moved 1 mV, after the runs were repeated at 50 us and at
+       500 us
+
+A stable crossing that moves nearer counts as stable. One that is slow
+counts as stable by its slope and is printed as slow: a state held by
+picoamperes on a picofarad moves microvolts in these runs. One that moves away
+stops the tool, because the map and the closed loop disagree. An undecided
+crossing counts as stable where it moves nearer, not where it moves away, and
+stops the tool where it is slow.
 
 The sweep and the transients converge at some corners only with a shunt from
 every node to ground. Each deck is run first with 1e15 Ohm and, where that
@@ -343,19 +400,62 @@ leaks V/R from every node (3 pA at 3 V for 1e12 Ohm), which moves a map whose
 currents are that small: without its start-up, the dead state of ``ref10u``
 carries currents of that order.
 
+Output and errors
+~~~~~~~~~~~~~~~~~
+
 The tool prints the break nodes with their moved devices, each crossing, and
 then ``crossings``, ``stable_crossings``, ``op_v`` (the stable crossing
 nearest ``--design``, for the first break node) and ``gap_mv``. It exits
 non-zero, with no figures, where the netlist has no positive loop, a break
 node moves nothing, a loop is left that no break node opens, three or more
-break nodes are needed, the map is flat (slope under 0.01 over the whole
-sweep), ngspice fails at both shunts, a ``wrdata`` line is garbled, or a
-closed loop does not start where it was set or does not return to a stable
-crossing.
+break nodes are needed, ngspice fails at both shunts, a ``wrdata`` line is
+garbled, a fine sweep departs from the coarse one, a closed loop does not
+start where it was set, a stable crossing's closed loop moves away, or an
+undecided crossing is slow.
 
 As the ``returnmap`` bench of ``signoff/ref10u.toml`` it runs with
 ``--schematic build/netlist/ref10u.spice``, EN held at vdd, IOUT at 1.0 V and
 ``--design vdd-1.1``, at every corner, temperature and mismatch sample.
+
+Cases
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Holds
+     - Result
+   * - ``rm_tg_latch``
+     - D at 0, CLK at vdd (input gate on, loop open)
+     - flat map, 1 crossing at 0 V, stable
+   * - ``rm_tg_latch``
+     - D at 0, CLK at 0 (loop closed)
+     - 3 crossings, stable at 0 V and vdd
+   * - ``rm_master_slave``
+     - D at 0, CLK at vdd, and at 0
+     - two break nodes, one map flat, 3 crossings, 2 stable, at each phase
+   * - ``rm_rail_latch``
+     - none
+     - 3 crossings, stable at 0 V and vdd
+   * - ``rm_dead_core``
+     - VB at 0.4 V
+     - 3 crossings, stable at the running point and at the dead state, which
+       is slow (30 uV in 500 us)
+   * - ``rm_ring_latch``
+     - none
+     - stops: the map is stable at the ring's midpoint, and the ring oscillates
+   * - ``loops_s1_latch``
+     - IOUT at 1.0 V
+     - two break nodes, 3 crossings, 2 stable
+   * - ``loops_diode_latch``
+     - none
+     - 3 crossings, 2 stable
+
+The unit tests run each case at tt, 27 C, and each fails on a garbled copy
+of its netlist and on a missing one. They also run ``ref10u`` and the S1
+latch with both sweeps, which give the same crossings, stable crossings and
+``op_v``, and ``gap_mv`` within 1 mV.
 
 Benchmark
 ---------

@@ -14,8 +14,8 @@ proc write_case {name text} {
 }
 
 proc loops_of {path args} {
-    return [gorgeloops::format_loops [gorgeloops::positive_loops \
-        [gorgeloops::circuit $path $args] [expr {[dict exists $args max-loops] ? [dict get $args max-loops] : $gorgeloops::max_default}]]]
+    return [gorgeloops::feedback::format_loops [gorgeloops::feedback::positive_loops \
+        [gorgeloops::graph::circuit $path $args] [expr {[dict exists $args max-loops] ? [dict get $args max-loops] : $gorgeloops::feedback::max_default}]]]
 }
 
 proc count_of {path args} {
@@ -50,7 +50,7 @@ proc expect_same_file {output expected} {
 
 proc cycle_count {successors} {
     set ::found {}
-    gorgeloops::simple_cycles $successors {lappend ::found}
+    gorgeloops::cycles::simple_cycles $successors {lappend ::found}
     return [llength $::found]
 }
 
@@ -64,7 +64,7 @@ proc edges_of {list} {
 }
 
 proc positive_count {list {limit 100000}} {
-    return [llength [gorgeloops::positive_loops [edges_of $list] $limit]]
+    return [llength [gorgeloops::feedback::positive_loops [edges_of $list] $limit]]
 }
 
 # reader refusals
@@ -140,7 +140,7 @@ test loops_reader_forms {
 }
 test loops_inner_nets_get_paths {
     set path [write_case paths.spice "* inner nets\n.subckt stage in VDD VSS\nR1 in mid 1k\nR2 mid VSS 1k\n.ends\n.subckt top VDD VSS a\nX1 a VDD VSS stage\nX2 a VDD VSS stage\n.ends\n"]
-    set text [gorgeloops::format_graph [gorgeloops::circuit $path {}]]
+    set text [gorgeloops::feedback::format_graph [gorgeloops::graph::circuit $path {}]]
     foreach want {{edge a x1.mid 0 resistive:X1.R1} {edge x2.mid a 0 resistive:X2.R1}} {
         if {[string first $want $text] < 0} {
             error "no '$want' in:\n$text"
@@ -149,7 +149,7 @@ test loops_inner_nets_get_paths {
 }
 test loops_title_line_of_a_deck {
     set path [write_case deck.sp "XM1 a b c d this title is not a device\nR1 a VDD 1k\nV1 VDD 0 3.3\n"]
-    if {[gorgeloops::format_graph [gorgeloops::circuit $path {}]] ne ""} {
+    if {[gorgeloops::feedback::format_graph [gorgeloops::graph::circuit $path {}]] ne ""} {
         error "the title line was read as a device"
     }
 }
@@ -241,7 +241,7 @@ test loops_reversed_device_order {
 }
 test loops_rotation_from_first_node {
     foreach list {{{b a 1 control} {a b 1 control}} {{a b 1 control} {b a 1 control}}} {
-        set loop [lindex [gorgeloops::positive_loops [edges_of $list] 10] 0]
+        set loop [lindex [gorgeloops::feedback::positive_loops [edges_of $list] 10] 0]
         if {[lindex $loop 0] ne {a b}} {error "loop given as [lindex $loop 0]"}
     }
 }
@@ -323,7 +323,7 @@ test ref10u_nostartup_loop_list {
 
 # the list comparison of make loops
 proc compare_lists {expected actual} {
-    return [gorgeloops::compare [write_case expected.loops $expected] [write_case actual.loops $actual]]
+    return [gorgeloops::feedback::compare [write_case expected.loops $expected] [write_case actual.loops $actual]]
 }
 set two_loops "loop 1 weight 2: a b\n  a b weight 1: M1\n  b a weight 1: M2\nloop 2 weight 4: c d\n  c d weight 2: M3\n  d c weight 2: M4\npositive_loops = 2\n"
 set one_loop "loop 1 weight 2: a b\n  a b weight 1: M1\n  b a weight 1: M2\npositive_loops = 1\n"
@@ -358,7 +358,7 @@ test compare_cut_off {
     }
 }
 test compare_missing_file {
-    if {![catch {gorgeloops::compare [file join $build no_such.loops] [file join $cases ref10u.loops]}]} {
+    if {![catch {gorgeloops::feedback::compare [file join $build no_such.loops] [file join $cases ref10u.loops]}]} {
         error "no error"
     }
 }
@@ -418,7 +418,7 @@ proc headers_of {text} {
 
 proc networkx_agrees {path args} {
     global root
-    set graph [write_case networkx.graph [gorgeloops::format_graph [gorgeloops::circuit $path $args]]\n]
+    set graph [write_case networkx.graph [gorgeloops::feedback::format_graph [gorgeloops::graph::circuit $path $args]]\n]
     set theirs [exec python3 [file join $root tests loops_nx.py] $graph]
     set ours [headers_of [loops_of $path {*}$args]]
     if {$theirs ne $ours} {
@@ -472,9 +472,9 @@ test networkx_dense_graphs {
                 dict lappend edges "$from $to $weight" "$kind:D$graph$from$to"
             }
         }
-        set path [write_case dense.graph [gorgeloops::format_graph $edges]\n]
+        set path [write_case dense.graph [gorgeloops::feedback::format_graph $edges]\n]
         set theirs [exec python3 [file join $root tests loops_nx.py] $path]
-        set ours [headers_of [gorgeloops::format_loops [gorgeloops::positive_loops $edges 1000000]]]
+        set ours [headers_of [gorgeloops::feedback::format_loops [gorgeloops::feedback::positive_loops $edges 1000000]]]
         if {$theirs ne $ours} {
             error "graph $graph: networkx gives\n$theirs\nand the tool\n$ours"
         }
@@ -500,7 +500,7 @@ test compare_hierarchy_separators {
 }
 test pieces_only_in_the_last_name {
     foreach {net base} {vss__3 vss x1.vss__a_3#n2 x1.vss xs__1.n xs__1.n a__b.c__d a__b.c} {
-        if {[gorgeloops::piece_base $net] ne $base} {error "$net gives [gorgeloops::piece_base $net]"}
+        if {[gorgeloops::graph::piece_base $net] ne $base} {error "$net gives [gorgeloops::graph::piece_base $net]"}
     }
 }
 
@@ -515,7 +515,7 @@ proc synthetic_map {expression {low 0.0} {high 2.0}} {
 }
 
 proc expect_map {points crossings stable {gap_low ""} {gap_high ""}} {
-    set result [gorgeloops::map_judge $points]
+    set result [gorgeloops::returnmap::map_judge $points]
     set found [llength [dict get $result crossings]]
     if {$found != $crossings || [dict get $result stable] != $stable} {
         error "$found crossings, [dict get $result stable] stable: [dict get $result crossings]"
@@ -554,50 +554,169 @@ test map_low_end_past_1mv {expect_map [synthetic_map {$vx + 1.1e-3 + 0.2 * $vx}]
 test map_high_end_within_1mv {expect_map [synthetic_map {$vx - 9e-4 + 0.5 * ($vx - 2.0)}] 1 0}
 test map_high_end_past_1mv {expect_map [synthetic_map {$vx - 1.1e-3 + 0.5 * ($vx - 2.0)}] 0 0}
 test map_end_and_change_are_one {expect_map [synthetic_map {$vx - 5e-4 + 0.2 * $vx}] 1 0}
-test map_flat_is_an_error {
-    if {![catch {gorgeloops::map_judge [synthetic_map {1.0 + 0.009 * $vx}]} message] || ![string match *flat* $message]} {
-        error "accepted: $message"
+test map_flat_is_one_crossing {
+    set result [expect_map [synthetic_map {1.0 + 0.009 * $vx}] 1 1]
+    if {![dict get $result flat]} {error "not marked flat"}
+}
+test map_just_steep_is_not_flat {
+    set result [expect_map [synthetic_map {1.0 + 0.011 * $vx}] 1 1]
+    if {[dict get $result flat]} {error "marked flat"}
+}
+test map_gap_at_window_edge_between_points {
+    # fine points at the crossing and coarse ones 20 mV apart beyond, as a
+    # refined sweep gives: the window ends at 1.05 V, between 1.04 and 1.06 V
+    set points {}
+    foreach vx {0.90 0.92 0.94 0.96 1.04 1.06 1.08 1.10} {
+        lappend points [list $vx [expr {0.5 * $vx + 0.5}]]
     }
-    expect_map [synthetic_map {1.0 + 0.011 * $vx}] 1 1
+    for {set step -20} {$step < 20} {incr step} {
+        set vx [expr {1.0 + $step * 0.001}]
+        lappend points [list $vx [expr {0.5 * $vx + 0.5}]]
+    }
+    expect_map $points 1 1 24.99 25.01
+}
+
+# the refined sweep: where it refines, and how the points are joined
+proc line_map {expression {low -0.05} {high 3.35} {step 0.02}} {
+    set points {}
+    for {set index 0} {$low + $index * $step <= $high + 1e-9} {incr index} {
+        set vx [expr {$low + $index * $step}]
+        lappend points [list $vx [expr $expression]]
+    }
+    return $points
+}
+test refine_around_a_sign_change {
+    set windows [gorgeloops::returnmap::refine_windows [line_map {0.5 * $vx + 0.5}] 0.02]
+    if {[llength $windows] != 1} {error "windows $windows"}
+    lassign [lindex $windows 0] low high
+    # the map lies within 20 mV of the diagonal from 0.96 to 1.04 V
+    if {$low > 0.96 || $high < 1.04} {error "window $low to $high misses the crossing's 20 mV band"}
+}
+test refine_just_inside_20mv {
+    set windows [gorgeloops::returnmap::refine_windows [line_map {$vx + 0.0199 + 0.001 * $vx}] 0.02]
+    if {![llength $windows]} {error "no window"}
+}
+test refine_just_past_20mv {
+    set windows [gorgeloops::returnmap::refine_windows [line_map {$vx + 0.0201 + 0.001 * $vx}] 0.02]
+    if {[llength $windows]} {error "windows $windows"}
+}
+test refine_around_the_nearest_point {
+    # a dip to 25 mV from the diagonal, which no 20 mV band holds
+    set windows [gorgeloops::returnmap::refine_windows [line_map {$vx + 0.1 - 0.075 * exp(-pow(($vx - 2.0) / 0.1, 2))}] 0.02]
+    set found 0
+    foreach window $windows {
+        if {[lindex $window 0] < 2.0 && [lindex $window 1] > 2.0} {set found 1}
+    }
+    if {!$found} {error "windows $windows"}
+}
+test refine_two_dips_either_order {
+    set expression {$vx + 0.1 - 0.06 * exp(-pow(($vx - 1.0) / 0.05, 2)) - 0.07 * exp(-pow(($vx - 2.5) / 0.05, 2))}
+    set forward [gorgeloops::returnmap::refine_windows [line_map $expression] 0.02]
+    set backward [gorgeloops::returnmap::refine_windows [lreverse [line_map $expression]] 0.02]
+    if {$forward ne $backward || [llength $forward] < 2} {error "windows $forward and $backward"}
+}
+test merge_keeps_coarse_outside_windows {
+    set coarse {{0.0 0.1} {0.02 0.1} {0.04 0.1} {0.06 0.1}}
+    set fine {{0.02 0.2} {0.03 0.2} {0.04 0.2}}
+    set points [gorgeloops::returnmap::merge_points $coarse {{0.02 0.04}} $fine]
+    if {$points ne {{0.0 0.1} {0.02 0.2} {0.03 0.2} {0.04 0.2} {0.06 0.1}}} {error "points $points"}
+}
+
+# closed-loop starts and the judgement of their motion
+test starts_both_sides {
+    set runs [gorgeloops::returnmap::starts {1.0} 3.3]
+    if {$runs ne {1.02 0.98}} {error "runs $runs"}
+}
+test starts_inward_at_the_low_rail {
+    set runs [gorgeloops::returnmap::starts {0.019} 3.3]
+    if {[llength $runs] != 1 || abs([lindex $runs 0] - 0.039) > 1e-9} {error "runs $runs"}
+}
+test starts_both_sides_just_past_the_low_rail {
+    if {[llength [gorgeloops::returnmap::starts {0.021} 3.3]] != 2} {error "one run"}
+}
+test starts_inward_at_the_high_rail {
+    set runs [gorgeloops::returnmap::starts {3.29} 3.3]
+    if {[llength $runs] != 1 || abs([lindex $runs 0] - 3.27) > 1e-9} {error "runs $runs"}
+}
+test starts_two_nodes_one_at_a_rail {
+    set runs [gorgeloops::returnmap::starts {0.0 1.5} 3.3]
+    if {[llength $runs] != 2 || [lindex $runs 0 0] != 0.02 || [lindex $runs 1 0] != 0.02} {error "runs $runs"}
+}
+test motion_nearer {
+    set verdict [gorgeloops::returnmap::motion {1.0} {{{1.02 1.001}} {{0.98 0.999}}}]
+    if {$verdict ne "nearer"} {error $verdict}
+}
+test motion_away_on_one_side {
+    set verdict [gorgeloops::returnmap::motion {1.0} {{{1.02 1.001}} {{0.98 0.97}}}]
+    if {$verdict ne "away"} {error $verdict}
+}
+test motion_away_on_the_other_side {
+    set verdict [gorgeloops::returnmap::motion {1.0} {{{1.02 1.03}} {{0.98 0.999}}}]
+    if {$verdict ne "away"} {error $verdict}
+}
+test motion_slow_just_under_1mv {
+    set verdict [gorgeloops::returnmap::motion {1.0} {{{1.02 1.0191}} {{0.98 0.9809}}}]
+    if {$verdict ne "slow"} {error $verdict}
+}
+test motion_just_over_1mv {
+    set verdict [gorgeloops::returnmap::motion {1.0} {{{1.02 1.0189}} {{0.98 0.9811}}}]
+    if {$verdict ne "nearer"} {error $verdict}
+}
+test motion_two_nodes_away_on_one {
+    set verdict [gorgeloops::returnmap::motion {1.0 2.0} {{{1.02 1.0} {2.02 2.05}} {{0.98 1.0} {1.98 2.0}}}]
+    if {$verdict ne "away"} {error $verdict}
+}
+test grid_place_flat_first_node {
+    # the first map is flat at 0.005 V, and the second crosses at 0.012 V
+    set points {}
+    for {set row 0} {$row <= 20} {incr row} {
+        set x2 [expr {$row * 0.001}]
+        for {set step 0} {$step <= 20} {incr step} {
+            set x1 [expr {-0.01 + $step * 0.001}]
+            lappend points [list $x1 $row 0.005 [expr {0.012 + 5.0 * ($x2 - 0.012)}]]
+        }
+    }
+    lassign [gorgeloops::returnmap::grid_place $points 0.0 0.001] c1 c2
+    if {abs($c1 - 0.005) > 1e-9 || abs($c2 - 0.012) > 1e-9} {error "placed at $c1, $c2"}
 }
 test map_missing_file {
-    if {![catch {gorgeloops::map_read [file join $build no_such_map.txt]}]} {error "no error"}
+    if {![catch {gorgeloops::returnmap::map_read [file join $build no_such_map.txt]}]} {error "no error"}
 }
 test map_garbled_line {
     set path [write_case garbled_map.txt "0.0 0.5\n0.001 0.5005\n0.002 O.501\n0.003 0.5015\n"]
-    if {![catch {gorgeloops::map_read $path} message] || ![string match *unparsed* $message]} {error "no error: $message"}
+    if {![catch {gorgeloops::returnmap::map_read $path} message] || ![string match *unparsed* $message]} {error "no error: $message"}
 }
 test grid_garbled_line {
     set path [write_case garbled_grid.txt "0.0 0.5 0.0 0.4\n0.002 0.5 0.002 O.4\n"]
-    if {![catch {gorgeloops::grid_read $path} message] || ![string match *unparsed* $message]} {error "no error: $message"}
+    if {![catch {gorgeloops::returnmap::grid_read $path} message] || ![string match *unparsed* $message]} {error "no error: $message"}
 }
 
 # stability of a crossing of two break nodes
 test classify_stable {
-    if {[set kind [gorgeloops::classify 0.5 0.2 0.1 0.5]] ne "stable"} {error $kind}
+    if {[set kind [gorgeloops::returnmap::classify 0.5 0.2 0.1 0.5]] ne "stable"} {error $kind}
 }
 test classify_saddle {
-    if {[set kind [gorgeloops::classify 2.0 0.0 0.0 0.5]] ne "saddle"} {error $kind}
+    if {[set kind [gorgeloops::returnmap::classify 2.0 0.0 0.0 0.5]] ne "saddle"} {error $kind}
 }
 test classify_undecided {
     # stable with C2 = 4 C1, so the transients decide
-    if {[set kind [gorgeloops::classify 0 -2 2 2.5]] ne "undecided"} {error $kind}
+    if {[set kind [gorgeloops::returnmap::classify 0 -2 2 2.5]] ne "undecided"} {error $kind}
 }
 test classify_bounds {
-    if {[gorgeloops::classify 0.999 0 0 0.5] ne "stable" || [gorgeloops::classify 1.001 0 0 0.5] ne "saddle"} {
+    if {[gorgeloops::returnmap::classify 0.999 0 0 0.5] ne "stable" || [gorgeloops::returnmap::classify 1.001 0 0 0.5] ne "saddle"} {
         error "J11 at 1 is not the bound"
     }
-    if {[gorgeloops::classify 0.5 0 0 0.999] ne "stable" || [gorgeloops::classify 0.5 0 0 1.001] ne "saddle"} {
+    if {[gorgeloops::returnmap::classify 0.5 0 0 0.999] ne "stable" || [gorgeloops::returnmap::classify 0.5 0 0 1.001] ne "saddle"} {
         error "J22 at 1 is not the bound"
     }
 }
 test nearest_either_order {
     foreach places {{1.2 2.2} {2.2 1.2}} {
-        if {[gorgeloops::nearest $places 2.0] != 2.2 || [gorgeloops::nearest $places 1.5] != 1.2} {
+        if {[gorgeloops::returnmap::nearest $places 2.0] != 2.2 || [gorgeloops::returnmap::nearest $places 1.5] != 1.2} {
             error "order $places"
         }
     }
-    if {[gorgeloops::nearest {2.2 1.2} ""] != 1.2} {error "no design point does not give the lowest"}
+    if {[gorgeloops::returnmap::nearest {2.2 1.2} ""] != 1.2} {error "no design point does not give the lowest"}
 }
 
 # the local grid places a crossing on its nearest point and gives the slopes
@@ -612,7 +731,7 @@ test grid_place_plane {
             lappend points [list $x1 $row $v1 $v2]
         }
     }
-    lassign [gorgeloops::grid_place $points 0.99 0.001] c1 c2 j11 j12 j21 j22
+    lassign [gorgeloops::returnmap::grid_place $points 0.99 0.001] c1 c2 j11 j12 j21 j22
     foreach {name found want} [list c1 $c1 0.5 c2 $c2 1.0 j11 $j11 0.3 j12 $j12 -0.2 j21 $j21 0.1 j22 $j22 0.6] {
         if {abs($found - $want) > 1e-6} {error "$name = $found, not $want"}
     }
@@ -621,7 +740,7 @@ test grid_place_plane {
 # break nodes by the rule of a gate or base leaving every loop
 proc break_names {list} {
     set edges [edges_of $list]
-    return [lmap item [gorgeloops::break_nodes [gorgeloops::positive_loops $edges 1000] $edges] {lindex $item 0}]
+    return [lmap item [gorgeloops::feedback::break_nodes [gorgeloops::feedback::positive_loops $edges 1000] $edges] {lindex $item 0}]
 }
 test break_not_on_a_cascode_node {
     # m lies on both loops but leaves each through a channel
@@ -638,8 +757,8 @@ test break_none_opens {
     }
 }
 test break_ref10u_moves_only_loop_gates {
-    set edges [gorgeloops::circuit [file join $root build netlist ref10u.spice] {}]
-    set breaks [gorgeloops::break_nodes [gorgeloops::positive_loops $edges 1000] $edges]
+    set edges [gorgeloops::graph::circuit [file join $root build netlist ref10u.spice] {}]
+    set breaks [gorgeloops::feedback::break_nodes [gorgeloops::feedback::positive_loops $edges 1000] $edges]
     if {$breaks ne {{pg {XMP1 XMP4}}}} {error "breaks $breaks"}
 }
 
@@ -702,6 +821,95 @@ test returnmap_s1_latch_two_break_nodes {
 test returnmap_self_biased_one_state {
     expect_crossings [returnmap_run [file join $cases rm_self_biased.spice] self_biased --hold IOUT=1.0] 1 1
 }
+# latches whose clock is held, a core whose dead state hardly moves, and a
+# map that the closed loop contradicts
+test returnmap_tg_latch_open {
+    set figures [returnmap_run [file join $cases rm_tg_latch.spice] tg_latch --hold D=0 --hold CLK=vdd --hold CLKB=0]
+    expect_crossings $figures 1 1
+}
+test returnmap_tg_latch_closed {
+    expect_crossings [returnmap_run [file join $cases rm_tg_latch.spice] tg_latch --hold D=0 --hold CLK=0 --hold CLKB=vdd] 3 2
+}
+test returnmap_master_slave_clock_high {
+    expect_crossings [returnmap_run [file join $cases rm_master_slave.spice] master_slave --hold D=0 --hold CLK=vdd --hold CLKB=0] 3 2
+}
+test returnmap_master_slave_clock_low {
+    expect_crossings [returnmap_run [file join $cases rm_master_slave.spice] master_slave --hold D=0 --hold CLK=0 --hold CLKB=vdd] 3 2
+}
+test returnmap_rail_latch {
+    set figures [returnmap_run [file join $cases rm_rail_latch.spice] rail_latch]
+    expect_crossings $figures 3 2
+}
+test returnmap_dead_core_slow_state {
+    set folder [file join $build returnmap_dead_core]
+    file delete -force $folder
+    set output [exec tclsh [file join $root loops gorgeloops.tcl] returnmap [file join $cases rm_dead_core.spice] \
+        --subckt dead_core --header [file join $build header_tt_27.spice] --dir $folder --hold VB=0.4 --hold IOUT=1.0 2>@1]
+    if {![regexp -line {^stable_crossings = 2$} $output] || ![regexp -line {^crossings = 3$} $output]} {error $output}
+    if {[regexp -all -line {^crossing .* slow:} $output] != 1} {error "no single slow crossing: $output"}
+}
+test returnmap_ring_latch_disagrees {
+    if {![catch {returnmap_run [file join $cases rm_ring_latch.spice] ring_latch} message] || ![string match "*disagree*" $message]} {
+        error "no error: $message"
+    }
+}
+foreach {name subckt} {rm_tg_latch tg_latch rm_master_slave master_slave rm_rail_latch rail_latch
+        rm_dead_core dead_core rm_ring_latch ring_latch} {
+    test returnmap_${name}_garbled {
+        set handle [open [file join $cases $name.spice]]
+        set text [read $handle]
+        close $handle
+        set garbled [write_case ${name}_garbled.spice [string map {".ends" "XBAD a b\n.ends"} $text]]
+        if {![catch {returnmap_run $garbled $subckt} message]} {error "accepted: $message"}
+    }
+    test returnmap_${name}_missing {
+        if {![catch {returnmap_run [file join $build no_such_$name.spice] $subckt} message]} {error "accepted: $message"}
+    }
+}
+
+# the refined sweep against the full one
+proc same_figures {refined full} {
+    foreach name {crossings stable_crossings op_v} {
+        if {[dict get $refined $name] != [dict get $full $name]} {
+            error "$name [dict get $refined $name] refined, [dict get $full $name] full"
+        }
+    }
+    if {abs([dict get $refined gap_mv] - [dict get $full gap_mv]) > 1.0} {
+        error "gap_mv [dict get $refined gap_mv] refined, [dict get $full gap_mv] full"
+    }
+}
+test returnmap_refined_as_full_one_node {
+    set netlist [file join $root build netlist ref10u.spice]
+    set arguments [list --schematic $netlist --hold EN=vdd --hold IOUT=1.0 --design vdd-1.1]
+    same_figures [returnmap_run $netlist ref10u {*}$arguments] [returnmap_run $netlist ref10u {*}$arguments --sweep full]
+}
+test returnmap_refined_as_full_two_nodes {
+    set netlist [file join $cases loops_s1_latch.spice]
+    same_figures [returnmap_run $netlist s1_latch --hold IOUT=1.0] [returnmap_run $netlist s1_latch --hold IOUT=1.0 --sweep full]
+}
+test returnmap_sweep_mode_refused {
+    if {![catch {returnmap_run [file join $cases rm_rail_latch.spice] rail_latch --sweep coarse} message] || ![string match "*--sweep*" $message]} {
+        error "no error: $message"
+    }
+}
+
+# every option a command takes is in its help
+foreach {command options} {
+    loops {subckt schematic fixed max-loops}
+    graph {subckt schematic fixed max-loops}
+    returnmap {subckt schematic fixed max-loops header hold dir design sweep}
+} {
+    test help_${command}_names_every_option {
+        set text [exec tclsh [file join $root loops gorgeloops.tcl] $command --help]
+        foreach option $options {
+            if {![string match "*--$option *" $text]} {error "--$option missing from the help of $command"}
+        }
+    }
+}
+test help_of_an_unknown_command {
+    if {![catch {exec tclsh [file join $root loops gorgeloops.tcl] help nosuch 2>@1} message]} {error "accepted: $message"}
+}
+
 test returnmap_no_loop_fails {
     if {![catch {returnmap_run [file join $cases loops_mirror.spice] mirror} message] || ![string match "*no positive loop*" $message]} {
         error "no error: $message"
@@ -767,7 +975,7 @@ test grid_flat_either_node {
                 lappend points [list $x1 $row [expr {0.3 * $x1}] [expr $expression2]]
             }
         }
-        if {[set flat [gorgeloops::grid_flat $points 0.02]] ne $want} {error "flat nodes '$flat' for $expression2"}
+        if {[set flat [gorgeloops::returnmap::grid_flat $points 0.02]] ne $want} {error "flat nodes '$flat' for $expression2"}
     }
     set points {}
     for {set row 0} {$row <= 10} {incr row} {
@@ -775,5 +983,5 @@ test grid_flat_either_node {
             lappend points [list [expr {$step * 0.002}] $row 1.0 [expr {0.5 * $row * 0.02}]]
         }
     }
-    if {[set flat [gorgeloops::grid_flat $points 0.02]] ne 1} {error "flat nodes '$flat' for a flat first map"}
+    if {[set flat [gorgeloops::returnmap::grid_flat $points 0.02]] ne 1} {error "flat nodes '$flat' for a flat first map"}
 }
