@@ -511,7 +511,7 @@ changed for each as its row states.
        alone.
      - The latch case under the direction rule, and a unit case with a
        crossing at each rail.
-     - not built yet, due with the return-map work that comes before the layout
+     - met: a gate break is swept from -50 mV to vdd + 50 mV and a crossing within 20 mV of a rail starts inward only (``starts_inward_at_the_low_rail``, ``starts_inward_at_the_high_rail``, ``returnmap_rail_latch`` and ``returnmap_tg_latch_closed`` with states at both rails)
    * - L4
      - The npn13G2 cell of the kit contains a closed p+ ring of its own,
        drawn in Activ and pSD with one hole of about 6.3 x 6.7 um and no
@@ -582,7 +582,7 @@ stage, and the plan and the items were changed for each as its row states.
        committed.
      - The coarse and the full sweep compared on the latch case with two
        break nodes, and the cost of the fault in the CI time table.
-     - not built yet; the coarse sweep is due with the return-map work and the cost of the fault with the faults of the reference
+     - coarse sweep built: 20 mV on both axes with 1 mV windows, which gives the S1 latch the same crossings as the full grid (``returnmap_refined_as_full_two_nodes``) in 6.1 s against 33.1 s (``bash loops/cost.sh``); the cost of the fault is due with the faults of the reference
    * - W2
      - The guard-ring check runs on every built layout and fails any layout
        without a group. Six test cells hold neither an npn group nor a
@@ -638,7 +638,7 @@ stage, and the plan and the items were changed for each as its row states.
        on extracted netlists.
      - The two-core ``.ci/run`` timed in the return-map work and again in
        the layout work.
-     - not built yet; the two-core measurement is due with the return-map work and again with the layout of the reference
+     - two-core ``.ci/run`` measured with the refined sweep on the schematic (the CI time document); again with the layout of the reference
 
 That review named no part as sound, because it read the items only to find
 faults between them. W4 is met, and the other findings stay open until the

@@ -384,7 +384,8 @@ break nodes from the crossing:
      - a run ends farther from the crossing than it started
    * - slow
      - no node moved 1 mV, after the runs were repeated at 50 us and at
-       500 us
+       500 us, and no run ended farther from the crossing; a run that did
+       counts as away
 
 A stable crossing that moves nearer counts as stable. One that is slow
 counts as stable by its slope and is printed as slow: a state held by

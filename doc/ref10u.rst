@@ -355,8 +355,10 @@ The start-up is judged by the return map of the loop tool, which is the
 reference passes ``pg``, so the tool opens it there. The gates of MP1 and MP4
 move to a new node driven by Vx, and every other terminal stays on ``pg``, so
 MP2 keeps its diode load through its cascode and the start-up still pulls on
-``pg``. Vx is swept from 0 to VDD in 1 mV steps, and each stable crossing is
-confirmed by two closed-loop transients from 20 mV above and below it. The
+``pg``. Vx is swept from 50 mV below VSS to 50 mV above VDD in 20 mV steps,
+and again in 1 mV steps wherever the map comes within 20 mV of the diagonal
+or changes sign. Each stable crossing is confirmed by two closed-loop
+transients from 20 mV above and below it, which must move towards it. The
 method and its rules are in the loop tool manual.
 
 .. figure:: returnmap_ref10u.png

@@ -551,7 +551,8 @@ proc gorgeloops::returnmap::transients {folder header netlist cell ports holds n
 }
 
 # how the closed loop left a crossing: nearer where every run ends nearer
-# than it started, away where one ends farther, slow where no node moved 1 mV
+# than it started, away where one ends farther, and slow or drifting (away)
+# where no node moved 1 mV
 proc gorgeloops::returnmap::motion {crossing runs} {
     set moved 0.0
     set away 0
@@ -573,7 +574,7 @@ proc gorgeloops::returnmap::motion {crossing runs} {
         }
     }
     if {$moved < 0.001} {
-        return slow
+        return [expr {$away ? "drifting" : "slow"}]
     }
     if {$away} {
         return away
@@ -599,13 +600,15 @@ proc gorgeloops::returnmap::confirm {folder header netlist cell ports holds node
         foreach index $open crossing_runs $runs {
             set verdict [motion [lindex $crossings $index] $crossing_runs]
             lset verdicts $index $verdict
-            if {$verdict eq "slow"} {
+            if {$verdict in {slow drifting}} {
                 lappend still $index
             }
         }
         set open $still
     }
-    return $verdicts
+
+    # a drift away that stays under 1 mV at the longest run is still away
+    return [lmap verdict $verdicts {expr {$verdict eq "drifting" ? "away" : $verdict}}]
 }
 
 # sweep limits of each break node: 50 mV past both rails at a gate, and the
@@ -830,16 +833,17 @@ proc gorgeloops::returnmap::run {options} {
 
     # stable crossings are confirmed, undecided ones decided, by the closed loop
     set checked {}
+    set checked_kinds {}
     foreach crossing $crossings kind $kinds {
         if {$kind in {stable undecided}} {
             lappend checked $crossing
+            lappend checked_kinds $kind
         }
     }
     set stable {}
     if {[llength $checked]} {
         set verdicts [confirm $folder $header $netlist $cell $ports $holds $nodes $checked $vdd]
-        foreach crossing $checked verdict $verdicts {
-            set kind [lindex $kinds [lsearch -exact $crossings $crossing]]
+        foreach crossing $checked kind $checked_kinds verdict $verdicts {
             set place [join [lmap value $crossing {format %.4f $value}] {, }]
             if {$kind eq "stable" && $verdict eq "away"} {
                 fail "the map and the closed loop disagree at $place V: the slope says stable, and the closed loop moves away"

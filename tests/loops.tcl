@@ -658,6 +658,10 @@ test motion_slow_just_under_1mv {
     set verdict [gorgeloops::returnmap::motion {1.0} {{{1.02 1.0191}} {{0.98 0.9809}}}]
     if {$verdict ne "slow"} {error $verdict}
 }
+test motion_drifting_away_under_1mv {
+    set verdict [gorgeloops::returnmap::motion {1.0} {{{1.02 1.0205}} {{0.98 0.9809}}}]
+    if {$verdict ne "drifting"} {error $verdict}
+}
 test motion_just_over_1mv {
     set verdict [gorgeloops::returnmap::motion {1.0} {{{1.02 1.0189}} {{0.98 0.9811}}}]
     if {$verdict ne "nearer"} {error $verdict}

@@ -41,11 +41,21 @@ tclsh loops/gorgeloops.tcl loops build/netlist/ref10u.spice
 
 Its `returnmap` command breaks the loops at the node that the rules allow,
 sweeps the break in ngspice and counts the stable crossings of the return map.
-It is the `returnmap` bench of `signoff/ref10u.toml`. Its options, output,
-errors and the rules that go beyond the thesis are in the loop tool manual. `make loops` compares the list of `ref10u`
+It is the `returnmap` bench of `signoff/ref10u.toml`. Each command prints its
+options with `--help`. Its output, errors and the rules that go beyond the
+thesis are in the loop tool manual. `make loops` compares the list of `ref10u`
 with `tests/cases/ref10u.loops` and fails on a new or a missing loop. The
 unit tests run the tool on its cases in `tests/cases/` and compare every list
 with networkx's `simple_cycles` on the same edge list.
+
+| file | stage |
+|---|---|
+| `loops/gorgeloops.tcl` | command line and help; sources the rest |
+| `loops/netlist.tcl` | reading and flattening SPICE (`gorgeloops::netlist`) |
+| `loops/graph.tcl` | nets, held nodes, orientation and the circuit graph (`gorgeloops::graph`) |
+| `loops/cycles.tcl` | strongly connected components and Johnson's search (`gorgeloops::cycles`) |
+| `loops/feedback.tcl` | positive loops, loop lists and break nodes (`gorgeloops::feedback`) |
+| `loops/returnmap.tcl` | sweeps, map judgement and closed-loop runs (`gorgeloops::returnmap`) |
 
 ## Primitives
 
@@ -115,6 +125,7 @@ make study    # ref10u without its start-up, outside CI: the ramp and the return
 make plots    # return maps of ref10u at tt, 27 C and slow, -40 C, outside CI (needs gnuplot)
 make loops    # the loop list of ref10u against tests/cases/ref10u.loops
 make bench-loops  # loop tool against networkx on large netlists, outside CI
+bash loops/cost.sh   # cost of the return map against one ramp transient, outside CI
 ```
 
 `.ci/run` installs what is missing, checks every tool, and calls `make test`,
