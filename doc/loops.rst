@@ -323,10 +323,8 @@ A break node at a gate is swept from 50 mV below VSS to 50 mV above vdd, so
 that a latch state held at a rail shows as a sign change. A break node that
 moves an npn base is swept from 0 to vdd only, because an ideal source drives
 the junction far forward past it. All decks run at ``reltol=1e-5``,
-``vntol=1e-8`` and ``abstol=1e-16``. The default current tolerance of 1 pA
-left a node carried by femtoamperes wherever the iteration happened to stop,
-which moved the dead region of a map by up to 180 mV between two sweeps
-(case ``rm_dead_core``).
+``vntol=1e-8`` and ``abstol=1e-16``, so that femtoampere currents count in
+the convergence test.
 
 One break node is swept in 20 mV steps, and again in 1 mV steps over every
 span between two coarse points where V1 - Vx changes sign or lies within
@@ -334,8 +332,12 @@ span between two coarse points where V1 - Vx changes sign or lies within
 its neighbours, where the least distance may fall between points. The fine
 points replace the coarse ones inside their spans. A span whose fine sweep
 does not meet the coarse points at its ends within 1 mV stops the tool,
-because one of the two sweeps has followed a false branch. With
-``--sweep full`` the whole range is swept in 1 mV steps.
+because one of the two sweeps has followed a false branch. A first form of
+the case ``rm_dead_core``, opened at its NMOS gate with VB at 0.3 V, did
+this: its fine sweep jumped to 0.18 V at Vx = 10 mV, where the coarse sweep
+and an operating point from either side gave 4 mV, and before this check the
+tool stopped on a crossing with no points around it. With ``--sweep full``
+the whole range is swept in 1 mV steps.
 
 A crossing is a sign change of V1 - Vx between two points, placed by linear
 interpolation, or an end of the sweep within 1 mV of the diagonal. Sign

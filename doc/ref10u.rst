@@ -436,7 +436,11 @@ operating point), and the map crosses the diagonal five more times between
 second stable state, as the ramp shows. The closed-loop check of those
 crossings could not start one transient at its set point (2.927 V against
 2.813 V), so the tool stopped with an error rather than count them, and this
-point has no figures of its own.
+point has no figures of its own. The refined sweep of commit ``cc0639c``,
+run on ``tests/cases/ref10u_nostartup.spice`` at the same point, stops
+earlier and more plainly: its 1 mV sweep near 2.71 V gives 2.892 V where the
+coarse sweep gave 2.683 V, so the map is not one curve there, and the tool
+ends after 464 s without figures.
 
 Hand calculations
 -----------------
