@@ -811,7 +811,9 @@ proc gorgeloops::returnmap::run {options} {
         incr number
         lappend base "VX$number gorge_x$number 0 0" "FX$number gorge_port_$node 0 VX$number -1"
     }
-    lappend base ".option reltol=1e-5 vntol=1e-8 abstol=1e-16 rshunt=@SHUNT@"
+    # 200 Newton steps a point, where the default 50 sent a 20 mV step in the
+    # dead region to gmin stepping and made the coarse sweep ten times slower
+    lappend base ".option reltol=1e-5 vntol=1e-8 abstol=1e-16 itl2=200 rshunt=@SHUNT@"
 
     if {[llength $nodes] == 1} {
         set judged [map_judge [one_node_map $folder $base [join $probes { }] $limits $sweep]]
