@@ -316,7 +316,10 @@ to the 10 nm grid so that a dog-bone's centre lies on the 5 nm grid.
      - one row each, stacked, in ``ring_nwell``
 
 A bar in the row column marks a break between diffusions, and D a dummy
-finger.
+finger. ``mos_column`` stacks single transistors, each a ``mirror_cc`` of
+one name with one finger and no dummies, 6 um apart, so that every row can
+carry its source track to a ring at the left. ``single_n`` and ``single_p``
+are drawn with it.
 
 Matching of the MOS cells
 -------------------------

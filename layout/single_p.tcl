@@ -1,22 +1,12 @@
-# rows stacked, so that each ties its own VDD track to the ring
-set y 0
-set rows {}
-foreach {name w l nets} {
+# a column, so that each row ties its own VDD track to the ring
+set column [gorgebias::mos_column 0 0 sg13_hv_pmos {
     MPS1 0.3 30 {sb gs VDD}
     MPI 1 0.5 {enb en VDD}
-} {
-    set row [gorgebias::mirror_cc 0 $y device sg13_hv_pmos w $w l $l fingers 1 dummies 0 \
-        units [list $name 1] nets [list $name $nets]]
-    lappend rows $row
-    set y [expr {[lindex [dict get $row box] 3] + 6.0}]
-}
-set x1 [tcl::mathfunc::min {*}[lmap row $rows {lindex [dict get $row box] 0}]]
-set y1 [lindex [dict get [lindex $rows 0] box] 1]
-set x2 [tcl::mathfunc::max {*}[lmap row $rows {lindex [dict get $row box] 2}]]
-set y2 [lindex [dict get [lindex $rows end] box] 3]
+}]
+lassign [dict get $column box] x1 y1 x2 y2
 set inner [list [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]]
 lassign [gorgebias::ring_nwell {*}$inner] w1 w2 w3 w4
-foreach row $rows {
+foreach row [dict get $column rows] {
     gorgebias::tie $row VDD [expr {[lindex $inner 0] - 0.39}]
 }
 gorgebias::ring_sub [expr {$w1 - 1.0}] [expr {$w2 - 1.0}] [expr {$w3 + 1.0}] [expr {$w4 + 1.0}]

@@ -271,6 +271,9 @@ test tie_wrong_side {
         gorgebias::tie [gorgebias::mirror_cc 0 0 device sg13_hv_nmos w 4 l 1 fingers 1 units {A 1 B 1} nets $nets] da -2 below
     }} $mos_nets] *below*
 }
+test mos_column_empty {refuses {gorgebias::mos_column 0 0 sg13_hv_nmos {}} *devices*}
+test mos_column_garbled {refuses {gorgebias::mos_column 0 0 sg13_hv_nmos {M1 1 0.5}} *devices*}
+test mos_column_unknown_kit {refuses {gorgebias::mos_column 0 0 nokit_nmos {M1 1 0.5 {d g s}}} *nokit_nmos*}
 test pair_id_garbled_origin {refuses [list gorgebias::pair_id 0 south names {A B} nets $mos_nets] *y*}
 test pair_id_garbled_diffusion {refuses [list gorgebias::pair_id 0 0 names {A B} nets $mos_nets diffusion both] *both*}
 

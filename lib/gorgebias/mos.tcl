@@ -507,3 +507,24 @@ proc gorgebias::tie {row net x {side above}} {
     }
     error "tie: the row has no track '$net' $side it"
 }
+
+# single transistors stacked upwards from x y, each a mirror_cc of one name
+# with one finger and no dummies; devices holds {name w l {drain gate source}}
+# for each.  Returns the rows and the box around them.
+proc gorgebias::mos_column {x y device devices {spacing 6.0}} {
+    check_number "mos_column: spacing" $spacing
+    if {![llength $devices] || [llength $devices] % 4} {
+        error "mos_column: devices must give name, w, l and nets for each, not '$devices'"
+    }
+    set rows {}
+    foreach {name w l nets} $devices {
+        set row [mirror_cc $x $y device $device w $w l $l fingers 1 dummies 0 \
+            units [list $name 1] nets [list $name $nets]]
+        lappend rows $row
+        set y [expr {[lindex [dict get $row box] 3] + $spacing}]
+    }
+    set boxes [lmap row $rows {dict get $row box}]
+    set box [list [tcl::mathfunc::min {*}[lmap item $boxes {lindex $item 0}]] [lindex $boxes 0 1] \
+        [tcl::mathfunc::max {*}[lmap item $boxes {lindex $item 2}]] [lindex $boxes end 3]]
+    return [dict create rows $rows box $box]
+}

@@ -72,6 +72,7 @@ bad argument is refused with an error that names it.
 | `gorgebias::rppd_array` | x y width length units names ?dummies device? | rppd units for each resistor in `names`, `units` of each or one count for each name, interleaved (ABBA for equal counts, mirrored halves for unequal ones), joined in series on Metal3, with `dummies` units at each end tied to the substrate ring; terminals `NAME1` and `NAME2` on Metal2; returns the box for the ring |
 | `gorgebias::mirror_cc` | x y ?option value ...? | common-centroid row of `sg13_hv_pmos` or `sg13_hv_nmos` units: `device`, `w`, `l` and `fingers` of one unit, `units` (each name with its count, `{MP1 1 MP2 1 MP3 2}`), `nets` (each name with `{drain gate source}`), `dummies` at each end; one name draws a single transistor; returns a dict with the box and the Metal2 tracks of every net |
 | `gorgebias::pair_id` | x y ?option value ...? | interdigitated pair, ABBA ABBA, of `names` A and B with `w`, `l` and `fingers` each, `nets` as above, `diffusion shared` (common source) or `separate` (no common terminal), `dummies` at each end; returns the same dict |
+| `gorgebias::mos_column` | x y device devices ?spacing? | single transistors stacked upwards, each `{name w l {drain gate source}}` drawn by `mirror_cc` with one finger and no dummies; returns the rows and their box |
 | `gorgebias::ring_sub` | x1 y1 x2 y2 ?width net? | closed ptap ring outside the box, at least 0.78 um wide (default), on Metal1, labelled `VSS` |
 | `gorgebias::ring_nwell` | x1 y1 x2 y2 ?width net? | closed ntap ring outside the box in an n-well over the box and the ring, on Metal1, labelled `VDD` by default; returns the well's outline |
 | `gorgebias::tie` | row net x ?side? | carries a track of a MOS row on Metal2 to x and down to Metal1, where a ring or a wire takes it |
@@ -106,8 +107,8 @@ can share one diffusion.
 | `mirror_n` | the start-up mirror of `ref10u`: MNS1 and MNS2 of 1 and 12 units of 2/2 | sb ms VSS |
 | `pair_n_sep` | MN1 and MN2 of `ref10u`, 80/6 in 8 fingers, separate diffusions | ng va n2 vb VSS |
 | `pair_n_shared` | an NMOS pair of 20/2 in 4 fingers with a common source, shared diffusion | da ga db gb s VSS |
-| `single_n` | MNS4 (0.5/4) and MNI (1/0.5) of `ref10u` and a 0.3/20 NMOS, each a `mirror_cc` of one name | su ng enb en dw gw sw VSS |
-| `single_p` | MPS1 (0.3/30) and MPI (1/0.5) of `ref10u`, each a `mirror_cc` of one name, in `ring_nwell` | sb gs enb en VDD VSS |
+| `single_n` | MNS4 (0.5/4) and MNI (1/0.5) of `ref10u` and a 0.3/20 NMOS in a `mos_column` | su ng enb en dw gw sw VSS |
+| `single_p` | MPS1 (0.3/30) and MPI (1/0.5) of `ref10u` in a `mos_column`, in `ring_nwell` | sb gs enb en VDD VSS |
 
 Each script in `layout/` draws one cell, and `layout/build.tcl` runs it in
 Magic and writes `build/gds/CELL.gds`. The schematics in `cells/` are written
