@@ -3,10 +3,89 @@ CI time
 
 CI must end within 60 minutes on a 2-core machine, and the plan is 45. The
 plan of the architecture counted 47 CPU minutes for the whole release, with
-the layouts, the extracted netlists and the faults. None of these exists yet,
-so the figures below are for the schematic sign-off that CI runs today.
+the layouts, the extracted netlists and the faults. The reference has no
+layout yet, so the figures below are for the schematic sign-off of
+``ref10u`` and the sign-off of the primitives.
 
-They come from one ``.ci/run`` on a clean clone at commit ``f09f739``, made on
+Two cores
+---------
+
+One ``.ci/run`` was made on a clean clone at commit ``5034c72`` with an empty
+HOME, pinned to two cores with ``taskset -c 0,1`` on an 8-core machine whose
+other cores ran the project's unit tests and single simulations meanwhile. It ended
+green in 1310 s (21.8 min) of wall time, against 60 minutes allowed and 45
+planned. The bench times below are summed over the run folders by
+``tclsh benches/ci_time.tcl primitives ref10u``.
+
+.. list-table:: ``.ci/run`` on two cores at commit ``5034c72``
+   :header-rows: 1
+
+   * - Part
+     - Time
+   * - ``.ci/run``, wall
+     - 1310 s
+   * - ``spec`` check of ``ref10u``, wall
+     - 1134 s
+   * - ``spec`` check of ``primitives``, wall
+     - 30 s
+   * - benches, summed over runs
+     - 38.2 min in 829 runs
+   * - ``ref10u`` returnmap, 129 runs
+     - 1036 s
+   * - ``ref10u`` ramp, 169 runs
+     - 884 s
+   * - ``ref10u`` dc, 369 runs
+     - 253 s
+   * - ``ref10u`` enable, line and pd, 27 runs
+     - 71 s
+
+A run at commit ``c32eae1``, before the return map took 200 Newton steps a
+sweep point, took 1293 s. Its slow, -40 C return map spent 49 s in its
+coarse sweep, where 20 mV steps sent the dead region to gmin stepping at the
+default of 50 steps, against 4.3 s with 200.
+
+Return map against the ramp
+---------------------------
+
+``bash loops/cost.sh TOOL`` times, on an idle core, the median of three whole
+runs of the ramp bench of ``ref10u`` at tt, 27 C and of the return map of
+``ref10u`` (one break node) and of the S1 latch (two break nodes). The tool
+before the refined sweep is the one of commit ``e362090``.
+
+.. list-table:: Cost per run, in units of one ramp transient (4.05 to 4.29 s)
+   :header-rows: 1
+
+   * - Map
+     - Before (commit ``e362090``)
+     - After (commit ``5034c72``)
+   * - one break node, ``ref10u``
+     - 7.79 s, 1.82
+     - 3.72 s, 0.92
+   * - two break nodes, S1 latch
+     - 33.11 s, 7.72
+     - 5.28 s, 1.30
+
+The refined map of ``ref10u`` is three ngspice runs of about 1 s each at tt,
+27 C: the 20 mV sweep (171 points), the 1 mV windows (142 points) and the two
+closed-loop transients. Each run loads the kit's models again, so the target
+of half a ramp is not met. A mismatch sample at tt, 27 C, timed the same way
+from its run folder of the two-core ``.ci/run``, took 4.1 s against 5.2 s for
+the ramp of the same sample (0.79). The -40 C maps take about twice as long,
+because the dead region converges slowly, and over the whole two-core run the
+return map took 1036 s against 884 s for the ramp.
+
+The 20 mV sweep converges at the large shunt less often than the 1 mV sweep
+did: in the run at ``5034c72`` ten maps and one set of transients out of 129
+needed the shunt of 1e12 Ohm, against one map and one set before. A second
+try with 2 mV steps at the large shunt was tried on four of those runs. It
+converged in two, gave the same ``gap_mv`` within 0.06 mV, and took 30 to
+136 s, so it was not kept.
+
+Schematic stage
+---------------
+
+The figures in this section come from one ``.ci/run`` on a clean clone at
+commit ``f09f739``, before the refined return map, made on
 2026-12-25 on an 8-core machine with an empty HOME. One study simulation of
 the project ran beside it on one core. The check times are those of each
 ``report.json``, and the bench times are summed over the run folders by

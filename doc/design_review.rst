@@ -420,7 +420,7 @@ architecture, section Findings of a schematic study.
        at the gate of the PMOS mirror and sweeps it at the nine corner and
        temperature points, and its results are given in the ref10u
        datasheet, section Start-up.
-     - rows returnmap_gap and returnmap_gap_mc met on the schematic (least 17.5 mV at slow, -40 C and 15.1 mV over the samples); not yet after extraction
+     - rows returnmap_gap and returnmap_gap_mc met on the schematic (least 17.5 mV at slow, -40 C and 17.5 mV over the samples, in the two-core run at commit ``5034c72``); not yet after extraction
    * - M2
      - At slow, -40 C and 3.0 V the devices of the PMOS mirror keep only
        0.09 V above VDSAT and MN2C only 0.15 V. The device that sets the
@@ -582,7 +582,7 @@ stage, and the plan and the items were changed for each as its row states.
        committed.
      - The coarse and the full sweep compared on the latch case with two
        break nodes, and the cost of the fault in the CI time table.
-     - coarse sweep built: 20 mV on both axes with 1 mV windows, which gives the S1 latch the same crossings as the full grid (``returnmap_refined_as_full_two_nodes``) in 6.1 s against 33.1 s (``bash loops/cost.sh``); the cost of the fault is due with the faults of the reference
+     - coarse sweep built: 20 mV on both axes with 1 mV windows, which gives the S1 latch the same crossings as the full grid (``returnmap_refined_as_full_two_nodes``) in 5.3 s against 33.1 s (``bash loops/cost.sh``, the CI time document); the cost of the fault is due with the faults of the reference
    * - W2
      - The guard-ring check runs on every built layout and fails any layout
        without a group. Six test cells hold neither an npn group nor a

@@ -324,7 +324,13 @@ that a latch state held at a rail shows as a sign change. A break node that
 moves an npn base is swept from 0 to vdd only, because an ideal source drives
 the junction far forward past it. All decks run at ``reltol=1e-5``,
 ``vntol=1e-8`` and ``abstol=1e-16``, so that femtoampere currents count in
-the convergence test.
+the convergence test. At ngspice's default of 1 pA, the map of ``ref10u`` at
+tt, -40 C, seed 8, jittered by up to 2.8 mV from one 1 mV point to the next
+near Vx = 2.42 V, where MP1 and MP4 are nearly off, and gave a gap of
+15.11 mV. At 1e-16 A it is smooth there, and the gap is 17.87 mV. The sweeps
+also allow 200 Newton steps a point (``itl2``), where the default of 50 sent
+20 mV steps through a dead region to gmin stepping and made the coarse sweep
+of ``ref10u`` at slow, -40 C take 49 s in place of 4.3 s.
 
 One break node is swept in 20 mV steps, and again in 1 mV steps over every
 span between two coarse points where V1 - Vx changes sign or lies within

@@ -281,7 +281,7 @@ from the worst figure to its nearest limit.
      - slow, -40 C, seed 1
      - 1.36 uA
 
-.. list-table:: Return-map rows, from the ``.ci/run`` on a clean clone at commit ``f09f739``, which gave every other row the same figure as above
+.. list-table:: Return-map rows, from the two-core ``.ci/run`` on a clean clone at commit ``5034c72``
    :header-rows: 1
 
    * - Row
@@ -311,9 +311,9 @@ from the worst figure to its nearest limit.
      - 12.5 mV
    * - ``returnmap_gap_mc`` (project row)
      - at least 5 mV
-     - 15.11 mV
-     - tt, -40 C, seed 8
-     - 10.1 mV
+     - 17.53 mV
+     - tt, -40 C, seed 38
+     - 12.5 mV
 
 The rows ``seq_margin`` and ``seq_delay`` wait for the sequencer. The
 stretch rows noise, PSRR and area have no bench or layout yet.
@@ -368,7 +368,7 @@ method and its rules are in the loop tool manual.
    MP4 are off, the start-up pulls ``pg`` down and V1 falls far below the
    diagonal.
 
-.. list-table:: Return map with the start-up, from the ``.ci/run`` at commit ``f09f739``
+.. list-table:: Return map with the start-up, from the two-core ``.ci/run`` at commit ``5034c72``
    :header-rows: 1
 
    * - Corner
@@ -378,19 +378,23 @@ method and its rules are in the loop tool manual.
    * - tt, crossing (slope), gap
      - 2.2010 V (0.408), 18.7 mV
      - 2.2181 V (0.440), 21.7 mV
-     - 2.2648 V (0.482), 24.6 mV
+     - 2.2648 V (0.482), 24.5 mV
    * - slow, crossing (slope), gap
      - 1.8583 V (0.404), 17.5 mV
      - 1.8777 V (0.436), 20.3 mV
-     - 1.9281 V (0.480), 25.1 mV
+     - 1.9281 V (0.480), 24.6 mV
    * - fast, crossing (slope), gap
      - 2.5409 V (0.410), 19.9 mV
      - 2.5552 V (0.444), 23.2 mV
-     - 2.5975 V (0.486), 24.6 mV
+     - 2.5975 V (0.486), 24.4 mV
 
 Each map has exactly one crossing, and it is stable. The least gap is
 17.5 mV at slow, -40 C, against the 5 mV that the project asks for. Over the
-40 mismatch samples at tt every map has one stable crossing as well.
+40 mismatch samples at tt every map has one stable crossing as well. The
+crossings are those of the 1 mV sweep of the run at commit ``f09f739``. The
+gaps at 125 C are 0.2 to 0.5 mV below that run's, because the gap is now
+also read at the edges of the 50 mV window around the crossing, between
+sweep points.
 
 .. list-table:: Return map over 40 mismatch samples at tt, same run (op_v read from the runs' logs)
    :header-rows: 1
@@ -402,7 +406,7 @@ Each map has exactly one crossing, and it is stable. The least gap is
    * - -40 C
      - 2.1953 to 2.2046 V
      - 1.7 mV
-     - 15.1 to 20.2 mV
+     - 17.5 to 20.2 mV
    * - 27 C
      - 2.2101 to 2.2230 V
      - 2.4 mV
@@ -410,7 +414,7 @@ Each map has exactly one crossing, and it is stable. The least gap is
    * - 125 C
      - 2.2526 to 2.2725 V
      - 3.8 mV
-     - 24.3 to 25.4 mV
+     - 24.2 to 25.2 mV
 
 The crossing at tt, 27 C is compared with ``pg`` of the dc bench at the same
 point by the unit test ``returnmap_ref10u_against_dc_bench``: both give
@@ -476,12 +480,19 @@ Simulation notes
 The return map runs its sweep and its transients with a shunt of 1e15 Ohm
 from every node to ground, and with 1e12 Ohm where that fails to converge,
 which at slow, 27 C it does. In the ``.ci/run`` at commit ``f09f739`` one
-sweep and one set of transients out of 129 needed the smaller shunt. The
-nominal figures of the map with the start-up come out the same at both shunts
-to the printed digits. Over the samples they do not: an earlier run of the
-bench with 1e12 Ohm in every run gave a least gap of 17.5 mV, and with 1e15
-Ohm it is 15.1 mV (tt, -40 C, seed 8), found at Vx = 2.42 V, where MP1 and MP4
-carry almost no current and the start-up has not yet taken over.
+sweep and one set of transients out of 129 needed the smaller shunt, and in
+the two-core run at commit ``5034c72``, with its 20 mV sweep, ten sweeps and
+one set. The nominal figures of the map with the start-up come out the same
+at both shunts to the printed digits.
+
+The least gap over the samples was 15.1 mV in the run at ``f09f739`` (tt,
+-40 C, seed 8), at Vx = 2.42 V, where MP1 and MP4 carry almost no current and
+the start-up has not yet taken over. That map jittered there by up to 2.8 mV
+from one 1 mV point to the next, with ngspice's current tolerance of 1 pA.
+The return map now runs at a current tolerance of 1e-16 A, and the same
+sample gives a smooth map there and a gap of 17.87 mV with both its refined
+and its full sweep. The least gap over the samples is now 17.53 mV (tt,
+-40 C, seed 38).
 
 The dc, line and pd decks skip ngspice's first plain Newton step
 (``.option noopiter``), because the long rppd chains left its matrix singular
