@@ -42,30 +42,32 @@ let mns2_err = 100 * (i(vs) / 1.2e-6 - 1)
 let ratio_mn2 = i(vg) / 5e-6
 let shared_offset = 1000 * (v(a) - v(b))
 let vsg = v(vdd) - v(d)
-* the next operating point is a new plot, so the first values travel as variables
-let p_before = v(p)
-let sb_before = v(sb)
-let ng_before = v(ng)
-set values = ( $&mp1_err $&mp3_err $&mns2_err $&ratio_mn2 $&shared_offset $&vsg $&p_before $&sb_before $&ng_before )
 
-* gm/Id of each diode from a 1 % step of its current
+* gm/Id of each diode from a 1 % step of its current.  The second operating
+* point is a new plot, so the first one's values are read from op1, where
+* string variables would keep only six digits of a step of a few mV.
 alter ip dc = 5.05u
 alter is dc = 0.101u
 alter ig dc = 5.05u
 op
-let mp_gm_id = ln(1.01) / ($values[7] - v(p))
-let mns_gm_id = ln(1.01) / (v(sb) - $values[8])
-let sep_gm_id = ln(1.01) / (v(ng) - $values[9])
-let sep_offset = 1000 * ln($values[4]) / sep_gm_id
+let mp_gm_id = ln(1.01) / (op1.v(p) - v(p))
+let mns_gm_id = ln(1.01) / (v(sb) - op1.v(sb))
+let sep_gm_id = ln(1.01) / (v(ng) - op1.v(ng))
+let sep_offset = 1000 * ln(op1.ratio_mn2) / sep_gm_id
+let mp1_err = op1.mp1_err
+let mp3_err = op1.mp3_err
+let mns2_err = op1.mns2_err
+let shared_offset = op1.shared_offset
+let vsg = op1.vsg
 
-echo "mp1_err_pct = $values[1]"
-echo "mp3_err_pct = $values[2]"
+echo "mp1_err_pct = $&mp1_err"
+echo "mp3_err_pct = $&mp3_err"
 echo "mp_gm_id = $&mp_gm_id"
-echo "mns2_err_pct = $values[3]"
+echo "mns2_err_pct = $&mns2_err"
 echo "mns_gm_id = $&mns_gm_id"
 echo "sep_offset_mv = $&sep_offset"
 echo "sep_gm_id = $&sep_gm_id"
-echo "shared_offset_mv = $values[5]"
-echo "ring_vsg_v = $values[6]"
+echo "shared_offset_mv = $&shared_offset"
+echo "ring_vsg_v = $&vsg"
 .endc
 .end

@@ -332,7 +332,10 @@ is taken from the current of MN2 at the gate voltage of MN1 (5 uA), divided
 by gm/Id of MN1. ``pair_n_shared`` has both sides diode-connected at 5 uA,
 and its offset is the difference of the two gate voltages. gm/Id is measured
 by the bench from a 1 % step of the input current, with tolerances tight
-enough that the step itself is resolved. The unit tests run the bench on
+enough that the step itself is resolved, and the first operating point is
+read from its own plot at full precision. Carried as an ngspice string it
+kept six digits, which spread gm/Id of MP2 over the samples by 7e-3 where
+the step itself gives 1.4e-3. The unit tests run the bench on
 stand-in cells of exponential devices whose ratios, offsets and gm/Id are
 known, where ngspice's default tolerances had put gm/Id 0.5 % low.
 
@@ -354,25 +357,25 @@ three of its own standard deviations, and which a factor of 2 fails.
      - Simulated
      - Row
    * - MP1 / MP2 - 1 (%)
-     - 4.514
+     - 4.516
      - 0.750
      - 0.345
      - 0.353
      - 0.24 to 0.45
    * - MP3 / 2 MP2 - 1 (%)
-     - 4.514
+     - 4.516
      - 0.650
      - 0.299
      - 0.348
      - 0.21 to 0.39
    * - MNS2 / 12 MNS1 - 1 (%)
-     - 21.99
+     - 22.00
      - 3.643
      - 8.0
      - 7.14
      - 5.6 to 10.4
    * - MN1 and MN2 offset (mV)
-     - 14.98
+     - 14.97
      - 0.452
      - 0.452
      - 0.478
@@ -387,8 +390,8 @@ three of its own standard deviations, and which a factor of 2 fails.
 Without mismatch every ratio error lies under 2e-7 % and every offset under
 2e-8 mV at the three corners, against rows of 0.1 % (0.5 % for MNS2) and
 0.05 mV, which a wrong unit count or a swapped wire fails by far. gm/Id moves
-by under 3 % between the corners (MP2 4.415 to 4.618, MNS1 21.73 to 22.30, MN1
-14.69 to 15.27). The start-up mirror is matched poorly on purpose, because
+by under 3 % between the corners (MP2 4.410 to 4.617, MNS1 21.72 to 22.28, MN1
+14.69 to 15.26). The start-up mirror is matched poorly on purpose, because
 its 2/2 units are sized for a small injection, not for accuracy.
 
 N-well ring
