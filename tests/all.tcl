@@ -279,6 +279,7 @@ test pair_id_garbled_diffusion {refuses [list gorgebias::pair_id 0 0 names {A B}
 
 # interleaving order
 test rppd_order_two {
+    source [file join $root lib gorgebias draw.tcl]
     source [file join $root lib gorgebias rppd.tcl]
     set order [gorgebias::rppd_order {4 4}]
     if {$order ne {0 1 1 0 0 1 1 0}} {error "order $order"}
@@ -304,6 +305,14 @@ proc expect_centroid {order names counts} {
             error "$name centred at [expr {$sum / $count}], not $middle, in $order"
         }
     }
+}
+test spread_either_order {
+    set forward [gorgebias::spread {1 3}]
+    set backward [gorgebias::spread {3 1}]
+    if {$forward ne {1 0 1 1} || $backward ne {0 0 1 0}} {error "orders $forward and $backward"}
+}
+test spread_nothing {
+    if {[gorgebias::spread {0 0}] ne {}} {error "an order from no shares"}
 }
 test rppd_order_unequal {
     expect_centroid [gorgebias::rppd_order {2 20 16}] {0 1 2} {2 20 16}

@@ -78,6 +78,35 @@ proc gorgebias::check_grid {what value step} {
     }
 }
 
+# item indices, each item $share times, spread evenly: every place goes to
+# the item whose next place is due first, ties to the earlier item
+proc gorgebias::spread {shares} {
+    set total 0
+    foreach share $shares {
+        incr total $share
+    }
+    set placed [lrepeat [llength $shares] 0]
+    set order {}
+    for {set slot 0} {$slot < $total} {incr slot} {
+        set best -1
+        set index 0
+        foreach share $shares {
+            set done [lindex $placed $index]
+            if {$done < $share} {
+                set due [expr {($done + 0.5) * $total / double($share)}]
+                if {$best < 0 || $due < $best_due} {
+                    set best $index
+                    set best_due $due
+                }
+            }
+            incr index
+        }
+        lappend order $best
+        lset placed $best [expr {[lindex $placed $best] + 1}]
+    }
+    return $order
+}
+
 proc gorgebias::check_count {what value {least 1}} {
     if {![string is integer -strict $value]} {
         error "$what must be a whole number, not '$value'"

@@ -362,29 +362,11 @@ proc gorgebias::centroid_order {names counts} {
     }
 
     # spread the runs of two, each at its ideal place
-    set total 0
-    foreach pieces $chunks {
-        incr total [llength $pieces]
-    }
-    set placed [lrepeat [llength $names] 0]
+    set next [lrepeat [llength $names] 0]
     set half_order {}
-    for {set slot 0} {$slot < $total} {incr slot} {
-        set best -1
-        set index 0
-        foreach pieces $chunks {
-            set share [llength $pieces]
-            set done [lindex $placed $index]
-            if {$done < $share} {
-                set due [expr {($done + 0.5) * $total / double($share)}]
-                if {$best < 0 || $due < $best_due} {
-                    set best $index
-                    set best_due $due
-                }
-            }
-            incr index
-        }
-        lappend half_order {*}[lindex $chunks $best [lindex $placed $best]]
-        lset placed $best [expr {[lindex $placed $best] + 1}]
+    foreach index [spread [lmap pieces $chunks {llength $pieces}]] {
+        lappend half_order {*}[lindex $chunks $index [lindex $next $index]]
+        lset next $index [expr {[lindex $next $index] + 1}]
     }
 
     # single fingers at the outer end, at the middle, then inside

@@ -28,29 +28,7 @@ proc gorgebias::rppd_order {counts} {
         return $order
     }
 
-    set total 0
-    foreach count $counts {
-        incr total [expr {$count / 2}]
-    }
-    set half {}
-    set placed [lrepeat $resistors 0]
-    for {set slot 0} {$slot < $total} {incr slot} {
-        set best -1
-        for {set index 0} {$index < $resistors} {incr index} {
-            set share [expr {[lindex $counts $index] / 2}]
-            set done [lindex $placed $index]
-            if {$done >= $share} {
-                continue
-            }
-            set due [expr {($done + 0.5) * $total / double($share)}]
-            if {$best < 0 || $due < $best_due} {
-                set best $index
-                set best_due $due
-            }
-        }
-        lappend half $best
-        lset placed $best [expr {[lindex $placed $best] + 1}]
-    }
+    set half [spread [lmap count $counts {expr {$count / 2}}]]
     set middle {}
     for {set index 0} {$index < $resistors} {incr index} {
         if {[lindex $counts $index] % 2} {
@@ -61,10 +39,11 @@ proc gorgebias::rppd_order {counts} {
 }
 
 # rppd units of width by length um in a row starting at x y, with $units
-# units for every name in $names or one count for each name, interleaved, joined in series on Metal3 and with
-# $dummies dummy units at each end tied to the top and bottom edges of the
-# returned box, where the caller's substrate ring is placed.  Terminals are
-# labelled NAME1 and NAME2 on Metal2 at the box edges.
+# units for every name in $names or one count for each name, interleaved,
+# joined in series on Metal3 and with $dummies dummy units at each end tied
+# to the top and bottom edges of the returned box, where the caller's
+# substrate ring is placed.  Terminals are labelled NAME1 and NAME2 on
+# Metal2 at the box edges.
 proc gorgebias::rppd_array {x y width length units names {dummies 1} {device rppd}} {
     variable rppd_head
     variable rppd_pad
