@@ -11,7 +11,7 @@ netlists. Every figure below comes from that run with signoff 1.6c on the
 committed sources, at the corners of the locked primitives limits (tt, slow
 and fast at 27 C) unless a temperature is named. The figures of the npn13G2
 array and of the first rppd cells were made at an earlier commit and were the
-same in the run at commit 4d2e769, which made every figure of the MOS cells,
+same in the run at commit 8a833ba, which made every figure of the MOS cells,
 of ``rppd_unequal`` and of ``ring_nwell_test``. The hand calculations beside
 them were made for this datasheet.
 
