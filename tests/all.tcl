@@ -436,15 +436,21 @@ foreach {name units} {rppd_one_three {1 3} rppd_three_one {3 1}} {
     }
 }
 
+# NMOS of one drawing call, extracted, by their diffusion nets
+proc drawn_nmos {name call} {
+    global build
+    set gds [file join $build $name.gds]
+    lassign [draw $call $gds] outcome message
+    if {$outcome ne "drawn"} {error $message}
+    extracted_counts $gds probe
+    return [diffusion_counts [file join $build extract_probe probe.spice] sg13_hv_nmos]
+}
+
 # a mirror whose names have different unit counts, in both orders
 foreach {name units} {mirror_one_three {A 1 B 3} mirror_three_one {B 3 A 1}} {
     test mirror_cc_$name {
-        set gds [file join $build $name.gds]
-        set call [list gorgebias::mirror_cc 0 0 device sg13_hv_nmos w 4 l 1 fingers 1 units $units nets $mos_nets]
-        lassign [draw $call $gds] outcome message
-        if {$outcome ne "drawn"} {error $message}
-        extracted_counts $gds probe
-        set pairs [diffusion_counts [file join $build extract_probe probe.spice] sg13_hv_nmos]
+        set pairs [drawn_nmos $name [list gorgebias::mirror_cc 0 0 device sg13_hv_nmos w 4 l 1 fingers 1 \
+            units $units nets $mos_nets]]
         set expected [dict create {da s} 1 {db s} 3 {VSS VSS} 2]
         if {[lsort -stride 2 $pairs] ne [lsort -stride 2 $expected]} {error "devices $pairs"}
     }
@@ -452,12 +458,8 @@ foreach {name units} {mirror_one_three {A 1 B 3} mirror_three_one {B 3 A 1}} {
 
 # a finger narrower than its contacts gets a dog-bone diffusion
 test mirror_cc_least_finger {
-    set gds [file join $build least_finger.gds]
-    set call {gorgebias::mirror_cc 0 0 device sg13_hv_nmos w 0.6 l 2 fingers 2 dummies 0 units {M 1} nets {M {d g s}}}
-    lassign [draw $call $gds] outcome message
-    if {$outcome ne "drawn"} {error $message}
-    extracted_counts $gds probe
-    set pairs [diffusion_counts [file join $build extract_probe probe.spice] sg13_hv_nmos]
+    set pairs [drawn_nmos least_finger {gorgebias::mirror_cc 0 0 device sg13_hv_nmos w 0.6 l 2 fingers 2 dummies 0 \
+        units {M 1} nets {M {d g s}}}]
     if {$pairs ne {{d s} 2}} {error "devices $pairs"}
     set handle [open [file join $build extract_probe probe.spice]]
     set text [read $handle]
@@ -466,12 +468,8 @@ test mirror_cc_least_finger {
 }
 
 test mirror_cc_single_transistor {
-    set gds [file join $build single_mos.gds]
-    set call {gorgebias::mirror_cc 0 0 device sg13_hv_nmos w 4 l 0.5 fingers 1 dummies 0 units {M 1} nets {M {d g s}}}
-    lassign [draw $call $gds] outcome message
-    if {$outcome ne "drawn"} {error $message}
-    extracted_counts $gds probe
-    set pairs [diffusion_counts [file join $build extract_probe probe.spice] sg13_hv_nmos]
+    set pairs [drawn_nmos single_mos {gorgebias::mirror_cc 0 0 device sg13_hv_nmos w 4 l 0.5 fingers 1 dummies 0 \
+        units {M 1} nets {M {d g s}}}]
     if {$pairs ne {{d s} 1}} {error "devices $pairs"}
 }
 
