@@ -1,4 +1,7 @@
 PDK_ROOT ?= /opt/pdk
+# the kit's .spiceinit builds its model path and OSDI files from $PDK, and a
+# shell here may name another kit
+PDK = ihp-sg13g2
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -12,10 +15,10 @@ GDS = $(CELLS:%=build/gds/%.gds)
 SCHEMATICS = $(BLOCKS:%=build/netlist/%.spice)
 LIBRARY = $(wildcard lib/gorgebias/*.tcl)
 
-export PDK_ROOT PYTHON_EXE
+export PDK PDK_ROOT PYTHON_EXE
 export OMP_NUM_THREADS = 1
 
-.PHONY: all layout schematics netlist test unit loops bench-loops signoff study plots clean
+.PHONY: all layout schematics netlist test unit loops bench-loops latch signoff study plots clean
 
 all: layout netlist signoff
 
@@ -55,6 +58,14 @@ loops: schematics
 # loop tool against networkx on netlists of 1,000 and 10,000 devices, outside CI
 bench-loops:
 	bash loops/bench.sh
+
+# the two states of the diode-connected latch case, at tt, 27 C
+latch:
+	@rm -rf build/latch
+	@mkdir -p build/latch
+	cp tests/cases/diode_latch.spice tests/cases/diode_latch_op.sp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/latch
+	cd build/latch && ngspice -b diode_latch_op.sp > latch.log 2>&1 || { tail -5 latch.log; exit 1; }
+	@grep -E '^(state1_stable|state2_stable|state_split_b_v) = ' build/latch/latch.log
 
 test: unit
 	$(MAKE) loops

@@ -335,7 +335,7 @@ test centroid_order_one_and_twelve {
     expect_centroid [gorgebias::centroid_order {MNS1 MNS2} {1 12}] {MNS1 MNS2} {1 12}
 }
 
-# neighbours share a diffusion only where their facing nets agree
+# neighbours on one island face each other with a common net
 proc breaks {fingers} {
     set count 0
     foreach finger [lrange $fingers 1 end] {
@@ -343,34 +343,141 @@ proc breaks {fingers} {
     }
     return $count
 }
-test orient_common_source_row {
-    set nets {MP1 {pm1 pg VDD} MP2 {pm2 pg VDD} MP3 {pm3 pg VDD} dummy {VDD VDD VDD}}
-    set sequence {MP1 MP3 MP3 MP2 MP2 MP3 MP3 MP1}
-    set fingers [gorgebias::mos_orient $sequence $nets 0]
-    if {[breaks $fingers] != 0} {error "breaks in $fingers"}
+proc faces_agree {fingers} {
     foreach left [lrange $fingers 0 end-1] right [lrange $fingers 1 end] {
-        if {[lindex $left 2] ne [lindex $right 1]} {error "unshared neighbours in $fingers"}
+        if {![lindex $right 3] && [lindex $left 2] ne [lindex $right 1]} {
+            error "unshared neighbours in $fingers"
+        }
     }
 }
-test orient_separate_pair {
-    set nets {A {ng ng va} B {n2 ng vb}}
-    set fingers [gorgebias::mos_orient {A B B A A B B A} $nets 1]
-    if {[breaks $fingers] != 4} {error "[breaks $fingers] breaks in $fingers"}
+set mirror_p_nets {MP1 {pm1 pg VDD} MP2 {pm2 pg VDD} MP3 {pm3 pg VDD} dummy {VDD VDD VDD}}
+test orient_common_source_chain {
+    set fingers [gorgebias::mos_orient {{MP1 MP3 MP3 MP2 MP2 MP3 MP3 MP1}} $mirror_p_nets]
+    if {[breaks $fingers] != 0} {error "breaks in $fingers"}
+    faces_agree $fingers
 }
-test orient_separate_keeps_common_source_apart {
-    set nets {A {da g s} B {db g s}}
-    set fingers [gorgebias::mos_orient {A B B A} $nets 1]
+test orient_chain_without_common_net {
+    if {![catch {gorgebias::mos_orient {{A B}} {A {da g sa} B {db g sb}}} message]} {error "oriented"}
+    if {![string match "*A and B*" $message]} {error "refused without naming them: $message"}
+}
+test orient_dummy_takes_the_strip_net {
+    set fingers [gorgebias::mos_orient {{dummy A B dummy}} {A {da ga s} B {db gb s} dummy {VSS VSS VSS}}]
+    lassign [lindex $fingers 0] name left right fresh gate
+    if {$left ne "da" || $right ne "da" || $gate ne "da"} {error "left dummy on $left $right $gate"}
+    lassign [lindex $fingers end] name left right fresh gate
+    if {$left ne "db" || $gate ne "db"} {error "right dummy on $left $right $gate"}
+}
+test orient_lone_dummy_on_its_net {
+    set fingers [gorgebias::mos_orient {dummy {A A} dummy} {A {da g s} dummy {VSS VSS VSS}}]
     if {[breaks $fingers] != 2} {error "[breaks $fingers] breaks in $fingers"}
-    set fingers [gorgebias::mos_orient {A B B A} $nets 0]
-    if {[breaks $fingers] != 0} {error "[breaks $fingers] breaks in $fingers"}
+    if {[lrange [lindex $fingers 0] 1 2] ne {VSS VSS}} {error "dummy on [lindex $fingers 0]"}
 }
 test orient_mirrors_the_ends {
-    set nets {A {da g s} B {db g s} dummy {VSS VSS VSS}}
-    set fingers [gorgebias::mos_orient {dummy A B B A dummy} $nets 0]
-    lassign [lindex $fingers 1] name left right
-    lassign [lindex $fingers end-1] end_name end_left end_right
-    if {$left ne $end_right || $right ne $end_left} {error "ends differ in $fingers"}
+    set fingers [gorgebias::mos_orient {dummy {MP3 MP3} {MP1 MP2} {MP2 MP1} {MP3 MP3} dummy} $mirror_p_nets]
+    faces_agree $fingers
+    foreach index {1 2 3 4} {
+        lassign [lindex $fingers $index] name left right
+        lassign [lindex $fingers end-$index] end_name end_left end_right
+        if {$name ne $end_name || $left ne $end_right || $right ne $end_left} {error "ends differ in $fingers"}
+    }
 }
+
+# islands of the row planners
+test islands_mirror_p {
+    set order [gorgebias::centroid_order {MP1 MP2 MP3} {2 2 4}]
+    set islands [gorgebias::mirror_islands $order 1 $mirror_p_nets]
+    if {$islands ne {dummy {MP3 MP3} {MP1 MP2} {MP2 MP1} {MP3 MP3} dummy}} {error "islands $islands"}
+}
+test islands_odd_row_takes_a_dummy {
+    set nets {MNS1 {sb sb VSS} MNS2 {ms sb VSS} dummy {VSS VSS VSS}}
+    set islands [gorgebias::mirror_islands [gorgebias::centroid_order {MNS1 MNS2} {1 12}] 1 $nets]
+    if {[lindex $islands 0] ne {dummy MNS2} || [lindex $islands end] ne "dummy" || [llength $islands] != 8} {
+        error "islands $islands"
+    }
+}
+test islands_without_common_net_stand_alone {
+    set nets {A {da g sa} B {db g sb} dummy {VSS VSS VSS}}
+    set islands [gorgebias::mirror_islands {A B B A} 1 $nets]
+    if {$islands ne {dummy A B B A dummy}} {error "islands $islands"}
+}
+test islands_odd_row_without_dummies_stand_alone {
+    set nets {A {da g s} B {db g s} dummy {VSS VSS VSS}}
+    set islands [gorgebias::mirror_islands {B A B} 0 $nets]
+    if {$islands ne {B A B}} {error "islands $islands"}
+}
+test islands_single_transistor {
+    set islands [gorgebias::mirror_islands {M M M} 1 {M {d g s} dummy {VSS VSS VSS}}]
+    if {$islands ne {dummy {M M M} dummy}} {error "islands $islands"}
+}
+test islands_separate_pair {
+    set islands [gorgebias::pair_islands A B 8 1 0]
+    set expected {dummy {A A} {B B} {B B} {A A} {A A} {B B} {B B} {A A} dummy}
+    if {$islands ne $expected} {error "islands $islands"}
+}
+test islands_separate_pair_odd_fingers {
+    set islands [gorgebias::pair_islands A B 3 1 0]
+    if {$islands ne {dummy A B B A A B dummy}} {error "islands $islands"}
+}
+test islands_shared_pair {
+    set islands [gorgebias::pair_islands A B 2 1 1]
+    if {$islands ne {{dummy A B B A dummy}}} {error "islands $islands"}
+}
+
+# SA and SB from a placement, and the rule on them
+proc placement {islands nets strip length} {
+    return [gorgebias::mos_surroundings [gorgebias::mos_orient $islands $nets] $strip $length]
+}
+proc surroundings_refused {records pattern} {
+    if {![catch {gorgebias::check_surroundings probe $records} message]} {error "accepted $records"}
+    if {![string match $pattern $message]} {error "refused without naming it: $message"}
+}
+test surroundings_of_one_island {
+    set records [placement {{dummy A A dummy}} {A {d g s} dummy {VSS VSS VSS}} 0.82 6]
+    set figures [lmap record $records {lrange $record 2 3}]
+    if {$figures ne {{0.820 21.280} {7.640 14.460} {14.460 7.640} {21.280 0.820}}} {error "figures $figures"}
+}
+test surroundings_of_a_dog_bone {
+    set bone [gorgebias::mos_strip 0.3]
+    set plain [gorgebias::mos_strip 0.82]
+    if {abs($bone - 1.1) > 1e-9 || abs($plain - 0.82) > 1e-9} {error "strips $bone and $plain"}
+}
+test surroundings_old_mirror_p_refused {
+    set records [placement {{dummy MP1} {MP3 MP3 MP2 MP2 MP3 MP3} {MP1 dummy}} $mirror_p_nets 0.82 6]
+    surroundings_refused $records {*MP3*0.82 34.92*MP1*0.82 7.64*}
+}
+test surroundings_new_mirror_p_accepted {
+    set records [placement {dummy {MP3 MP3} {MP1 MP2} {MP2 MP1} {MP3 MP3} dummy} $mirror_p_nets 0.82 6]
+    gorgebias::check_surroundings probe $records
+    foreach record $records {
+        lassign $record name island sa sb
+        if {$name ne "dummy" && [lsort -real [list $sa $sb]] ne {0.820 7.640}} {error "$name at $sa $sb"}
+    }
+}
+test surroundings_one_step_apart {
+    surroundings_refused {{A 0 0.82 7.64} {B 1 0.825 7.64}} {*B*0.825 7.64*A*0.82 7.64*}
+}
+test surroundings_unequal_either_order {
+    surroundings_refused {{A 0 0.82 7.64} {A 0 7.64 0.82} {B 1 0.82 0.82}} {*B*A*}
+    surroundings_refused {{B 0 0.82 0.82} {A 1 0.82 7.64} {A 1 7.64 0.82}} {*A*B*}
+}
+test surroundings_scaled_to_finger_count {
+    gorgebias::check_surroundings probe {{A 0 0.82 3.64} {B 0 3.64 0.82} {B 1 0.82 3.64} {B 1 3.64 0.82}}
+    surroundings_refused {{A 0 0.82 3.64} {B 0 3.64 0.82} {B 1 0.82 3.64} {B 2 0.82 0.82}} {*B*A*}
+}
+test surroundings_shared_island_ends_in_dummies {
+    set nets {A {da ga s} B {db gb s} dummy {VSS VSS VSS}}
+    gorgebias::check_surroundings probe [placement [gorgebias::pair_islands A B 4 1 1] $nets 0.82 2]
+    surroundings_refused [placement [gorgebias::pair_islands A B 4 0 1] $nets 0.82 2] {*B*A*}
+}
+test surroundings_island_of_one_device_needs_equal_figures {
+    surroundings_refused {{dummy 0 0.82 3.64} {A 0 3.64 0.82} {B 1 0.82 0.82} {dummy 2 0.82 0.82}} {*B*A*}
+}
+test surroundings_garbled_record {surroundings_refused {{A 0 0.82} {B 0 0.82 0.82}} {*not {name island sa sb}*}}
+test surroundings_garbled_figure {surroundings_refused {{A 0 wide 0.82} {B 1 0.82 0.82}} {*SA of A*}}
+test surroundings_off_grid_figure {surroundings_refused {{A 0 0.8213 0.82} {B 1 0.82 0.82}} {*SA of A*grid*}}
+test surroundings_negative_figure {surroundings_refused {{A 0 0.82 -0.82} {B 1 0.82 0.82}} {*SB of A*}}
+test surroundings_islands_out_of_order {surroundings_refused {{A 0 0.82 0.82} {B 2 0.82 0.82}} {*island 2*}}
+test surroundings_garbled_island {surroundings_refused {{A first 0.82 0.82}} {*island of A*}}
 
 # the device counter itself
 test counter_missing_file {
@@ -471,6 +578,79 @@ test mirror_cc_single_transistor {
     set pairs [drawn_nmos single_mos {gorgebias::mirror_cc 0 0 device sg13_hv_nmos w 4 l 0.5 fingers 1 dummies 0 \
         units {M 1} nets {M {d g s}}}]
     if {$pairs ne {{d s} 1}} {error "devices $pairs"}
+}
+
+# SA and SB as the generator places them against the drawn GDS, for the
+# script of each matched test cell
+proc measured_surroundings {gds cell} {
+    global root
+    set figures {}
+    foreach line [split [exec $::env(PYTHON_EXE) [file join $root layout surroundings.py] $gds $cell] \n] {
+        if {![regexp {^gate \S+ \S+ sa (\S+) sb (\S+)$} $line -> sa sb]} {
+            error "unparsed line from surroundings.py: $line"
+        }
+        lappend figures [list $sa $sb]
+    }
+    return $figures
+}
+foreach {cell variable} {mirror_p mirror mirror_n mirror pair_n_sep pair pair_n_shared pair} {
+    test surroundings_drawn_$cell [list apply {{cell variable} {
+        global root build
+        set gds [file join $build surroundings_$cell.gds]
+        set call "source [file join $root layout $cell.tcl]; dict get \$$variable surroundings"
+        lassign [draw $call $gds] outcome records
+        if {$outcome ne "drawn"} {error $records}
+        set placed [lmap record $records {lrange $record 2 3}]
+        set measured [measured_surroundings $gds probe]
+        if {[llength $placed] != [llength $measured]} {error "[llength $placed] fingers placed, [llength $measured] drawn"}
+        foreach place $placed measure $measured {
+            foreach a $place b $measure {
+                if {abs($a - $b) > 0.001} {error "placed $placed, drawn $measured"}
+            }
+        }
+    }} $cell $variable]
+}
+test surroundings_script_missing_file {
+    if {![catch {measured_surroundings [file join $build no_such.gds] probe}]} {error "no error"}
+}
+test surroundings_script_garbled_file {
+    if {![catch {measured_surroundings [file join $root tests cases garbled.spice] probe}]} {error "no error"}
+}
+test surroundings_script_unknown_cell {
+    if {![catch {measured_surroundings [file join $root build gds mirror_p.gds] no_such_cell} message]} {error "no error"}
+    if {![string match *no_such_cell* $message]} {error "refused without naming it: $message"}
+}
+test surroundings_script_cell_without_gate {
+    if {![catch {measured_surroundings [file join $root build gds rppd_pair.gds] rppd_pair} message]} {error "no error"}
+    if {![string match "*no gate*" $message]} {error "refused without saying why: $message"}
+}
+test pair_id_shared_without_dummies {
+    refuses {gorgebias::pair_id 0 0 w 20 l 2 fingers 4 names {A B} nets {A {da ga s} B {db gb s}} diffusion shared dummies 0} \
+        {*the same diffusion*}
+}
+test pair_id_shared_with_dummy_net {
+    refuses {gorgebias::pair_id 0 0 w 20 l 2 fingers 4 names {A B} nets {A {da ga s} B {db gb s}} diffusion shared dummy_net VSS} \
+        {*dummy_net*}
+}
+
+# the Makefile's kit name wins over another kit named by the shell
+test make_sets_the_kit {
+    set output [exec env PDK=nokit make -s -C $root latch 2>@1]
+    foreach name {state1_stable state2_stable} {
+        if {![regexp -line "^$name = 1$" $output]} {error "make latch printed no $name = 1: $output"}
+    }
+}
+test latch_bench_under_another_kit_fails {
+    set run [file join $build latch_nokit]
+    file delete -force $run
+    file mkdir $run
+    foreach path [list [file join $root tests cases diode_latch.spice] [file join $root tests cases diode_latch_op.sp] \
+        [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]] {
+        file copy $path $run
+    }
+    catch {exec sh -c "cd '$run' && PDK=nokit OMP_NUM_THREADS=1 ngspice -b diode_latch_op.sp 2>&1"} output
+    if {[regexp -line {^state1_stable = 1$} $output]} {error "the bench ran under nokit"}
+    if {![string match "*/nokit/*" $output]} {error "no sign of the kit's path: [string range $output 0 300]"}
 }
 
 # a primitive drawn into a block labels its terminals and makes no port

@@ -102,84 +102,342 @@ proc gorgebias::check_nets {what names nets} {
     }
 }
 
-# orientation of each finger as {left right} nets, with a flag where the
-# finger starts a new diffusion.  Neighbours share a diffusion where their
-# facing nets agree, and under $separate only within one name.  A symmetric
-# row is oriented on its left half and mirrored, so that both ends match.
-proc gorgebias::mos_orient {sequence nets separate} {
-    set count [llength $sequence]
-    set symmetric [expr {$sequence eq [lreverse $sequence]}]
-    set last [expr {$symmetric ? ($count - 1) / 2 : $count - 1}]
+# diffusion nets of a name, drain then source
+proc gorgebias::mos_diffusions {nets name} {
+    lassign [dict get $nets $name] drain gate source
+    return [list $drain $source]
+}
+
+# orientation of each finger as {name left right fresh gate}, island by
+# island.  The matched fingers of an island form a chain whose neighbours
+# face each other with a common net.  A dummy beside them takes the net of
+# the strip it joins, gate included, so it carries no current and drops out
+# of LVS; a dummy on an island of its own takes the dummy net.
+proc gorgebias::mos_orient {islands nets} {
     set fingers {}
-    for {set index 0} {$index <= $last} {incr index} {
-        set name [lindex $sequence $index]
-        lassign [dict get $nets $name] drain gate source
-        set shared 0
-        if {$index > 0} {
-            lassign [lindex $fingers end] before_name before_left before_right
-            set allowed [expr {!$separate || $before_name eq $name || $before_name eq "dummy" || $name eq "dummy"}]
-            if {$allowed && $before_right eq $source} {
-                set left $source
-                set right $drain
-                set shared 1
-            } elseif {$allowed && $before_right eq $drain} {
-                set left $drain
-                set right $source
-                set shared 1
-            }
+    foreach island $islands {
+        if {![llength $island]} {
+            error "mos_orient: an empty island"
         }
-        if {!$shared} {
-            # a new diffusion faces the next finger with the net it can share
+        set first [lsearch -not -exact $island dummy]
+        if {$first < 0} {
+            set net [lindex [dict get $nets dummy] 0]
+            set fresh 1
+            foreach name $island {
+                lappend fingers [list dummy $net $net $fresh $net]
+                set fresh 0
+            }
+            continue
+        }
+        set last [expr {[llength $island] - 1 - [lsearch -not -exact [lreverse $island] dummy]}]
+        set core [lrange $island $first $last]
+        if {"dummy" in $core} {
+            error "mos_orient: a dummy inside the island '$island'"
+        }
+        set trailing [expr {[llength $island] - 1 - $last}]
+        set chain [mos_chain $core $nets [expr {$first == 0 && $trailing > 0}]]
+
+        set left [lindex $chain 0 1]
+        set right [lindex $chain end 2]
+        set island_fingers {}
+        for {set index 0} {$index < $first} {incr index} {
+            lappend island_fingers [list dummy $left $left 0 $left]
+        }
+        lappend island_fingers {*}$chain
+        for {set index 0} {$index < $trailing} {incr index} {
+            lappend island_fingers [list dummy $right $right 0 $right]
+        }
+        lset island_fingers 0 3 1
+        lappend fingers {*}$island_fingers
+    }
+    return $fingers
+}
+
+# a chain of fingers on one diffusion, each facing the next with a net of
+# both.  A lone finger puts its source on the left, or on the right where
+# only its right end has a dummy beside it.
+proc gorgebias::mos_chain {names nets {flip 0}} {
+    set chain {}
+    foreach name $names next [lrange $names 1 end] {
+        lassign [dict get $nets $name] drain gate source
+        if {![llength $chain]} {
             set left $source
             set right $drain
-            if {$index + 1 < $count} {
-                lassign [dict get $nets [lindex $sequence [expr {$index + 1}]]] next_drain next_gate next_source
-                if {$source in [list $next_drain $next_source] && $drain ni [list $next_drain $next_source]} {
+            if {$next ne ""} {
+                set facing [mos_diffusions $nets $next]
+                if {$drain ni $facing && $source ni $facing} {
+                    error "mos_orient: $name and $next have no net in common to share a diffusion"
+                }
+                if {$drain ni $facing} {
                     set left $drain
                     set right $source
                 }
+            } elseif {$flip} {
+                set left $drain
+                set right $source
+            }
+        } else {
+            set left [lindex $chain end 2]
+            if {$left eq $drain} {
+                set right $source
+            } elseif {$left eq $source} {
+                set right $drain
+            } else {
+                error "mos_orient: $name cannot share net $left with the finger before it"
             }
         }
-        lappend fingers [list $name $left $right [expr {!$shared}]]
+        lappend chain [list $name $left $right 0 $gate]
     }
-    if {$symmetric} {
-        set first [expr {$count % 2 ? $last - 1 : $last}]
-        for {set index $first} {$index >= 0} {incr index -1} {
-            lassign [lindex $fingers $index] name left right
-            lassign [lindex $fingers end] before_name before_left before_right
-            set allowed [expr {!$separate || $before_name eq $name || $before_name eq "dummy" || $name eq "dummy"}]
-            lappend fingers [list $name $right $left [expr {!($allowed && $before_right eq $right)}]]
+    return $chain
+}
+
+# true where two names have a diffusion net in common
+proc gorgebias::mos_joinable {nets first second} {
+    foreach net [mos_diffusions $nets $first] {
+        if {$net in [mos_diffusions $nets $second]} {
+            return 1
         }
     }
-    return $fingers
+    return 0
+}
+
+# islands of a common-centroid row.  Two matched fingers to an island puts
+# every finger between one strip and one gate plus two strips; a row that
+# cannot be paired that way, because neighbours share no net or an odd
+# finger finds no dummy, gets one finger to an island.  Dummies stand
+# alone, except one that pairs with the first finger of an odd row.
+proc gorgebias::mirror_islands {order dummies nets} {
+    set alone [lrepeat $dummies dummy]
+    if {[llength [lsort -unique $order]] == 1} {
+        return [concat $alone [list $order] $alone]
+    }
+    set singles [concat $alone $order $alone]
+    set islands {}
+    set rest $order
+    if {[llength $order] % 2} {
+        if {$dummies == 0} {
+            return $singles
+        }
+        set islands [lrange $alone 1 end]
+        lappend islands [list dummy [lindex $order 0]]
+        set rest [lrange $order 1 end]
+    } else {
+        set islands $alone
+    }
+    foreach {first second} $rest {
+        if {![mos_joinable $nets $first $second]} {
+            return $singles
+        }
+        lappend islands [list $first $second]
+    }
+    return [concat $islands $alone]
+}
+
+# islands of an interdigitated pair.  Separate diffusions hold two fingers
+# of one device each, in the order ABBA ABBA of islands, or one finger each
+# where the count is odd.  A shared diffusion is one island that ends in
+# dummies on the nets of its end strips.
+proc gorgebias::pair_islands {first second fingers dummies shared} {
+    set alone [lrepeat $dummies dummy]
+    if {$shared} {
+        set order {}
+        for {set index 0} {$index < $fingers} {incr index} {
+            if {$index % 2} {
+                lappend order $second $first
+            } else {
+                lappend order $first $second
+            }
+        }
+        return [list [concat $alone $order $alone]]
+    }
+    set islands $alone
+    if {$fingers % 2} {
+        for {set index 0} {$index < $fingers} {incr index} {
+            if {$index % 2} {
+                lappend islands $second $first
+            } else {
+                lappend islands $first $second
+            }
+        }
+    } else {
+        for {set index 0} {$index < $fingers / 2} {incr index} {
+            if {$index % 2} {
+                lappend islands [list $second $second] [list $first $first]
+            } else {
+                lappend islands [list $first $first] [list $second $second]
+            }
+        }
+    }
+    return [concat $islands $alone]
+}
+
+# SA and SB of every finger, the distances from its gate to the two ends
+# of its diffusion island, as {name island sa sb} in row order and um on
+# the 5 nm grid.  Strips and gates alternate inside an island.
+proc gorgebias::mos_surroundings {fingers strip length} {
+    set strip_nm [expr {round($strip * 1000)}]
+    set length_nm [expr {round($length * 1000)}]
+    set groups {}
+    foreach finger $fingers {
+        lassign $finger name left right fresh
+        if {$fresh || ![llength $groups]} {
+            lappend groups {}
+        }
+        lset groups end [concat [lindex $groups end] [list $name]]
+    }
+    set records {}
+    set island 0
+    foreach group $groups {
+        set count [llength $group]
+        set place 0
+        foreach name $group {
+            set sa [expr {($place + 1) * $strip_nm + $place * $length_nm}]
+            set sb [expr {($count - $place) * $strip_nm + ($count - $place - 1) * $length_nm}]
+            lappend records [list $name $island [format %.3f [expr {$sa / 1000.0}]] \
+                [format %.3f [expr {$sb / 1000.0}]]]
+            incr place
+        }
+        incr island
+    }
+    return $records
+}
+
+proc gorgebias::um_text {value} {
+    return [string trimright [string trimright [format %.3f $value] 0] .]
+}
+
+# every device of a matched set sees the same diffusion around its
+# fingers: the same multiset of unordered {SA SB}, scaled to a common
+# finger count.  Where the set shares its islands that cannot hold with a
+# common centroid, and there every island ends in dummies instead.
+proc gorgebias::check_surroundings {what records} {
+    set step 0.005
+    set pairs [dict create]
+    set counts [dict create]
+    set islands [dict create]
+    set previous 0
+    foreach record $records {
+        if {[llength $record] != 4} {
+            error "$what: placement record '$record' is not {name island sa sb}"
+        }
+        lassign $record name island sa sb
+        check_count "$what: island of $name" $island 0
+        if {$island != $previous && $island != $previous + 1} {
+            error "$what: island $island of $name follows island $previous"
+        }
+        set previous $island
+        foreach {label value} [list SA $sa SB $sb] {
+            check_grid "$what: $label of $name" $value $step
+            if {$value <= 0} {
+                error "$what: $label of $name must be positive, not $value"
+            }
+        }
+        dict lappend islands $island $name
+        if {$name eq "dummy"} {
+            continue
+        }
+        set key [lsort -integer [list [expr {round($sa / $step)}] [expr {round($sb / $step)}]]]
+        dict incr counts $name
+        if {![dict exists $pairs $name]} {
+            dict set pairs $name [dict create]
+        }
+        dict set pairs $name $key [expr {[dict exists $pairs $name $key] ? [dict get $pairs $name $key] + 1 : 1}]
+    }
+    set names [dict keys $counts]
+    if {[llength $names] < 2} {
+        return
+    }
+
+    # the first device against each other
+    set reference [lindex $names 0]
+    set differing ""
+    foreach name [lrange $names 1 end] {
+        set keys [lsort -unique [concat [dict keys [dict get $pairs $reference]] [dict keys [dict get $pairs $name]]]]
+        foreach key $keys {
+            set mine [expr {[dict exists $pairs $name $key] ? [dict get $pairs $name $key] : 0}]
+            set theirs [expr {[dict exists $pairs $reference $key] ? [dict get $pairs $reference $key] : 0}]
+            if {$mine * [dict get $counts $reference] != $theirs * [dict get $counts $name]} {
+                set differing $name
+                break
+            }
+        }
+        if {$differing ne ""} {
+            break
+        }
+    }
+    if {$differing eq ""} {
+        return
+    }
+
+    # a shared diffusion: every island with a matched finger holds two
+    # devices and ends in dummies
+    set shared 1
+    dict for {island members} $islands {
+        set matched [lsearch -all -inline -not -exact $members dummy]
+        if {![llength $matched]} {
+            continue
+        }
+        if {[llength [lsort -unique $matched]] < 2 || [lindex $members 0] ne "dummy" || [lindex $members end] ne "dummy"} {
+            set shared 0
+        }
+    }
+    if {$shared} {
+        return
+    }
+    error "$what: $differing has SA and SB of [surroundings_text [dict get $pairs $differing]] um,\
+        $reference of [surroundings_text [dict get $pairs $reference]] um; the devices of a matched set\
+        need the same diffusion around their fingers"
+}
+
+proc gorgebias::surroundings_text {pairs} {
+    set items {}
+    dict for {key count} $pairs {
+        lassign $key low high
+        lappend items "${count}x {[um_text [expr {$low * 0.005}]] [um_text [expr {$high * 0.005}]]}"
+    }
+    return [join $items ", "]
+}
+
+# a finger narrower than a contacted strip gets a dog-bone diffusion,
+# whose wide part keeps its own gap to the gate poly
+proc gorgebias::mos_dogbone {finger} {
+    variable mos_rules
+    dict with mos_rules {}
+    return [expr {$finger < $contact + 2 * $active_past_contact - 1e-9}]
+}
+
+# width of a contacted diffusion strip between two gates
+proc gorgebias::mos_strip {finger} {
+    variable mos_rules
+    dict with mos_rules {}
+    set gap $contact_to_gate
+    if {[mos_dogbone $finger]} {
+        set gap [expr {$dogbone_gap + $active_past_contact}]
+    }
+    return [expr {2 * $gap + $contact}]
 }
 
 # one row of fingers, lower left corner of the diffusion at x y.  Diffusion
 # nets leave on Metal1 risers to Metal2 tracks above the row, gates on poly
 # pads and risers to tracks below it.  A net on both is strapped on Metal3
 # at the left end.  Dummy fingers tie gate and diffusions to their net.
-proc gorgebias::mos_row {x y device finger length sequence nets separate} {
+proc gorgebias::mos_row {x y device finger length fingers} {
     variable mos_rules
     variable mos_devices
     dict with mos_rules {}
     set layers [dict get $mos_devices $device]
 
-    # a finger narrower than a contacted strip gets a dog-bone diffusion,
-    # whose wide part keeps its own gap to the gate poly
     set top [expr {$y + $finger}]
-    set strip_height [expr {$contact + 2 * $active_past_contact}]
-    set gap $contact_to_gate
     set contact_low [expr {$y + $active_past_contact}]
     set contact_high [expr {$top - $active_past_contact}]
-    if {$finger < $strip_height - 1e-9} {
-        set gap [expr {$dogbone_gap + $active_past_contact}]
+    if {[mos_dogbone $finger]} {
         set middle [expr {$y + $finger / 2.0}]
         set contact_low [expr {$middle - $contact / 2.0}]
         set contact_high [expr {$middle + $contact / 2.0}]
     }
     set active_low [expr {min($y, $contact_low - $active_past_contact)}]
     set active_high [expr {max($top, $contact_high + $active_past_contact)}]
-    set strip [expr {2 * $gap + $contact}]
+    set strip [mos_strip $finger]
     set pad [expr {$contact + 2 * $poly_past_contact}]
     set pad_width [expr {max($length, $pad)}]
     set pad_top [expr {$active_low - $pad_gap}]
@@ -190,7 +448,6 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
     set half_riser [expr {$riser / 2.0}]
 
     # place the fingers, their diffusion strips and islands
-    set fingers [mos_orient $sequence $nets $separate]
     set cursor $x
     set strips {}
     set gates {}
@@ -198,7 +455,7 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
     set island_left $x
     set index 0
     foreach item $fingers {
-        lassign $item name left right fresh
+        lassign $item name left right fresh gate
         if {$fresh} {
             if {$index > 0} {
                 lappend islands [list $island_left [expr {$cursor + $strip}]]
@@ -207,7 +464,6 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
             }
             lappend strips [list $left [expr {$cursor + $strip / 2.0}] $name]
         }
-        lassign [dict get $nets $name] drain gate source
         lappend gates [list $gate [expr {$cursor + $strip + $length / 2.0}] $name]
         set cursor [expr {$cursor + $strip + $length}]
         lappend strips [list $right [expr {$cursor + $strip / 2.0}] $name]
@@ -345,7 +601,7 @@ proc gorgebias::mos_row {x y device finger length sequence nets separate} {
 
 # finger order of a common-centroid row: each name's fingers split evenly
 # between two mirrored halves, in runs of two so that neighbours share a
-# diffusion, with a name's odd finger at the outer end or the middle
+# diffusion, with the names' odd fingers side by side at the inner end
 proc gorgebias::centroid_order {names counts} {
     set chunks {}
     set odd {}
@@ -369,16 +625,7 @@ proc gorgebias::centroid_order {names counts} {
         lset next $index [expr {[lindex $next $index] + 1}]
     }
 
-    # single fingers at the outer end, at the middle, then inside
-    if {[llength $odd] > 0} {
-        set half_order [linsert $half_order 0 [lindex $odd 0]]
-    }
-    if {[llength $odd] > 1} {
-        lappend half_order [lindex $odd 1]
-    }
-    foreach name [lrange $odd 2 end] {
-        set half_order [linsert $half_order [expr {[llength $half_order] / 2}] $name]
-    }
+    lappend half_order {*}$odd
 
     set middle {}
     foreach name $names count $counts {
@@ -389,8 +636,9 @@ proc gorgebias::centroid_order {names counts} {
     return [concat $half_order $middle [lreverse $half_order]]
 }
 
-# dummies at both ends, tied to the dummy net, then the row
-proc gorgebias::mos_draw {x y parameters finger order nets separate} {
+# the row of the given islands, refused where a matched set would see
+# unequal diffusion around its fingers
+proc gorgebias::mos_draw {what x y parameters finger islands nets} {
     variable mos_devices
     set device [dict get $parameters device]
     set net [dict get $parameters dummy_net]
@@ -398,9 +646,13 @@ proc gorgebias::mos_draw {x y parameters finger order nets separate} {
         set net [dict get $mos_devices $device dummy]
     }
     dict set nets dummy [list $net $net $net]
-    set dummies [lrepeat [dict get $parameters dummies] dummy]
-    set sequence [concat $dummies $order $dummies]
-    return [mos_row $x $y $device $finger [dict get $parameters l] $sequence $nets $separate]
+    set fingers [mos_orient $islands $nets]
+    set length [dict get $parameters l]
+    set surroundings [mos_surroundings $fingers [mos_strip $finger] $length]
+    check_surroundings $what $surroundings
+    set row [mos_row $x $y $device $finger $length $fingers]
+    dict set row surroundings $surroundings
+    return $row
 }
 
 # common-centroid row of MOS units.  units pairs each name with its count
@@ -427,7 +679,8 @@ proc gorgebias::mirror_cc {x y args} {
     }
     set nets [dict get $parameters nets]
     check_nets $what $names $nets
-    return [mos_draw $x $y $parameters $finger [centroid_order $names $counts] $nets 0]
+    set islands [mirror_islands [centroid_order $names $counts] [dict get $parameters dummies] $nets]
+    return [mos_draw $what $x $y $parameters $finger $islands $nets]
 }
 
 # interdigitated pair, ABBA ABBA from the left, each of the two names with
@@ -452,21 +705,17 @@ proc gorgebias::pair_id {x y args} {
         if {$first_source ne $second_source} {
             error "$what: a shared diffusion needs a common source, not '$first_source' and '$second_source'"
         }
-        set separate 0
+        if {[dict get $parameters dummy_net] ne ""} {
+            error "$what: the dummies of a shared diffusion sit on the nets of its end strips, so it takes no dummy_net"
+        }
+        set shared 1
     } elseif {$diffusion eq "separate"} {
-        set separate 1
+        set shared 0
     } else {
         error "$what: diffusion must be shared or separate, not '$diffusion'"
     }
-    set order {}
-    for {set index 0} {$index < [dict get $parameters fingers]} {incr index} {
-        if {$index % 2} {
-            lappend order $second $first
-        } else {
-            lappend order $first $second
-        }
-    }
-    return [mos_draw $x $y $parameters $finger $order $nets $separate]
+    set islands [pair_islands $first $second [dict get $parameters fingers] [dict get $parameters dummies] $shared]
+    return [mos_draw $what $x $y $parameters $finger $islands $nets]
 }
 
 # a track of a drawn row carried on Metal2 to x, and down to Metal1 there,

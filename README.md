@@ -85,6 +85,17 @@ lappend auto_path /path/to/gorgebias/lib
 package require gorgebias
 ```
 
+Every finger of a matched set sees the same diffusion around it: the devices
+of a `mirror_cc` or `pair_id` row have the same multiset of {SA, SB}, the
+distances from a gate to the two ends of its diffusion island, scaled to a
+common finger count. The rows are drawn in islands of two fingers, or of one
+where neighbours share no net, and the fingers of a shared-diffusion pair sit
+between dummies on the nets of the end strips. The generator computes SA and
+SB from its own placement and refuses a row that breaks the rule, naming the
+device and the figures. `layout/surroundings.py GDS CELL` measures the same
+figures from a written GDS, and the unit tests compare the two for every
+matched test cell.
+
 The npn13G2 devices are the kit's own cell, read with `gds readonly true`,
 because Magic's npn generator writes GDS that the kit's DRC deck refuses.
 Magic writes rppd without EXTBlock, so `layout/extblock.py` adds it to every
@@ -130,7 +141,11 @@ bash loops/cost.sh   # cost of the return map against one ramp transient, outsid
 ```
 
 `.ci/run` installs what is missing, checks every tool, and calls `make test`,
-which runs the unit tests, `make loops` and the sign-off runs.
+which runs the unit tests, `make loops` and the sign-off runs. The Makefile
+and `.ci/run` set `PDK=ihp-sg13g2`, because the kit's `.spiceinit` builds its
+model path and OSDI files from `$PDK` and a shell may name another kit.
+`make latch` runs the two-state bench of the diode-connected latch case, and
+a unit test runs it with another kit named in the calling shell.
 
 ## Tools
 
