@@ -6,7 +6,7 @@ as the gorgebias specification asks in its section Design review. The plan was
 then read a second time, the changed plan was given one more independent
 review, and the changed plan was simulated as a schematic. Before the layout
 stage, the plan for that stage and then its work items were each reviewed once
-more. Each table below keeps the findings of one of these steps, under the number they carry in the
+more, and so were the repairs after the first primitives. Each table below keeps the findings of one of these steps, under the number they carry in the
 design review of the architecture, with the test or run that covers each. The
 tables are kept true as those tests and runs are built.
 
@@ -644,3 +644,101 @@ That review named no part as sound, because it read the items only to find
 faults between them. W4 is met, and the other findings stay open until the
 return map, the layout of ``ref10u``, its faults and the project's own layout
 checks are built.
+
+Review of the repairs after the first primitives and the sequencer
+------------------------------------------------------------------
+
+The plan as changed for the diffusion surroundings of matched fingers, the
+dead regions of the return map and the co-simulation of the sequencer was
+read by one more independent reviewer against the specification, the whole
+plan and the project as it stood, to find wrong answers in ordinary
+operation, at limits and against the CI budget. Nothing was simulated in that
+review. It gave five cases, listed in the design review of the architecture,
+section Review of the repairs after the first primitives and the sequencer,
+and the plan was changed for each as its row states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - D1
+     - ``pair_n_sep`` joined neighbouring fingers of one name and tied every
+       dummy to VSS, so MN1 had two single-finger islands and the
+       surroundings rule would refuse the reference's own pair. In
+       ``pair_n_shared`` ABBA put MA's drain at both island ends, and a
+       dummy sharing it from ``da`` to VSS would be an extra device in LVS.
+     - blocker
+     - A separate-diffusion set is drawn in islands of equal form, AA BB BB
+       AA AA BB BB AA for MN1 and MN2. A shared island ends in dummies whose
+       gate, drain and source sit on the net of the end strip, so they carry
+       no current and drop out of LVS.
+     - Both pair cells signed off again, with the surroundings check in the
+       generator's tests.
+     - met: ``pair_n_sep`` is drawn D | AA | BB | BB | AA | AA | BB | BB | AA | D with every finger at {0.82, 7.64} um, and ``pair_n_shared`` D ABBA ABBA D on one island with its dummies on ``da``; ``signoff run signoff/primitives.toml`` on a clean clone at commit 2ed49b6 ends SIGNOFF PASS with both cells clean in DRC and LVS and every row met; the generator refuses a row that breaks the rule (tests ``surroundings_*``, ``pair_id_shared_without_dummies``), and ``surroundings_drawn_*`` compares its figures with those measured from the GDS of the four matched cells
+   * - D2
+     - The span rule of the return map does not say what becomes of
+       crossings inside or beside a span. Without the start-up at slow,
+       -40 C five crossings lie in the dead span, so the count could be 2
+       to 5 where the truth is 2. A 40 nA crossing of slope 0.99 is also a
+       span within 1 mV and is counted twice or not at all, and a mismatch
+       sample that grazes the diagonal only at marked points would pass the
+       gap row.
+     - serious
+     - A span is split at each crossing whose own transient pair moves
+       nearer, and its starts lie outside 20 mV of every crossing. A part
+       counts as one state, with its slow crossings, where a start is slow
+       or moves against the map or its two end starts move toward each
+       other. Marked points may add a crossing or lower ``gap_mv``, never
+       remove either.
+     - Cases of the return-map repair: a dead span with several sign
+       changes, a slow crossing of slope near 1, and a map that grazes the
+       diagonal at marked points.
+     - not built yet, due with the return-map repair
+   * - D3
+     - The closed-loop starts set only the break node, and every other net
+       comes from ngspice's operating point, which is the very thing that is
+       not unique in a flagged span. The check at slow, -40 C without
+       start-up began at 2.927 V where 2.813 V was set, and the dead branch
+       of a two-branch span can go unchecked.
+     - serious
+     - A span start sets ``.ic`` on every net from its sweep point, once for
+       each branch that flagged the span.
+     - The map without start-up at slow, -40 C.
+     - not built yet, due with the return-map repair
+   * - D4
+     - A deck that fails at 1e15 Ohm runs again at 1e12 Ohm, which leaks
+       2.8 pA at 2.8 V and moves a 1 pF break node by about 1.4 mV in
+       500 us in the map's own direction above the operating point, so a
+       picoampere dead state reads as neither slow nor contrary.
+     - serious
+     - Span transients run at 1e15 Ohm. Where only 1e12 Ohm converges, a
+       span whose largest branch current is under 30 pA, ten times that
+       leak, counts as dead.
+     - A case whose span converges only at 1e12 Ohm.
+     - not built yet, due with the return-map repair
+   * - D5
+     - A downward sweep for every map adds one or two ngspice runs, each
+       loading the models, to 129 maps that already took 1036 s of the
+       two-core CI run, which with extraction passes the 45 minutes planned.
+     - serious
+     - The downward coarse sweep is a second ``dc`` in the ngspice process
+       of the upward one, refined only where the two differ by more than
+       1 mV, and all span starts of one length share one deck. The cost is
+       measured on the extracted netlist before the rule is committed.
+     - ``loops/cost.sh`` and the CI time table.
+     - not built yet, due with the return-map repair
+
+That review also found that the COUNT = 4 fault of the sequencer changes the
+Verilog, so its ``[[fault]]`` entry needs a ``build`` step that rebuilds the
+``d_cosim`` library, or the copied library keeps the real count and the
+fault is missed. The sequencer is not built yet. It found sound the order of
+the work (the primitives repair before the layout of the reference, the
+return-map repair before the Trojan fault, the sequencer after the layout),
+and that the map of ``ref10u`` with its start-up is multi-valued only where
+V1 is 0 V, which holds no crossing.

@@ -10,10 +10,10 @@ deck, LVS by Magic extraction and netgen, and the benches on the extracted
 netlists. Every figure below comes from that run with signoff 1.6c on the
 committed sources, at the corners of the locked primitives limits (tt, slow
 and fast at 27 C) unless a temperature is named. The figures of the npn13G2
-array and of the first rppd cells were made at an earlier commit and were the
-same in the run at commit 8a833ba, which made every figure of the MOS cells,
-of ``rppd_unequal`` and of ``ring_nwell_test``. The hand calculations beside
-them were made for this datasheet.
+array and of the rppd cells were made at earlier commits and were the same in
+the run at commit 2ed49b6 on a clean clone (2026-12-25), which made every
+figure of the MOS cells. The hand calculations beside them were made for this
+datasheet.
 
 A primitive labels its terminals on metal with the net names it is given and
 makes no port, so that a block drawn from primitives keeps its own ports and
@@ -230,20 +230,37 @@ key and value over a dictionary of defaults.
    * - ``dummy_net``
      - VDD
      - VSS
-     - net of the dummies' gate and diffusions (by default the supply of the device type)
+     - net of a dummy on its own diffusion (by default the supply of the device type); refused for a shared pair
    * - ``diffusion``
      -
      - ``separate``
      - ``shared`` for a common source, ``separate`` for a pair with no common terminal
 
 ``mirror_cc`` splits every name's fingers evenly between two mirrored halves
-of the row, in runs of two, and places a name's single finger at the outer
-end or the middle. Every name with an even number of fingers then has its
-centroid exactly at the middle of the row. ``pair_id`` orders the fingers
-ABBA ABBA from the left. Neighbouring fingers share a diffusion where their
-facing nets are the same, and with ``diffusion separate`` only within one
-device. The orientation is chosen on the left half of a symmetric row and
-mirrored, so the two ends are alike.
+of the row, in runs of two, and places the names' single fingers side by side
+at the inner end of each half. Every name with an even number of fingers then
+has its centroid exactly at the middle of the row. The row is cut into
+diffusion islands of two fingers, each pair facing on a common net, and the
+end dummies stand on islands of their own. A row with an odd number of
+fingers pairs its first finger with the inner dummy on the left. Where two
+neighbours share no net, or an odd row has no dummy, every finger gets an
+island of its own. A single name is one island.
+
+``pair_id`` with ``diffusion separate`` draws islands of two fingers of one
+device, in the order ABBA ABBA of islands, and islands of one finger where
+the finger count is odd. With ``diffusion shared`` the fingers run ABBA ABBA
+on one island, and the dummies at its ends take the net of the end strip on
+gate, drain and source, so that they carry no current and drop out of LVS.
+
+Every finger of a matched set must see the same diffusion around it. With SA
+and SB the distances from a gate to the two ends of its island, the devices
+of a row must have the same multiset of unordered {SA, SB} over their
+fingers, scaled to a common finger count, on the 5 nm grid. In a shared
+island this cannot hold together with a common centroid, so there no matched
+finger may sit at an island end instead. The generator computes SA and SB
+from its own placement and refuses a row that breaks the rule, naming the
+device and the figures. The hv MOS models of the kit carry no stress term, so
+no simulation shows the effect, and the rule is a layout rule only.
 
 Each diffusion strip is contacted over the width of the finger and rises on
 Metal1 to a Metal2 track above the row, one track for each net. Each gate has
@@ -295,16 +312,16 @@ to the 10 nm grid so that a dog-bone's centre lies on the 5 nm grid.
      - Row, left to right
    * - ``mirror_p``
      - MP1, MP2 and MP3 of ``ref10u``, 1, 1 and 2 units of 12/6 in 2 fingers
-     - D MP1 | MP3 MP3 MP2 MP2 MP3 MP3 | MP1 D, sources shared, in ``ring_nwell``
+     - D | MP3 MP3 | MP1 MP2 | MP2 MP1 | MP3 MP3 | D, in ``ring_nwell``
    * - ``mirror_n``
      - MNS1 and MNS2 of ``ref10u``, 1 and 12 units of 2/2, MNS1 diode-connected
-     - D, six MNS2, MNS1 | six MNS2, D, sources and dummies shared
+     - D MNS2 | MNS2 MNS2 | MNS2 MNS2 | MNS2 MNS1 | three times MNS2 MNS2 | D
    * - ``pair_n_sep``
      - MN1 and MN2 of ``ref10u``, 80/6 in 8 fingers, MN1 diode-connected
-     - ABBA ABBA ABBA ABBA, separate diffusions
+     - D | AA | BB | BB | AA | AA | BB | BB | AA | D
    * - ``pair_n_shared``
      - MA and MB, 20/2 in 4 fingers, common source
-     - ABBA ABBA, one diffusion
+     - D ABBA ABBA D on one diffusion, the dummies on ``da``
    * - ``ring_nwell_test``
      - one 4/1 PMOS
      - in ``ring_nwell`` inside ``ring_sub``
@@ -320,6 +337,56 @@ finger. ``mos_column`` stacks single transistors, each a ``mirror_cc`` of
 one name with one finger and no dummies, 6 um apart, so that every row can
 carry its source track to a ring at the left. ``single_n`` and ``single_p``
 are drawn with it.
+
+Diffusion surroundings
+----------------------
+
+The figures below were measured by ``layout/surroundings.py`` on the GDS
+files of the clean-clone run at commit 2ed49b6, from the Activ islands and
+the gates (Activ under GatPoly) alone, and agree with the generator's own
+placement within 1 nm in the unit tests. The figures of commit df617d9,
+measured by the same script, are given for comparison. Each pair is {SA, SB}
+in um, with the number of fingers that see it.
+
+.. list-table:: {SA, SB} of the matched fingers
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Commit 2ed49b6
+     - Commit df617d9
+   * - ``mirror_p``
+     - MP1, MP2, MP3
+     - every finger {0.82, 7.64}
+     - MP1 2 x {0.82, 7.64}, MP2 2 x {14.46, 21.28}, MP3 2 x {0.82, 34.92} and 2 x {7.64, 28.1}
+   * - ``mirror_n``
+     - MNS1, MNS2
+     - every finger {0.82, 3.64}
+     - MNS1 {0.82, 17.74}, MNS2 from {0.82, 20.56} to {12.1, 9.28}
+   * - ``pair_n_sep``
+     - MN1, MN2
+     - every finger {0.82, 7.64}
+     - MN1 2 x {0.82, 0.82} and 6 x {0.82, 7.64}, MN2 8 x {0.82, 7.64}
+   * - ``pair_n_shared``
+     - MA
+     - 2 x {3.64, 23.38}, 2 x {12.1, 14.92}
+     - 2 x {0.82, 20.56}, 2 x {9.28, 12.1}
+   * - ``pair_n_shared``
+     - MB
+     - 2 x {6.46, 20.56}, 2 x {9.28, 17.74}
+     - 2 x {3.64, 17.74}, 2 x {6.46, 14.92}
+
+The MA and MB fingers of ``pair_n_shared`` still differ, as a shared island
+with a common centroid must, but the nearest matched finger now lies a dummy
+gate (3.64 um) from the island end where MA's end fingers lay 0.82 um from it.
+
+``mirror_n`` holds 13 matched fingers, an odd count, so the left dummy shares
+an island with the first MNS2 and the right dummy stands alone. MNS1's gate
+therefore sits 0.62 um left of the middle of the row, and 0.31 um from the
+centroid of MNS2. This does not matter for the start-up mirror. Its ratio is
+set by random mismatch, 8 % sigma from a 3.6 mV threshold sigma of the
+difference, while even a threshold gradient of 1 mV per mm across the die
+moves MNS1 against MNS2 by 0.31 uV, about 1e-4 of that sigma.
 
 Matching of the MOS cells
 -------------------------
@@ -360,35 +427,41 @@ three of its own standard deviations, and which a factor of 2 fails.
      - 4.516
      - 0.750
      - 0.345
-     - 0.353
+     - 0.371
      - 0.24 to 0.45
    * - MP3 / 2 MP2 - 1 (%)
      - 4.516
      - 0.650
      - 0.299
-     - 0.348
+     - 0.262
      - 0.21 to 0.39
    * - MNS2 / 12 MNS1 - 1 (%)
      - 22.00
      - 3.643
      - 8.0
-     - 7.14
+     - 7.97
      - 5.6 to 10.4
    * - MN1 and MN2 offset (mV)
      - 14.97
      - 0.452
      - 0.452
-     - 0.478
+     - 0.417
      - 0.32 to 0.59
    * - MA and MB offset (mV)
      -
      - 1.565
      - 1.567
-     - 1.536
+     - 1.409
      - 1.10 to 2.04
 
+At commit df617d9 the simulated spreads were 0.353, 0.348, 7.14, 0.478 and
+1.536 in the same order. The kit draws mismatch for each extracted device,
+and the new rows extract their fingers in another order, so the same seeds
+give other samples. Each estimate from 40 samples carries about 11 % of
+statistical error, and every figure stays within its row.
+
 Without mismatch every ratio error lies under 2e-7 % and every offset under
-2e-8 mV at the three corners, against rows of 0.1 % (0.5 % for MNS2) and
+2e-7 mV at the three corners, against rows of 0.1 % (0.5 % for MNS2) and
 0.05 mV, which a wrong unit count or a swapped wire fails by far. gm/Id moves
 by under 3 % between the corners (MP2 4.410 to 4.617, MNS1 21.72 to 22.28, MN1
 14.69 to 15.26). The start-up mirror is matched poorly on purpose, because
