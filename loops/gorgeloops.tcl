@@ -9,7 +9,7 @@ proc gorgeloops::fail {message} {
     return -code error -errorcode GORGELOOPS $message
 }
 
-foreach part {netlist graph cycles feedback returnmap} {
+foreach part {netlist graph cycles feedback ngspice returnmap} {
     source [file join $gorgeloops::home $part.tcl]
 }
 namespace eval gorgeloops {

@@ -28,6 +28,28 @@ The benches in `benches/ref10u/` are plain ngspice decks fed from `{vdd}`:
 the line sensitivity are measured by `settle.inc`, `vce.inc` and `line.inc`,
 which the unit tests also run on synthetic waveforms in `tests/cases/`.
 
+The sign-off command runs each deck through `benches/ref10u/fallback.tcl`,
+which tries the operating-point strategies of the deck in a fixed order, each
+in an ngspice run of its own, and prints the figures of the first one that
+converges on the running core, with a line that names it. A strategy whose
+log holds an ngspice error gives no figure at all, and where every strategy
+fails nothing is printed under a figure's name and the run is voided.
+
+| bench | strategies, in order |
+|---|---|
+| `dc`, `line` | the deck as written; without `.option noopiter`; without the `.nodeset`; a `.nodeset` of every net from the end of a 1 us supply ramp |
+| `pd` | the deck as written; without `.option noopiter`; from the end of a supply ramp |
+| `ramp` | the deck as written; `uic` from the zero state |
+| `enable` | the deck as written; `.ic` of every net from the end of a supply ramp with `uic` |
+
+The `dc` and `line` strategies that land on the dead core (an output current
+under 1 uA) are passed over. Where every strategy that converges lands there,
+the first one's figures are printed and the rows judge them. Outside the
+sign-off command it runs as
+`tclsh benches/ref10u/fallback.tcl dc --header FILE --netlist FILE --dir DIR`,
+with a header written by `tclsh benches/ref10u/header.tcl CORNER TEMP OUT ?SEED?`,
+where a seed selects the kit's mismatch sections.
+
 ## Loop tool
 
 `loops/gorgeloops.tcl` lists the positive feedback loops of any SPICE
@@ -55,6 +77,7 @@ with networkx's `simple_cycles` on the same edge list.
 | `loops/graph.tcl` | nets, held nodes, orientation and the circuit graph (`gorgeloops::graph`) |
 | `loops/cycles.tcl` | strongly connected components and Johnson's search (`gorgeloops::cycles`) |
 | `loops/feedback.tcl` | positive loops, loop lists and break nodes (`gorgeloops::feedback`) |
+| `loops/ngspice.tcl` | one ngspice run and its error lines (`gorgeloops::ngspice`), shared with the bench strategies |
 | `loops/returnmap.tcl` | sweeps, map judgement and closed-loop runs (`gorgeloops::returnmap`) |
 
 ## Primitives
