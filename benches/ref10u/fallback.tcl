@@ -85,8 +85,9 @@ proc fallback::control_lines {strategy control} {
     }]
 }
 
-# the supply, and every source fed from it, ramped from 0 over 1 us; the
-# node voltages 20 us later as a dict
+# the supply, and every source fed from it, ramped from 0 over 1 us while
+# each piecewise-linear source keeps its value at time 0; the node voltages
+# 20 us later as a dict
 proc fallback::ramp_state {folder title header netlist circuit} {
     set lines {}
     foreach line $circuit {
@@ -95,6 +96,8 @@ proc fallback::ramp_state {folder title header netlist circuit} {
         }
         if {[regexp -nocase {^(v\S*\s+\S+\s+\S+\s+)(dc\s+)?\{vdd\}\s*$} $line -> head]} {
             set line "${head}pwl(0 0 1u {vdd})"
+        } elseif {[regexp -nocase {^(v\S*\s+\S+\s+\S+\s+)pwl\(\s*0\s+([^ )]+)} $line -> head start]} {
+            set line "${head}$start"
         }
         lappend lines $line
     }
