@@ -404,7 +404,13 @@ stops the tool where it is slow.
 
 The sweep and the transients converge at some corners only with a shunt from
 every node to ground. Each deck is run first with 1e15 Ohm and, where that
-fails, with 1e12 Ohm, and the output names the shunt used. A shunt of R
+fails, with 1e12 Ohm, and the output names the shunt used. Where both fail,
+both are tried again with ``.option noopiter``, which skips ngspice's first
+plain Newton step; a mismatch sample at tt, 125 C (seed 612290008) reached
+the first point of its coarse sweep only so. A fine sweep that converged
+with another shunt or option than its coarse sweep, and does not meet it, is
+run again with the coarse sweep's, because at -40 C the 1e12 Ohm shunt alone
+moved one map (seed 612290002) by 4.8 mV against its 1e15 Ohm fine sweep. A shunt of R
 leaks V/R from every node (3 pA at 3 V for 1e12 Ohm), which moves a map whose
 currents are that small: without its start-up, the dead state of ``ref10u``
 carries currents of that order.

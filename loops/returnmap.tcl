@@ -1,6 +1,8 @@
 namespace eval gorgeloops::returnmap {
     namespace path {::gorgeloops ::gorgeloops::netlist ::gorgeloops::graph ::gorgeloops::feedback}
-    variable shunts {1e15 1e12}
+    # shunt to ground on every node, and then the same again without
+    # ngspice's first plain Newton step, in this order
+    variable strategies {{1e15 {}} {1e12 {}} {1e15 noopiter} {1e12 noopiter}}
 }
 
 # rows of numbers written by wrdata, each of the count given
@@ -428,15 +430,25 @@ proc gorgeloops::returnmap::write_file {path text} {
 
 # A deck whose first operating point or sweep fails is run again with a
 # smaller shunt to ground on every node. The shunt leaks V/R from each node, so
-# the largest that converges is kept and named in the output.
-proc gorgeloops::returnmap::run_shunted {folder deck lines} {
-    variable shunts
-    foreach shunt $shunts {
-        write_file [file join $folder $deck] [string map [list @SHUNT@ $shunt] [join $lines \n]]
-        if {![catch {run_ngspice $folder $deck} text]} {
-            puts "$deck converged with rshunt $shunt ohm"
-            return $text
+# the largest that converges is kept and named in the output. Where both fail,
+# both run again without the first plain Newton step, which on some mismatch
+# samples leaves the operating point of the first sweep point unreachable.
+# Returns the number of the strategy that served, from first on, and the log.
+proc gorgeloops::returnmap::run_shunted {folder deck lines {first 0}} {
+    variable strategies
+    set control [lsearch -exact $lines .control]
+    foreach strategy [lrange $strategies $first end] {
+        lassign $strategy shunt option
+        set written $lines
+        if {$option ne ""} {
+            set written [linsert $lines $control ".option $option"]
         }
+        write_file [file join $folder $deck] [string map [list @SHUNT@ $shunt] [join $written \n]]
+        if {![catch {run_ngspice $folder $deck} text]} {
+            puts "$deck converged with rshunt $shunt ohm[expr {$option eq "" ? "" : " and $option"}]"
+            return [list $first $text]
+        }
+        incr first
     }
     fail $text
 }
@@ -501,7 +513,7 @@ proc gorgeloops::returnmap::transients {folder header netlist cell ports holds n
         }
     }
     lappend lines ".endc" ".end"
-    set text [run_shunted $folder closed_x$scale.sp $lines]
+    set text [lindex [run_shunted $folder closed_x$scale.sp $lines] 1]
 
     set results {}
     set run 0
@@ -675,7 +687,8 @@ proc gorgeloops::returnmap::one_node_map {folder base probes limits sweep} {
         run_shunted $folder map.sp [list {*}$base ".control" "dc vx1 $low $high 0.001" "wrdata map.txt $probes" ".endc" ".end"]
         return [map_read [file join $folder map.txt]]
     }
-    run_shunted $folder map.sp [list {*}$base ".control" "dc vx1 $low $high 0.02" "wrdata map.txt $probes" ".endc" ".end"]
+    set coarse_strategy [lindex [run_shunted $folder map.sp \
+        [list {*}$base ".control" "dc vx1 $low $high 0.02" "wrdata map.txt $probes" ".endc" ".end"]] 0]
     set coarse [map_read [file join $folder map.txt]]
     set windows [refine_windows $coarse 0.02]
     if {![llength $windows]} {
@@ -688,10 +701,24 @@ proc gorgeloops::returnmap::one_node_map {folder base probes limits sweep} {
         lappend lines "dc vx1 [lindex $window 0] [lindex $window 1] 0.001" "wrdata fine$number.txt $probes"
     }
     lappend lines ".endc" ".end"
-    run_shunted $folder fine.sp $lines
 
-    # a window must meet the coarse map at its ends, or one of the sweeps
-    # has followed a false branch where the currents are femtoamperes
+    # a fine sweep that converged with another shunt or option than the
+    # coarse one and does not meet it runs again from the coarse one's
+    set fine_strategy [lindex [run_shunted $folder fine.sp $lines] 0]
+    if {[catch {fine_points $folder $windows $coarse} fine]} {
+        if {$fine_strategy == $coarse_strategy} {
+            fail $fine
+        }
+        run_shunted $folder fine.sp $lines $coarse_strategy
+        set fine [fine_points $folder $windows $coarse]
+    }
+    return [merge_points $coarse $windows $fine]
+}
+
+# the points of the fine windows.  A window must meet the coarse map at its
+# ends, or one of the sweeps has followed a false branch where the currents
+# are femtoamperes.
+proc gorgeloops::returnmap::fine_points {folder windows coarse} {
     set fine {}
     set index 0
     foreach window $windows {
@@ -708,7 +735,7 @@ proc gorgeloops::returnmap::one_node_map {folder base probes limits sweep} {
         }
         lappend fine {*}$points
     }
-    return [merge_points $coarse $windows $fine]
+    return $fine
 }
 
 proc gorgeloops::returnmap::run {options} {

@@ -159,41 +159,71 @@ foreach {bench figure strategies tolerance} {
     }
 }
 
-# the review sample whose written strategy failed
-proc fallback_case {path} {
+# the review samples, each at its row: bench corner temperature seed row
+proc review_samples {path} {
+    if {![file exists $path]} {
+        error "no samples file $path"
+    }
     set handle [open $path]
-    set case [dict create]
+    set samples {}
     foreach line [split [read $handle] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[llength $line] != 2} {
+        if {[llength $line] != 5 || [lindex $line 0] ni {dc line pd ramp enable returnmap}
+            || ![string is double -strict [lindex $line 2]] || ![string is entier -strict [lindex $line 3]]} {
             close $handle
             error "unparsed line in $path: $line"
         }
-        dict set case {*}$line
+        lappend samples $line
     }
     close $handle
-    foreach key {bench corner temp seed row} {
-        if {![dict exists $case $key]} {
-            error "$path gives no $key"
-        }
+    return $samples
+}
+
+# the return map's options as the sign-off configuration gives them
+proc returnmap_options {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^command = "tclsh loops/gorgeloops.tcl returnmap (.*)"$} $text -> options]} {
+        error "$path runs no return map"
     }
-    return $case
+    return $options
 }
-test fallback_case_garbled {
-    if {![catch {fallback_case [file join $fallback_cases fallback_no_control.sp]}]} {error "read it"}
-}
-test fallback_review_sample {
-    set case [fallback_case [file join $fallback_cases fallback_sample.txt]]
-    dict with case {}
-    set header [file join $build fallback_sample.spice]
+
+proc review_sample_figure {bench corner temp seed row} {
+    global root build fallback_netlist
+    set name ${bench}_${corner}_${temp}_$seed
+    set header [file join $build fallback $name.spice]
     write_header $corner $temp $header $seed
-    lassign [fallback_run $bench $header $fallback_netlist sample] code output
+    if {$bench eq "returnmap"} {
+        set folder [file join $build fallback $name]
+        file delete -force $folder
+        set code [catch {exec tclsh [file join $root loops gorgeloops.tcl] returnmap $fallback_netlist \
+            {*}[returnmap_options [file join $root signoff ref10u.toml]] --header $header --dir $folder 2>@1} output]
+        if {$code} {error "return map failed: [string range $output end-300 end]"}
+        return [printed $output stable_crossings]
+    }
+    lassign [fallback_run $bench $header $fallback_netlist $name] code output
     if {$code} {error $output}
-    if {![regexp -line {^strategy written .* failed: } $output]} {error "the written strategy served: $output"}
-    lassign [row_limits [file join $root signoff ref10u.limits.toml] $row] low high
-    set current [printed $output iout_ua]
-    if {$current < $low || $current > $high} {error "iout_ua $current outside $low to $high"}
+    if {[regexp -line {^strategy written .* served} $output]} {error "the written strategy served: $output"}
+    return [printed $output iout_ua]
+}
+
+test review_samples_garbled {
+    if {![catch {review_samples [file join $fallback_cases fallback_no_control.sp]}]} {error "read it"}
+}
+test review_samples_missing {
+    if {![catch {review_samples [file join $fallback_cases no_such_samples.txt]}]} {error "read it"}
+}
+foreach sample [review_samples [file join $fallback_cases review_samples.txt]] {
+    lassign $sample bench corner temp seed row
+    test review_sample_${bench}_${corner}_${temp}_$seed [list apply {{bench corner temp seed row} {
+        global root
+        lassign [row_limits [file join $root signoff ref10u.limits.toml] $row] low high
+        set value [review_sample_figure $bench $corner $temp $seed $row]
+        if {$value < $low || $value > $high} {error "$row: $value outside $low to $high"}
+    }} $bench $corner $temp $seed $row]
 }
