@@ -44,6 +44,17 @@ sweep point, took 1293 s. Its slow, -40 C return map spent 49 s in its
 coarse sweep, where 20 mV steps sent the dead region to gmin stepping at the
 default of 50 steps, against 4.3 s with 200.
 
+Unit tests
+----------
+
+The unit tests run on one core before the sign-off runs. At commit
+``0641bf8`` they took 6 min 55 s of wall time on the 8-core machine while
+three sign-off draws ran beside them, against 3 min 28 s at commit
+``2ed49b6``. The difference is the strategy tests of the ``ref10u`` benches:
+each strategy of each deck run alone at tt, 27 C, and the three review
+samples, two of which fail strategies that each take over a minute before
+the next one serves. No two-core ``.ci/run`` has been timed since then.
+
 Return map against the ramp
 ---------------------------
 

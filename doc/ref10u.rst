@@ -501,6 +501,101 @@ near the running state with ``.nodeset``. The ramp and enable decks
 integrate with Gear's method, because the trapezoidal rule made the current of
 the IOUT source ring by about 2 % from one time point to the next.
 
+Operating-point strategies
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+That one strategy lost a sample where the circuit is sound. In a draw with
+seed 20261228, the dc deck at slow, 27 C (sample 612280012) failed its
+operating point after gmin stepping, source stepping and the transient
+operating point, and then went on to print ``iout_high_ua`` from an
+operating point that belonged to another step. Each deck now runs through
+``benches/ref10u/fallback.tcl``, which tries the strategies below in this
+order, each in an ngspice run of its own, and prints the figures of the
+first that converges on the running core together with a line naming it.
+A strategy with any ngspice error in its log gives no figure at all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Strategies in order
+   * - ``dc``, ``line``
+     - as written; without ``noopiter``; without the ``.nodeset``; a
+       ``.nodeset`` of every net from the end of a 1 us supply ramp
+   * - ``pd``
+     - as written; without ``noopiter``; from the end of a supply ramp
+   * - ``ramp``
+     - as written; ``uic`` from the zero state
+   * - ``enable``
+     - as written; ``.ic`` of every net from the end of a supply ramp with EN
+       low, and ``uic``
+
+A dc or line strategy whose output current is under 1 uA has found the dead
+core and is passed over. Where every strategy that converges finds it, the
+first one's figures are printed, so that the rows judge the dead core. The
+return map keeps strategies of its own, a shunt of 1e15 Ohm and then 1e12 Ohm
+to ground on every node, and the same two again without ``noopiter``.
+
+At tt, 27 C each strategy alone gives the figures of the deck as written
+within 0.01 % (dc) and 0.1 % (line, pd, ramp and enable) in the unit tests.
+At the fixed seeds every deck is served by its first strategy. The run of
+``signoff run signoff/ref10u.toml`` at commit ``e954b9c`` gave the same 1025
+figures, to the printed digits, and the same verdict as the ``.ci/run`` on a
+clean clone at commit ``73752af``, which ran the decks alone.
+
+Review draws were made outside CI, each with
+``signoff run signoff/ref10u.toml --only spec --seed SEED``: the draw of the
+first failure, and three more seeds. A draw is a score and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 40 40
+
+   * - Seed
+     - Commit
+     - What failed
+     - What served, or what stays open
+   * - 20261228
+     - ``73752af``
+     - the dc deck at slow, 27 C, sample 612280012, which voided 1 of 240
+       runs of ``iout_mc_extremes``
+     - every other item passed
+   * - 20261228
+     - ``904839e``
+     - the dc strategies as written and without ``noopiter`` on sample
+       612280012 (the second at its IOUT = 0 V step)
+     - the strategy without the ``.nodeset``, at 8.994 uA; every item passed
+   * - 20261229
+     - ``904839e``
+     - two of 120 return maps: sample 612290008 at tt, 125 C, whose coarse
+       sweep failed at both shunts, and sample 612290002 at tt, -40 C, whose
+       fine sweep at 1e15 Ohm missed its coarse sweep at 1e12 Ohm by 4.8 mV
+     - mended at ``0641bf8`` by the strategies without ``noopiter`` and by
+       running the fine sweep again with the coarse sweep's shunt; the draw
+       at ``0641bf8`` passed every item
+   * - 20261230
+     - ``0641bf8``
+     - the dc strategy as written on sample 612300023 at fast, 125 C, and
+       three of 120 return maps (samples 612300008 and 612300028 at -40 C,
+       612300032 at 27 C)
+     - the dc strategy without ``noopiter``; the three maps stay open as
+       listed misses of the unit tests
+   * - 20261231
+     - ``0641bf8``
+     - one of 120 return maps (sample 612310001 at -40 C)
+     - stays open as a listed miss
+
+Every sweep of the return maps that stay open converged at 1e15 Ohm. In two of them
+the coarse point at Vx = 2.150 V lies 1.2 and 1.5 mV off the start of the
+fine sweep at the same shunt, just over the 1 mV that the tool accepts, in
+one the two sweeps differ by 41 mV at Vx = 2.390 V, and in one a
+closed-loop run meant to start 20 mV below its crossing starts on it. Each
+is a case of the unit tests (the review samples), and they are left for the
+repair of the return map's dead regions and starts. The three draws at
+``0641bf8`` ran side by side, each with ``-j 2``, and took 30 to 32 minutes of
+wall time each.
+
+
 Not run
 -------
 
