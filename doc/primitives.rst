@@ -362,7 +362,7 @@ in um, with the number of fingers that see it.
    * - ``mirror_n``
      - MNS1, MNS2
      - every finger {0.82, 3.64}
-     - MNS1 {0.82, 17.74}, MNS2 from {0.82, 20.56} to {12.1, 9.28}
+     - MNS1 {0.82, 20.56}, the twelve MNS2 from {0.82, 17.74} to {9.28, 9.28}
    * - ``pair_n_sep``
      - MN1, MN2
      - every finger {0.82, 7.64}

@@ -559,20 +559,21 @@ first failure, and three more seeds. A draw is a score and gates nothing.
      - ``73752af``
      - the dc deck at slow, 27 C, sample 612280012, which voided 1 of 240
        runs of ``iout_mc_extremes``
-     - every other item passed
+     - every other item held on the schematic passed
    * - 20261228
      - ``904839e``
      - the dc strategies as written and without ``noopiter`` on sample
        612280012 (the second at its IOUT = 0 V step)
-     - the strategy without the ``.nodeset``, at 8.994 uA; every item passed
+     - the strategy without the ``.nodeset``, at 8.994 uA; every item held
+       on the schematic passed
    * - 20261229
      - ``904839e``
      - two of 120 return maps: sample 612290008 at tt, 125 C, whose coarse
        sweep failed at both shunts, and sample 612290002 at tt, -40 C, whose
        fine sweep at 1e15 Ohm missed its coarse sweep at 1e12 Ohm by 4.8 mV
      - mended at ``0641bf8`` by the strategies without ``noopiter`` and by
-       running the fine sweep again with the coarse sweep's shunt; the draw
-       at ``0641bf8`` passed every item
+       running the fine sweep again with the coarse sweep's shunt; in the
+       draw at ``0641bf8`` every item held on the schematic passed
    * - 20261230
      - ``0641bf8``
      - the dc strategy as written on sample 612300023 at fast, 125 C, and
@@ -585,8 +586,8 @@ first failure, and three more seeds. A draw is a score and gates nothing.
      - one of 120 return maps (sample 612310001 at -40 C)
      - stays open as a listed miss
 
-Every sweep of the return maps that stay open converged at 1e15 Ohm. In two of them
-the coarse point at Vx = 2.150 V lies 1.2 and 1.5 mV off the start of the
+Every sweep of the return maps that stay open converged at 1e15 Ohm. In two
+of them the coarse point at Vx = 2.150 V lies 1.2 and 1.5 mV off the start of the
 fine sweep at the same shunt, just over the 1 mV that the tool accepts, in
 one the two sweeps differ by 41 mV at Vx = 2.390 V, and in one a
 closed-loop run meant to start 20 mV below its crossing starts on it. Each
