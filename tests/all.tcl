@@ -633,13 +633,7 @@ test pair_id_shared_with_dummy_net {
         {*dummy_net*}
 }
 
-# the Makefile's kit name wins over another kit named by the shell
-test make_sets_the_kit {
-    set output [exec env PDK=nokit make -s -C $root latch 2>@1]
-    foreach name {state1_stable state2_stable} {
-        if {![regexp -line "^$name = 1$" $output]} {error "make latch printed no $name = 1: $output"}
-    }
-}
+# the same bench without make fails under the other kit
 test latch_bench_under_another_kit_fails {
     set run [file join $build latch_nokit]
     file delete -force $run
@@ -695,20 +689,14 @@ test npn_array_ring_and_centre {
     if {$nets ne {C2 8 C1 1} && $nets ne {C1 1 C2 8}} {error "collectors $nets"}
 }
 
-# second review, case 3: both states of the diode-connected latch hold at tt
+# second review, case 3: both states of the diode-connected latch hold at tt.
+# The bench runs through make with another kit named by the shell, so it also
+# shows that the Makefile's kit name is the one used.
 test diode_latch_two_states {
-    set run [file join $build diode_latch]
-    file delete -force $run
-    file mkdir $run
-    foreach name {diode_latch.spice diode_latch_op.sp} {
-        file copy [file join $root tests cases $name] $run
-    }
-    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $run
-    set ::env(PDK) ihp-sg13g2
-    set output [exec sh -c "cd '$run' && OMP_NUM_THREADS=1 ngspice -b diode_latch_op.sp 2>&1"]
+    set output [exec env PDK=nokit make -s -C $root latch 2>@1]
     foreach name {state1_stable state2_stable state_split_b_v} {
         if {![regexp -line "^$name = (\\S+)" $output -> value($name)]} {
-            error "ngspice printed no $name"
+            error "make latch printed no $name: $output"
         }
     }
     if {$value(state1_stable) != 1 || $value(state2_stable) != 1} {error "a state did not hold"}

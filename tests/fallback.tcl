@@ -193,7 +193,7 @@ proc returnmap_options {path} {
     return $options
 }
 
-proc review_sample_figure {bench corner temp seed row} {
+proc review_sample_figure {bench corner temp seed} {
     global root build fallback_netlist
     set name ${bench}_${corner}_${temp}_$seed
     set header [file join $build fallback $name.spice]
@@ -223,7 +223,7 @@ foreach sample [review_samples [file join $fallback_cases review_samples.txt]] {
     test review_sample_${bench}_${corner}_${temp}_$seed [list apply {{bench corner temp seed row} {
         global root
         lassign [row_limits [file join $root signoff ref10u.limits.toml] $row] low high
-        set value [review_sample_figure $bench $corner $temp $seed $row]
+        set value [review_sample_figure $bench $corner $temp $seed]
         if {$value < $low || $value > $high} {error "$row: $value outside $low to $high"}
     }} $bench $corner $temp $seed $row]
 }
