@@ -12,6 +12,7 @@ CELLS = npn3x3 rppd_pair rppd_pair_wide rppd_trio rppd_unequal ring_sub_test rin
 BLOCKS = ref10u
 CONFIGS = primitives ref10u
 GDS = $(CELLS:%=build/gds/%.gds)
+BLOCK_GDS = $(BLOCKS:%=build/gds/%.gds)
 SCHEMATICS = $(BLOCKS:%=build/netlist/%.spice)
 LIBRARY = $(wildcard lib/gorgebias/*.tcl)
 
@@ -22,7 +23,7 @@ export OMP_NUM_THREADS = 1
 
 all: layout netlist signoff
 
-layout: $(GDS)
+layout: $(GDS) $(BLOCK_GDS)
 
 schematics: $(SCHEMATICS)
 
@@ -42,6 +43,21 @@ build/gds/%.gds: layout/%.tcl layout/build.tcl $(LIBRARY) layout/extblock.py
 	@if grep -q '^Error' build/logs/$*.magic.log; then grep '^Error' build/logs/$*.magic.log; exit 1; fi
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# a block's GDS is kept only where its own extraction puts every MOS
+# terminal on a net that the schematic names
+$(BLOCK_GDS): build/gds/%.gds: layout/%.tcl layout/build.tcl $(LIBRARY) layout/extblock.py \
+		layout/extract.tcl layout/names.tcl build/netlist/%.spice
+	@mkdir -p build/gds build/logs
+	@rm -rf $@ build/names/$*
+	@mkdir -p build/names/$*
+	CELL=$* $(MAGIC) layout/build.tcl < /dev/null > build/logs/$*.magic.log 2>&1
+	@if grep -q '^Error' build/logs/$*.magic.log; then grep '^Error' build/logs/$*.magic.log; exit 1; fi
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+	GDS=$@ CELL=$* OUT=build/names/$* $(MAGIC) layout/extract.tcl < /dev/null > build/logs/$*.names.log 2>&1
+	@if grep -q '^Error' build/logs/$*.names.log; then grep '^Error' build/logs/$*.names.log; rm -f $@; exit 1; fi
+	@tclsh layout/names.tcl build/names/$*/$*.spice build/netlist/$*.spice $* || { rm -f $@; exit 1; }
 
 netlist: layout schematics
 	signoff extract signoff/primitives.toml

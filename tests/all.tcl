@@ -842,6 +842,7 @@ test ci_time_run_without_log {
 
 source [file join $root tests loops.tcl]
 source [file join $root tests fallback.tcl]
+source [file join $root tests route.tcl]
 
 puts "$missed listed misses"
 set summary "$passed passed, $failed failed"

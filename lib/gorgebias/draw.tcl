@@ -20,7 +20,35 @@ proc gorgebias::pin {name type x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $type
     label $name c $type
-    lappend terminals [list $name $x1 $y1 $x2 $y2]
+    lappend terminals [list $name $x1 $y1 $x2 $y2 $type]
+}
+
+# terminals drawn under one name labelled with another, as a block names
+# a primitive's terminals after its own nets
+proc gorgebias::relabel {names} {
+    variable terminals
+    if {[llength $names] % 2} {
+        error "relabel: names must pair each terminal with a net, not '$names'"
+    }
+    set found {}
+    set result {}
+    foreach terminal $terminals {
+        lassign $terminal name x1 y1 x2 y2 type
+        if {[dict exists $names $name]} {
+            box values [um $x1] [um $y1] [um $x2] [um $y2]
+            erase labels
+            set name [dict get $names $name]
+            label $name c $type
+            lappend found [lindex $terminal 0]
+        }
+        lappend result [list $name $x1 $y1 $x2 $y2 $type]
+    }
+    foreach name [dict keys $names] {
+        if {$name ni $found} {
+            error "relabel: no terminal '$name' was drawn"
+        }
+    }
+    set terminals $result
 }
 
 # ports of the current cell from the terminals drawn into it, once for
@@ -128,6 +156,23 @@ proc gorgebias::kit_cells {} {
     gds readonly false
     load $edit
     set kit_read 1
+}
+
+# what a drawing call returns, drawn in a scratch cell that is then
+# deleted, so that a block can size a part before it places it
+proc gorgebias::trial {command} {
+    variable terminals
+    set kept $terminals
+    set edit [cellname list self]
+    load gorgebias_trial
+    set code [catch {uplevel 1 $command} result]
+    load $edit
+    cellname delete gorgebias_trial
+    set terminals $kept
+    if {$code} {
+        error $result
+    }
+    return $result
 }
 
 proc gorgebias::place {cell x y} {

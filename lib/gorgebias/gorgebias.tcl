@@ -2,7 +2,7 @@ namespace eval gorgebias {
     variable libdir [file dirname [file normalize [info script]]]
 }
 
-foreach part {draw ring npn rppd mos} {
+foreach part {draw ring npn rppd mos route} {
     source [file join $gorgebias::libdir $part.tcl]
 }
 

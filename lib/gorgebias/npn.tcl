@@ -2,6 +2,38 @@ namespace eval gorgebias {
     # pitch at which the kit cell's own p+ rings coincide
     variable npn_pitch_x 5.8
     variable npn_pitch_y 6.21
+    # Metal3 tracks from a cell centre, and Metal4 bus columns from the
+    # outer cells' centres (side) and the middle cell's (middle)
+    variable npn_track {C 1.7 B -1.7 E 0.0}
+    variable npn_side {C 4.6 B 5.6 E 6.6}
+    variable npn_middle {C -1.0 E 0.0 B 1.0}
+    variable npn_below 4.0
+    variable npn_above 5.0
+}
+
+# the Metal4 columns of an array drawn at x y, as {terminal group x bottom
+# top}: the ring group's on both sides, the centre group's over the middle
+proc gorgebias::npn_columns {x y {centre 1} {ring 2}} {
+    variable npn_pitch_x
+    variable npn_pitch_y
+    variable npn_track
+    variable npn_side
+    variable npn_middle
+    variable npn_below
+    variable npn_above
+    set xmid [expr {$x + $npn_pitch_x}]
+    set xright [expr {$x + 2 * $npn_pitch_x}]
+    set top [expr {$y + 2 * $npn_pitch_y + $npn_above}]
+    set columns {}
+    foreach terminal {C B E} {
+        set offset [dict get $npn_side $terminal]
+        set bottom [expr {$y - $npn_below}]
+        lappend columns [list $terminal $ring [expr {$x - $offset}] $bottom $top]
+        lappend columns [list $terminal $ring [expr {$xright + $offset}] $bottom $top]
+        set bottom [expr {$y + $npn_pitch_y + [dict get $npn_track $terminal] - 0.3}]
+        lappend columns [list $terminal $centre [expr {$xmid + [dict get $npn_middle $terminal]}] $bottom $top]
+    }
+    return $columns
 }
 
 # 3x3 common-centroid npn13G2 array with its lower-left cell centred on x y.
@@ -10,6 +42,11 @@ namespace eval gorgebias {
 proc gorgebias::npn_array {x y {rows 3} {columns 3} {centre 1} {ring 2} {device npn13G2}} {
     variable npn_pitch_x
     variable npn_pitch_y
+    variable npn_track
+    variable npn_side
+    variable npn_middle
+    variable npn_below
+    variable npn_above
     check_number "npn_array: x" $x
     check_number "npn_array: y" $y
     # the routing below follows the terminals of the kit's npn13G2 cell
@@ -30,24 +67,15 @@ proc gorgebias::npn_array {x y {rows 3} {columns 3} {centre 1} {ring 2} {device 
     set xright [expr {$x + 2 * $px}]
     set ytop [expr {$y + 2 * $py}]
 
-    # offsets of the C, B and E tracks from a cell centre
-    set track(C) 1.7
-    set track(B) -1.7
-    set track(E) 0.0
+    foreach terminal {C B E} {
+        set track($terminal) [dict get $npn_track $terminal]
+        set left($terminal) [expr {$x - [dict get $npn_side $terminal]}]
+        set right($terminal) [expr {$xright + [dict get $npn_side $terminal]}]
+        set middle($terminal) [expr {$xmid + [dict get $npn_middle $terminal]}]
+    }
 
-    # bus columns: ring group on both sides, centre group over the middle column
-    set left(C) [expr {$x - 4.6}]
-    set left(B) [expr {$x - 5.6}]
-    set left(E) [expr {$x - 6.6}]
-    set right(C) [expr {$xright + 4.6}]
-    set right(B) [expr {$xright + 5.6}]
-    set right(E) [expr {$xright + 6.6}]
-    set middle(C) [expr {$xmid - 1.0}]
-    set middle(E) $xmid
-    set middle(B) [expr {$xmid + 1.0}]
-
-    set bottom [expr {$y - 4.0}]
-    set top [expr {$ytop + 5.0}]
+    set bottom [expr {$y - $npn_below}]
+    set top [expr {$ytop + $npn_above}]
 
     for {set row 0} {$row < 3} {incr row} {
         set cy [expr {$y + $row * $py}]
