@@ -19,7 +19,7 @@ LIBRARY = $(wildcard lib/gorgebias/*.tcl)
 export PDK PDK_ROOT PYTHON_EXE
 export OMP_NUM_THREADS = 1
 
-.PHONY: all layout schematics netlist test unit loops bench-loops latch signoff study plots clean
+.PHONY: all layout schematics netlist test unit loops bench-loops latch signoff study plots picture clean
 
 all: layout netlist signoff
 
@@ -65,15 +65,30 @@ netlist: layout schematics
 unit: layout schematics
 	tclsh tests/all.tcl
 
-# the loop list of ref10u against the committed one
-loops: schematics
+# the loop lists of ref10u, as drawn and as extracted with and without
+# wire resistance, against the committed one
+loops: schematics build/gds/ref10u.gds
 	@mkdir -p build/loops
 	tclsh loops/gorgeloops.tcl loops build/netlist/ref10u.spice > build/loops/ref10u.loops
 	tclsh loops/gorgeloops.tcl compare tests/cases/ref10u.loops build/loops/ref10u.loops
+	signoff extract signoff/ref10u.toml
+	cp build/extracted/ref10u.spice build/loops/ref10u_c.spice
+	signoff extract loops/ref10u_rc.toml
+	cp build/extracted/ref10u.spice build/loops/ref10u_rc.spice
+	for kind in c rc; do \
+		tclsh loops/gorgeloops.tcl loops --schematic build/netlist/ref10u.spice \
+			build/loops/ref10u_$$kind.spice > build/loops/ref10u_$$kind.loops || exit 1; \
+		tclsh loops/gorgeloops.tcl compare tests/cases/ref10u.loops build/loops/ref10u_$$kind.loops || exit 1; \
+	done
 
 # loop tool against networkx on netlists of 1,000 and 10,000 devices, outside CI
 bench-loops:
 	bash loops/bench.sh
+
+# the layout picture of the ref10u datasheet, outside CI
+picture: build/gds/ref10u.gds
+	$(PYTHON_EXE) layout/render.py build/gds/ref10u.gds doc/ref10u_layout.png 1600 \
+		$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # the two states of the diode-connected latch case, at tt, 27 C
 latch:

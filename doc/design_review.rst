@@ -16,16 +16,17 @@ with the test cells ``npn3x3``, ``rppd_pair``, ``rppd_pair_wide``,
 ``rppd_trio``, ``rppd_unequal``, ``ring_sub_test``, ``ring_nwell_test``,
 ``mirror_p``, ``mirror_n``, ``pair_n_sep``, ``pair_n_shared``, ``single_n``
 and ``single_p``, and CI signs them off with ``signoff/primitives.toml``. The
-reference ``ref10u`` now exists as an xschem schematic with the benches
-``dc``, ``line``, ``pd``, ``ramp`` and ``enable``. The command
-``signoff run signoff/ref10u.toml`` judges every row whose bench exists on the
-schematic (the items ``ROW/schematic``) at the three locked corners, at -40,
-27 and 125 C, and over the 40 locked mismatch samples. The loop tool
+reference ``ref10u`` exists as an xschem schematic with the benches
+``dc``, ``line``, ``pd``, ``ramp`` and ``enable``, and as a layout drawn from
+the primitives. The command ``signoff run signoff/ref10u.toml`` checks its
+DRC, LVS and extraction and judges every row whose bench exists on the
+extracted netlist at the three locked corners, at -40, 27 and 125 C, and
+over the 40 locked mismatch samples. The loop tool
 ``loops/gorgeloops.tcl`` lists the positive loops of any netlist and sweeps
 the return map, which is the ``returnmap`` bench of ``ref10u``, with its cases
-in ``tests/cases/``. The layout of ``ref10u`` is not drawn and the sequencer
-is not built, so the rows and covering tests that need them are marked not
-built yet.
+in ``tests/cases/``. The sequencer, the faults and the project's own layout
+checks are not built, so the rows and covering tests that need them are
+marked not built yet.
 
 Findings of the design review of the architecture
 -------------------------------------------------
@@ -116,7 +117,7 @@ Findings of the design review of the architecture
        a bench probes.
      - The half-length rppd and weak start-up ``[[fault]]`` entries must be
        reported as caught.
-     - not built yet
+     - labels built with the layout (every probed net is a MOS net, which the block build checks); the faults not built yet
    * - 7
      - The power-down current prints as about 4e-5 in uA. Against a limit of
        1 uA the sign-off command takes such a value for a missing unit
@@ -168,7 +169,7 @@ Findings of the design review of the architecture
      - The loop list of an RC-extracted ``ref10u`` must match that of the
        schematic. A small case with two sources tied to ``VSS__1`` must
        give no loop.
-     - loop tool built, and ``loops_extracted`` (a mirror on ``VSS__1`` pieces with parasitic resistors) lists no loop; the RC extraction of ``ref10u`` waits for its layout
+     - loop tool built, and ``loops_extracted`` (a mirror on ``VSS__1`` pieces with parasitic resistors) lists no loop; ``make loops`` extracts ``ref10u`` with wire resistance and gets the schematic's eight loops
    * - 12
      - MN1 and MN2 have no source or drain net in common, so a pair drawn
        with shared diffusion cannot hold them.
@@ -242,7 +243,7 @@ plan. The plan was changed for each of them as its row states.
        two that disagree, stops the tool with an error.
      - The extracted ``ref10u`` with drain and source swapped on each MOS in
        turn, which must give the loop list of the schematic.
-     - loop tool built; the schematic netlist of ``ref10u`` with each MOS swapped in turn gives its list (``orient_each_mos_of_ref10u``); the extracted ``ref10u`` waits for its layout
+     - loop tool built; the schematic netlist of ``ref10u`` with each MOS swapped in turn gives its list (``orient_each_mos_of_ref10u``), and so does the extracted netlist with one MOS of each kind swapped in turn (``orient_each_mos_of_extracted_ref10u``)
    * - S3
      - Loop tool, element table. The one-way edges of a diode-connected MOS,
        a diode-connected npn and a diode hide a positive loop that closes
@@ -288,8 +289,7 @@ plan. The plan was changed for each of them as its row states.
        ``biastree8``.
      - rows built on the schematic; the biastree8 bench not built yet
 
-S2 stays open until the extracted ``ref10u`` is read with ``--schematic``, and
-the bench of S4 until ``biastree8`` is designed.
+The bench of S4 stays open until ``biastree8`` is designed.
 
 Review of the changed plan
 --------------------------
@@ -320,7 +320,7 @@ states.
        both held nodes.
      - The loop list and the return map of the extracted ``ref10u`` with
        its dummies in place.
-     - lookup built, and ``loops_dummies`` passes with its dummies skipped; the extracted ``ref10u`` and the return map not built yet
+     - lookup built, and ``loops_dummies`` passes with its dummies skipped; the extracted ``ref10u``, dummies included, gives the schematic's loop list in ``make loops``, and its return map runs in the sign-off
    * - C2
      - The patch of finding 8 divides the width of the start-up pull-down by
        1,000, which leaves a device a few nm wide. ngspice rejects it
@@ -480,7 +480,7 @@ changed for each as its row states.
        carries a generated name on a MOS terminal.
      - The loop list and the return map of the extracted ``ref10u``, and a
        build test with one label removed.
-     - not built yet, due with the layout of ``ref10u``; the MOS primitives already label every track with the schematic net name they are given
+     - built: the block build checks its own extraction (``layout/names.tcl``), ``ref10u_build_fails_without_a_label`` erases the labels of ``su`` in a copy and the build fails, and the extracted ``ref10u`` gives the schematic's loop list in ``make loops``
    * - L2
      - A Trojan gated at ``pg`` sees VDD - VSG at 1 uA in the dead state and
        VDD - VSG at 5 uA when the core runs, about 0.2 V apart. Sweeps of a

@@ -4,7 +4,8 @@ Primitives datasheet
 The cells of the reference are drawn by six procedures of the Tcl package
 ``gorgebias``: the npn13G2 array, the rppd array, the common-centroid MOS row
 ``mirror_cc``, the interdigitated pair ``pair_id``, and the substrate and
-n-well rings. Each test cell sits in its own substrate ring and is signed off
+n-well rings. A block joins them with the wiring procedures described under
+Wiring of a block. Each test cell sits in its own substrate ring and is signed off
 by ``signoff run signoff/primitives.toml``, which runs the kit's KLayout DRC
 deck, LVS by Magic extraction and netgen, and the benches on the extracted
 netlists. Every figure below comes from that run with signoff 1.6c on the
@@ -488,6 +489,48 @@ the edge of the contact area, and a ring flush with it failed Cnt.c and Cnt.g2
 in the kit deck. The 0.5 um contact area that remains always holds a column of
 cuts. ``ring_sub`` and ``ring_nwell`` draw their sides with one helper and
 differ only in the diffusion, the contact and the well.
+
+Wiring of a block
+-----------------
+
+A block joins its primitives with the wiring procedures of ``route.tcl``.
+The primitives draw nothing on Metal5, and Metal4 only inside an npn13G2
+array, so the wiring runs above them. Each point of a net is carried up to
+Metal4 by a via stack and dropped vertically on Metal4 to a bus of its net on
+Metal5. Buses run horizontally in a band that the block reserves, and the
+band holds them on tracks 1 um apart, each net's span on the lowest track
+whose last span ends at least 1 um before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Procedure
+     - Use
+   * - ``route_point NET X Y LEVEL``
+     - a point of a net on Metal1 to Metal4
+   * - ``route_exits ROW NETS X``
+     - each listed track of a MOS row carried right on Metal2 to a point of
+       its own, from x onwards
+   * - ``route_next X``, ``route_free X``
+     - the first free drop at or right of x, and whether x is free
+   * - ``route_buses Y COUNT``
+     - the drops and buses, in a band of ``COUNT`` tracks from y upwards
+   * - ``relabel NAMES``
+     - terminals of a primitive labelled with the block's net names
+   * - ``trial COMMAND``
+     - the result of a drawing call made in a scratch cell, which sizes a
+       part before it is placed
+   * - ``npn_columns X Y``
+     - the Metal4 columns of an npn13G2 array drawn at x y
+
+Every drop keeps 1 um from every other, and ``route_point`` refuses one that
+does not. Two drops of different nets can then never touch, since the only
+other Metal4 is inside an npn array, and a block places its arrays where
+their columns are free. ``route_buses`` refuses a net with a single point and
+a band too small for its nets before it draws anything. ``relabel`` is needed
+because Magic names a net with more than one label after the label it finds
+first in the layout, whatever the name, so the npn terminal ``C1`` could
+name the net ``va``.
 
 Layout checks
 -------------

@@ -8,9 +8,9 @@ the two terms cancel. A cascoded sg13_hv_pmos mirror closes the loop and
 gives a 1:2 copy at IOUT. A start-up branch injects current while the core
 is dead and lets go once ``ng`` has risen, and EN low turns every branch off.
 
-The block exists as a schematic (``blocks/ref10u/ref10u.sch``). Its layout is
-not drawn yet, so every figure below is a schematic figure and none is signed
-off after extraction.
+The block is drawn as an xschem schematic (``blocks/ref10u/ref10u.sch``) and
+as a layout from the project's primitives, and its rows are judged on the
+netlist extracted from that layout.
 
 Ports
 -----
@@ -147,6 +147,78 @@ branch carries current.
      - PMOS, NMOS
      - 1 / 0.5
      - power-down
+
+Layout
+------
+
+.. figure:: ref10u_layout.png
+   :width: 100%
+
+   The layout as drawn by ``layout/ref10u.tcl``, rendered with the kit's
+   layer colours by ``make picture``. The rppd array runs along the bottom,
+   the wiring band lies above it, and the groups stand above the band, from
+   the left the npn block, the NMOS pair, the PMOS group and the small group.
+
+The layout is drawn by ``layout/ref10u.tcl`` from the primitives of the
+package ``gorgebias`` and from wires, vias and labels only. Each group sits in
+a substrate ring of its own, and VSS is the only net that taps the
+substrate. The PMOS devices stand in n-well rings tied to VDD.
+
+.. list-table:: Groups, with their rings
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Drawn as
+     - Size (um)
+   * - npn block
+     - Q1, Q2
+     - four 3x3 arrays in a 2x2 block, Q1 the four centres on a common
+       centroid and Q2 the 32 ring units
+     - 55.8 x 43.0
+   * - resistor array
+     - R1, R2A, R2B
+     - one rppd array of 190 units of 1 x 10.9 um, 10, 100 and 80 units
+       interleaved, with one dummy at each end
+     - 385.8 x 23.7
+   * - NMOS pair
+     - MN1, MN2, MN2C
+     - a separate-diffusion ``pair_id`` (AA BB BB AA, 8 fingers each), with
+       MN2C in a row above it
+     - 148.3 x 36.9
+   * - PMOS group
+     - MP1, MP2, MP3, MP1C, MP2C, MP3C, MP4, MPB
+     - the mirror as one common-centroid row, the cascodes as a second row
+       with dummies, and MP4 and MPB above, in one n-well ring
+     - 98.5 x 55.3
+   * - small group
+     - start-up, bias and power-down devices
+     - a column of NMOS rows (MNS1 with MNS2 and MNA with MN5 as mirrors) and
+       a column of PMOS rows in an n-well ring
+     - 149.3 x 57.9
+
+The upper npn arrays sit three cell pitches above the lower ones, so the kit
+cells' rings coincide across the block and the side columns of each pair of
+arrays run on; the centre columns are bridged on Metal4. The groups are
+joined above the primitives. Each net leaves a group on a Metal4 drop of its
+own to a Metal5 bus in a band of ten 1 um tracks between the resistor array
+and the groups, and the ports are labelled on their buses at the left end of
+the band. The end of each resistor at VSS joins the array's ring directly.
+
+The block measures 467.2 x 95.7 um (44,702 um²), against 20,000 um² for the
+stretch row ``area``. The resistor array alone is 385.8 um long, because its
+192 units of 1 um stand on a 2 um pitch in one row, and the groups above it
+are set by the 80 um MN pair and the 60 um start-up load. A resistor array
+folded into two rows would halve its length, but the generator draws one
+row only.
+
+Every net that touches a MOS terminal carries a label of its schematic name
+in the top cell: each MOS row labels its tracks with the nets it is given,
+and the npn and rppd terminals are relabelled with the block's nets. The
+build extracts its own GDS with Magic and fails where a MOS terminal sits on
+a net the schematic does not name, such as a generated ``a_X_Y#`` name. The
+unit test ``ref10u_build_fails_without_a_label`` erases every label of
+``su`` in a copy and shows the build fail.
 
 Operating point
 ---------------
@@ -494,6 +566,16 @@ sample gives a smooth map there and a gap of 17.87 mV with both its refined
 and its full sweep. The least gap over the samples is now 17.53 mV (tt,
 -40 C, seed 38).
 
+The extracted netlist holds about 1,800 coupling capacitors, which gave
+ngspice's default sparse solver a fill-in that made each Newton step about
+75 times slower. The dc, line and pd decks therefore include the netlist
+without its capacitors, which carry nothing at dc, and the ramp and enable
+decks, which need them, run with the KLU solver. On the schematic at the
+slow corner and -40, 27 and 125 C the ramp and enable decks gave the same
+figures with both solvers, the settling times within 0.01 %. The return map
+leaves the capacitors out of its sweeps and tries KLU first, as the Loop
+tool manual gives in its section Return map.
+
 The dc, line and pd decks skip ngspice's first plain Newton step
 (``.option noopiter``), because the long rppd chains left its matrix singular
 in some mismatch samples, and the dc and line decks start the operating point
@@ -579,18 +661,20 @@ first failure, and three more seeds. A draw is a score and gates nothing.
      - the dc strategy as written on sample 612300023 at fast, 125 C, and
        three of 120 return maps (samples 612300008 and 612300028 at -40 C,
        612300032 at 27 C)
-     - the dc strategy without ``noopiter``; the three maps stay open as
+     - the dc strategy without ``noopiter``; sample 612300028 passes since
+       the return map tries KLU first, and the other two maps stay open as
        listed misses of the unit tests
    * - 20261231
      - ``0641bf8``
      - one of 120 return maps (sample 612310001 at -40 C)
      - stays open as a listed miss
 
-Every sweep of the return maps that stay open converged at 1e15 Ohm. In two
-of them the coarse point at Vx = 2.150 V lies 1.2 and 1.5 mV off the start of the
-fine sweep at the same shunt, just over the 1 mV that the tool accepts, in
-one the two sweeps differ by 41 mV at Vx = 2.390 V, and in one a
-closed-loop run meant to start 20 mV below its crossing starts on it. Each
+Three return maps stay open. In one (sample 612310001) the coarse point at
+Vx = 2.150 V lies 1.5 mV off the start of the fine sweep, both at 1e15 Ohm,
+just over the 1 mV that the tool accepts. In one (sample 612300008) the
+coarse sweep at 1e12 Ohm with KLU and the fine sweep at 1e15 Ohm differ by
+41 mV at Vx = 2.390 V, and in one (sample 612300032) a closed-loop run meant
+to start 20 mV below its crossing starts on it. Each
 is a case of the unit tests (the review samples), and they are left for the
 repair of the return map's dead regions and starts. The three draws at
 ``0641bf8`` ran side by side, each with ``-j 2``, and took 30 to 32 minutes of

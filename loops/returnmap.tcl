@@ -1,8 +1,14 @@
 namespace eval gorgeloops::returnmap {
     namespace path {::gorgeloops ::gorgeloops::netlist ::gorgeloops::graph ::gorgeloops::feedback}
     # shunt to ground on every node, and then the same again without
-    # ngspice's first plain Newton step, in this order
-    variable strategies {{1e15 {}} {1e12 {}} {1e15 noopiter} {1e12 noopiter}}
+    # ngspice's first plain Newton step, in this order, first with the KLU
+    # solver and then with the default one.  The coupling capacitors of an
+    # extracted netlist give the default solver a fill-in that made a sweep a
+    # hundred times slower, but a few mismatch samples converge only with it.
+    variable strategies {
+        {1e15 klu} {1e12 klu} {1e15 {klu noopiter}} {1e12 {klu noopiter}}
+        {1e15 {}} {1e12 {}} {1e15 noopiter} {1e12 noopiter}
+    }
 }
 
 # rows of numbers written by wrdata, each of the count given
@@ -213,6 +219,11 @@ proc gorgeloops::returnmap::open_netlist {path subckt breaks output} {
         lassign $item where text
         set words [tokens $text $where]
         set first [string tolower [lindex $words 0]]
+        # capacitors carry nothing in a dc sweep, and the coupling
+        # capacitors of an extracted netlist slowed its solver a hundredfold
+        if {[string index $first 0] eq "c"} {
+            continue
+        }
         if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq $subckt} {
             set inside 1
             set ports [lmap word [lrange $words 2 end] {string tolower $word}]

@@ -302,6 +302,41 @@ test orient_each_mos_of_ref10u {
     if {$swapped < 20} {error "only $swapped MOS lines found"}
 }
 
+# a loop list without its device names, which extraction renumbers
+proc loop_nets {text} {
+    regsub -all -line {:.*$} $text "" text
+    return $text
+}
+
+# finding S2 on the extracted ref10u: one MOS of each kind (model, gate and
+# diffusion nets) swapped in turn, since parallel fingers are the same case
+test orient_each_mos_of_extracted_ref10u {
+    set netlist [file join $root build netlist ref10u.spice]
+    exec sh -c "cd '$root' && signoff extract signoff/ref10u.toml" 2>@1
+    set extracted [file join $build ref10u_extracted.spice]
+    file copy -force [file join $root build extracted ref10u.spice] $extracted
+    set handle [open $extracted]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    set want [loop_nets [loops_of $netlist]]
+    if {[loop_nets [loops_of $extracted schematic $netlist]] ne $want} {error "the extracted list differs unswapped"}
+    set kinds {}
+    foreach index [lsearch -all -regexp $lines {sg13_(hv|lv)_(n|p)mos}] {
+        set words [split [lindex $lines $index] " "]
+        set kind [list [lindex $words 5] [lindex $words 2] [lsort [list [lindex $words 1] [lindex $words 3]]]]
+        if {$kind in $kinds} {
+            continue
+        }
+        lappend kinds $kind
+        set copy [lreplace $lines $index $index [join [lreplace $words 1 3 [lindex $words 3] [lindex $words 2] [lindex $words 1]] " "]]
+        set path [write_case ref10u_extracted_swapped.spice [join $copy \n]\n]
+        if {[loop_nets [loops_of $path schematic $netlist]] ne $want} {
+            error "swapping [lindex $words 0] [lrange $words 1 4] changes the list"
+        }
+    }
+    if {[llength $kinds] < 25} {error "only [llength $kinds] kinds of MOS found"}
+}
+
 # the list of ref10u and its copy without start-up
 test ref10u_loop_list {
     expect_same_file [loops_of [file join $root build netlist ref10u.spice]] [file join $cases ref10u.loops]

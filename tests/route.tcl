@@ -218,3 +218,16 @@ test ref10u_build_fails_without_a_label {
     if {![regexp {names: MOS terminals on nets that the schematic does not name: a_\S+#} $output]} {error "failed otherwise: $output"}
     if {[file exists $gds]} {error "the GDS was kept"}
 }
+
+# the layout picture of the datasheet
+test render_small_cell {
+    set png [file join $build render_probe.png]
+    file delete $png
+    set output [exec $::env(PYTHON_EXE) [file join $root layout render.py] [file join $root build gds ring_sub_test.gds] $png 200]
+    if {![file exists $png] || [file size $png] < 100} {error "no picture: $output"}
+    if {![string match "*200 x *" $output]} {error $output}
+}
+test render_missing_gds {
+    if {![catch {exec $::env(PYTHON_EXE) [file join $root layout render.py] [file join $build no_such.gds] \
+        [file join $build render_none.png] 2>@1} output]} {error "accepted: $output"}
+}

@@ -107,7 +107,7 @@ proc fallback::ramp_state {folder title header netlist circuit} {
     puts $handle ".include $header"
     puts $handle ".include $netlist"
     puts $handle [join $lines \n]
-    puts $handle ".option method=gear"
+    puts $handle ".option method=gear klu"
     puts $handle ".control"
     puts $handle "set wr_vecnames"
     puts $handle "set wr_singlescale"
@@ -118,6 +118,34 @@ proc fallback::ramp_state {folder title header netlist circuit} {
     close $handle
     ::gorgeloops::ngspice::run $folder ramp_state.sp
     return [last_row [file join $folder ramp_state.txt]]
+}
+
+# the netlist without its capacitors, for the static benches: they carry
+# nothing at dc, and the coupling capacitors of an extracted netlist slowed
+# the solver a hundredfold
+proc fallback::without_capacitors {netlist path} {
+    set handle [open $netlist]
+    set lines [split [read $handle] \n]
+    close $handle
+    set kept {}
+    set dropped 0
+    foreach line $lines {
+        set first [string index [string trimleft $line] 0]
+        if {$first eq "+"} {
+            if {!$dropped} {
+                lappend kept $line
+            }
+            continue
+        }
+        set dropped [expr {[string tolower $first] eq "c"}]
+        if {!$dropped} {
+            lappend kept $line
+        }
+    }
+    set handle [open $path w]
+    puts $handle [join $kept \n]
+    close $handle
+    return $path
 }
 
 # a finite number as ngspice prints it
@@ -242,6 +270,10 @@ proc fallback::run {bench options} {
 
     # a transient bench sets its starting state with .ic and uic
     set card [expr {[transient $control] ? ".ic" : ".nodeset"}]
+    set included $netlist
+    if {![transient $control]} {
+        set included [without_capacitors $netlist [file join $folder static.spice]]
+    }
     set results {}
     foreach strategy [dict get $strategies $bench] {
         set code [catch {
@@ -253,7 +285,7 @@ proc fallback::run {bench options} {
             set handle [open [file join $folder $deck] w]
             puts $handle $title
             puts $handle ".include $header"
-            puts $handle ".include $netlist"
+            puts $handle ".include $included"
             puts $handle [join [circuit_lines $strategy $circuit $start $card] \n]
             puts $handle [join [control_lines $strategy $control] \n]
             puts $handle ".end"

@@ -5,6 +5,9 @@ VOUT iout 0 1.0
 
 * trapezoidal integration rings in the current of VOUT, by several percent from one point to the next
 .option method=gear
+* the coupling capacitors of the extracted netlist give the default solver a fill-in that
+* makes a run thirty times slower, which KLU avoids
+.option klu
 
 .control
 tran 2n 20u 0 5n
