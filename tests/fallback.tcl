@@ -227,3 +227,20 @@ foreach sample [review_samples [file join $fallback_cases review_samples.txt]] {
         if {$value < $low || $value > $high} {error "$row: $value outside $low to $high"}
     }} $bench $corner $temp $seed $row]
 }
+
+# the netlist of the static benches, without its capacitors
+test without_capacitors_keeps_the_rest {
+    set path [fallback::without_capacitors [file join $fallback_cases capacitors.spice] [file join $build capacitors_static.spice]]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line -nocase {^c} $text] || [string match "*m=1*" $text]} {error "a capacitor is left: $text"}
+    foreach kept {"X1 a b c VSS sg13_hv_nmos w=1u" "+ l=1u" "R1 c VSS 1k" ".subckt capcell" ".ends"} {
+        if {[string first $kept $text] < 0} {error "'$kept' is gone: $text"}
+    }
+}
+test without_capacitors_missing_netlist {
+    if {![catch {fallback::without_capacitors [file join $build no_such.spice] [file join $build none_static.spice]}]} {
+        error "accepted"
+    }
+}

@@ -302,6 +302,17 @@ test orient_each_mos_of_ref10u {
     if {$swapped < 20} {error "only $swapped MOS lines found"}
 }
 
+# the opened netlist of a sweep leaves out every capacitor
+test open_netlist_without_capacitors {
+    set path [file join $build capcell_open.spice]
+    gorgeloops::returnmap::open_netlist [file join $cases capacitors.spice] capcell {{b X1}} $path
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line -nocase {^c} $text] || [string match "*m=1*" $text]} {error "a capacitor is left: $text"}
+    if {![regexp -line {^X1 a gorge_x1 c VSS sg13_hv_nmos} $text] || ![regexp -line {^R1 c VSS 1k} $text]} {error "opened as: $text"}
+}
+
 # a loop list without its device names, which extraction renumbers
 proc loop_nets {text} {
     regsub -all -line {:.*$} $text "" text
