@@ -98,9 +98,10 @@ latch:
 	cd build/latch && ngspice -b diode_latch_op.sp > latch.log 2>&1 || { tail -5 latch.log; exit 1; }
 	@grep -E '^(state1_stable|state2_stable|state_split_b_v) = ' build/latch/latch.log
 
-test: unit
-	$(MAKE) loops
-	$(MAKE) signoff
+# the unit tests run beside the sign-off, so that the second core of a small
+# machine is not left idle while they run
+test: loops
+	$(MAKE) --no-print-directory -j2 --output-sync=target unit signoff
 
 signoff: layout schematics
 	@for config in $(CONFIGS); do \

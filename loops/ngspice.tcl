@@ -18,16 +18,22 @@ proc gorgeloops::ngspice::run {folder deck} {
     set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $folder
-    set code [catch {exec ngspice -b $deck > $log 2>@1}]
+    # ngspice's notes go to standard error, which in one file with the
+    # printed figures split a figure's line in two
+    set errors [file rootname $deck].err
+    set code [catch {exec ngspice -b $deck > $log 2> $errors}]
     cd $here
     set handle [open [file join $folder $log]]
     set text [read $handle]
     close $handle
-    if {[regexp -line -nocase {^\s*(error|fatal)\M.*$|timestep too small.*$|simulation\(s\) aborted.*$|no such command.*$|unable to open.*$} $text found]} {
+    set handle [open [file join $folder $errors]]
+    set messages [read $handle]
+    close $handle
+    if {[regexp -line -nocase {^\s*(error|fatal)\M.*$|timestep too small.*$|simulation\(s\) aborted.*$|no such command.*$|unable to open.*$} "$text\n$messages" found]} {
         error "ngspice failed in [file join $folder $deck]: [string trim $found]"
     }
     if {$code} {
-        error "ngspice exited with an error in [file join $folder $deck], see $log"
+        error "ngspice exited with an error in [file join $folder $deck], see $log and $errors"
     }
     return $text
 }

@@ -1,14 +1,17 @@
 namespace eval gorgeloops::returnmap {
     namespace path {::gorgeloops ::gorgeloops::netlist ::gorgeloops::graph ::gorgeloops::feedback}
     # shunt to ground on every node, and then the same again without
-    # ngspice's first plain Newton step, in this order, first with the KLU
-    # solver and then with the default one.  The coupling capacitors of an
-    # extracted netlist give the default solver a fill-in that made a sweep a
-    # hundred times slower, but a few mismatch samples converge only with it.
-    variable strategies {
-        {1e15 klu} {1e12 klu} {1e15 {klu noopiter}} {1e12 {klu noopiter}}
-        {1e15 {}} {1e12 {}} {1e15 noopiter} {1e12 noopiter}
-    }
+    # ngspice's first plain Newton step, in this order.  The sweeps, whose
+    # netlist has no capacitors, try ngspice's KLU solver first, which
+    # converged on a mismatch sample where the default solver did not.  The
+    # closed-loop transients keep the capacitors and try the default solver
+    # first, because with KLU a start set by .ic was lost on one sample.
+    variable strategies [dict create \
+        sweep {{1e15 klu} {1e12 klu} {1e15 {klu noopiter}} {1e12 {klu noopiter}}
+            {1e15 {}} {1e12 {}} {1e15 noopiter} {1e12 noopiter}} \
+        transient {{1e15 {}} {1e12 {}} {1e15 noopiter} {1e12 noopiter}
+            {1e15 klu} {1e12 klu} {1e15 {klu noopiter}} {1e12 {klu noopiter}}} \
+    ]
 }
 
 # rows of numbers written by wrdata, each of the count given
@@ -445,10 +448,10 @@ proc gorgeloops::returnmap::write_file {path text} {
 # both run again without the first plain Newton step, which on some mismatch
 # samples leaves the operating point of the first sweep point unreachable.
 # Returns the number of the strategy that served, from first on, and the log.
-proc gorgeloops::returnmap::run_shunted {folder deck lines {first 0}} {
+proc gorgeloops::returnmap::run_shunted {folder deck lines {first 0} {kind sweep}} {
     variable strategies
     set control [lsearch -exact $lines .control]
-    foreach strategy [lrange $strategies $first end] {
+    foreach strategy [lrange [dict get $strategies $kind] $first end] {
         lassign $strategy shunt option
         set written $lines
         if {$option ne ""} {
@@ -524,7 +527,7 @@ proc gorgeloops::returnmap::transients {folder header netlist cell ports holds n
         }
     }
     lappend lines ".endc" ".end"
-    set text [lindex [run_shunted $folder closed_x$scale.sp $lines] 1]
+    set text [lindex [run_shunted $folder closed_x$scale.sp $lines 0 transient] 1]
 
     set results {}
     set run 0

@@ -13,8 +13,12 @@ yet.
 
 The reference exists as an xschem schematic, `blocks/ref10u/ref10u.sch`,
 drawn with the kit's symbols. `make schematics` netlists it into
-`build/netlist/ref10u.spice`. Its layout is not drawn yet. The circuit, its
-figures and its start-up study are in the ref10u datasheet.
+`build/netlist/ref10u.spice`. Its layout is drawn by `layout/ref10u.tcl` from
+the primitives and joined by the wiring procedures of the package, and
+`make layout` builds it into `build/gds/ref10u.gds`. The build extracts the
+GDS with Magic and fails where a MOS terminal sits on a net that the
+schematic does not name. The circuit, its layout, its figures and its
+start-up study are in the ref10u datasheet.
 
 | port | direction | description |
 |---|---|---|
@@ -33,7 +37,11 @@ which tries the operating-point strategies of the deck in a fixed order, each
 in an ngspice run of its own, and prints the figures of the first one that
 converges on the running core, with a line that names it. A strategy whose
 log holds an ngspice error gives no figure at all, and where every strategy
-fails nothing is printed under a figure's name and the run is voided.
+fails nothing is printed under a figure's name and the run is voided. The
+`dc`, `line` and `pd` decks include the netlist without its capacitors, which
+carry nothing at dc, and the `ramp` and `enable` decks run with the KLU
+solver, because the coupling capacitors of the extracted netlist made the
+default solver's factoring about 75 times slower.
 
 | bench | strategies, in order |
 |---|---|
@@ -65,8 +73,9 @@ Its `returnmap` command breaks the loops at the node that the rules allow,
 sweeps the break in ngspice and counts the stable crossings of the return map.
 It is the `returnmap` bench of `signoff/ref10u.toml`. Each command prints its
 options with `--help`. Its output, errors and the rules that go beyond the
-thesis are in the loop tool manual. `make loops` compares the list of `ref10u`
-with `tests/cases/ref10u.loops` and fails on a new or a missing loop. The
+thesis are in the loop tool manual. `make loops` compares the lists of `ref10u`, of its
+schematic and of its layout extracted with and without wire resistance, with
+`tests/cases/ref10u.loops` and fails on a new or a missing loop. The
 unit tests run the tool on its cases in `tests/cases/` and compare every list
 with networkx's `simple_cycles` on the same edge list.
 
@@ -100,6 +109,12 @@ bad argument is refused with an error that names it.
 | `gorgebias::ring_nwell` | x1 y1 x2 y2 ?width net? | closed ntap ring outside the box in an n-well over the box and the ring, on Metal1, labelled `VDD` by default; returns the well's outline |
 | `gorgebias::tie` | row net x ?side? | carries a track of a MOS row on Metal2 to x and down to Metal1, where a ring or a wire takes it |
 | `gorgebias::make_ports` | ?names? | ports of the current cell from the labels drawn into it, once for each name |
+| `gorgebias::relabel` | names | the labels of a primitive's terminals (`C1`, `R2A1`) renamed to the block's nets, in pairs |
+| `gorgebias::trial` | command | the result of a drawing call made in a scratch cell, which is then deleted; sizes a part before it is placed |
+| `gorgebias::npn_columns` | x y ?centre ring? | the Metal4 columns of an npn array drawn at x y, as `{terminal group x bottom top}` |
+| `gorgebias::route_point` | net x y ?level? | a point of a net on Metal1 to Metal4, carried up to Metal4, whose drop keeps 1 um from every other |
+| `gorgebias::route_exits` | row nets x | each named track of a MOS row carried right on Metal2 to a point of its own, from x on |
+| `gorgebias::route_buses` | y count | a Metal4 drop from every point to a Metal5 bus of its net, the buses on at most `count` tracks 1 um apart from y up; refuses a net with one point and a band too small |
 
 In Magic:
 
@@ -155,16 +170,17 @@ On a fresh machine with the tools below:
 
 ```
 make          # layouts, schematic netlists, extracted netlists and the sign-off runs
-make test     # unit tests, then the sign-off runs
+make test     # loop lists, then the unit tests beside the sign-off runs
+make picture  # the layout picture of the ref10u datasheet, outside CI
 make study    # ref10u without its start-up, outside CI: the ramp and the return map at nine points
 make plots    # return maps of ref10u at tt, 27 C and slow, -40 C, outside CI (needs gnuplot)
-make loops    # the loop list of ref10u against tests/cases/ref10u.loops
+make loops    # the loop lists of ref10u, drawn and extracted, against tests/cases/ref10u.loops
 make bench-loops  # loop tool against networkx on large netlists, outside CI
 bash loops/cost.sh   # cost of the return map against one ramp transient, outside CI
 ```
 
 `.ci/run` installs what is missing, checks every tool, and calls `make test`,
-which runs the unit tests, `make loops` and the sign-off runs. The Makefile
+which runs `make loops` and then the unit tests beside the sign-off runs. The Makefile
 and `.ci/run` set `PDK=ihp-sg13g2`, because the kit's `.spiceinit` builds its
 model path and OSDI files from `$PDK` and a shell may name another kit.
 `make latch` runs the two-state bench of the diode-connected latch case, and
@@ -191,7 +207,7 @@ a unit test runs it with another kit named in the calling shell.
 the kit's KLayout DRC, LVS by Magic extraction and netgen, extraction, and the
 rows of `signoff/primitives.toml` simulated on the extracted netlists at the
 corners of the locked limits. `signoff run signoff/ref10u.toml` judges the
-reference. Until its layout exists, each row whose bench exists is held on the
-schematic as the item `ROW/schematic`, and the run ends `SIGNOFF OPEN`. Only a
+reference in the same way on the netlist extracted from its layout, and ends
+`SIGNOFF OPEN` while rows of the specification are still open. Only a
 last line of `SIGNOFF PASS` is signed off. Items not met yet are listed in
 `signoff/pending`, which CI prints.
