@@ -407,12 +407,14 @@ every node to ground. Each deck is run first with 1e15 Ohm and, where that
 fails, with 1e12 Ohm, and the output names the shunt used. Where both fail,
 both are tried again with ``.option noopiter``, which skips ngspice's first
 plain Newton step; a mismatch sample at tt, 125 C (seed 612290008) reached
-the first point of its coarse sweep only so. The sweeps run these four
-strategies first with ngspice's KLU solver and then with its default sparse
-solver, and the closed-loop transients the other way round, because with KLU
-the start that ``.ic`` sets was lost on a mismatch sample of the extracted
-``ref10u`` (tt, -40 C, sample 3 of the sign-off's seeds). The output
-names KLU where it served. The opened netlist of the sweeps leaves out every
+the first point of its coarse sweep only so. The four strategies run first
+with ngspice's KLU solver and then with its default sparse solver, and the
+output names KLU where it served. A closed-loop run that converges but does
+not start where ``.ic`` put it goes on to the next strategy, as one that
+fails does. With KLU that happened on a mismatch sample of the extracted
+``ref10u`` (tt, -40 C, sample 3 of the sign-off's seeds), and with the
+default solver on review sample 612300032, and in both the next strategy
+started where it should. The opened netlist of the sweeps leaves out every
 capacitor, which carries nothing at dc, while the closed-loop transients
 keep them. The coupling capacitors of an extracted netlist add
 matrix entries that are zero in a dc sweep, and on the extracted ``ref10u``
@@ -422,8 +424,9 @@ capacitors, and ended without a map, the fine and coarse sweeps 14 mV apart
 at Vx = 2.49 V. With KLU it took 16 s and gave the schematic's crossing and
 gap to the printed digits, and so did the default solver without the
 capacitors. Of the review samples of the reference, one (seed
-612300028) passes only since KLU was added to the sweeps, and the three that
-stay listed misses fail as they did with the default solver alone. A fine sweep that converged
+612300028) passes only since KLU was added to the sweeps, one (612300032)
+since a lost start goes on to the next strategy, and the two that stay
+listed misses fail as they did with the default solver alone. A fine sweep that converged
 with another shunt or option than its coarse sweep, and does not meet it, is
 run again with the coarse sweep's, because at -40 C the 1e12 Ohm shunt alone
 moved one map (seed 612290002) by 4.8 mV against its 1e15 Ohm fine sweep. A shunt of R

@@ -662,19 +662,19 @@ first failure, and three more seeds. A draw is a score and gates nothing.
        three of 120 return maps (samples 612300008 and 612300028 at -40 C,
        612300032 at 27 C)
      - the dc strategy without ``noopiter``; sample 612300028 passes since
-       the return map tries KLU first, and the other two maps stay open as
-       listed misses of the unit tests
+       the return map tries KLU first, and 612300032 since a closed-loop run
+       that loses its start goes on to the next strategy; 612300008 stays
+       open as a listed miss of the unit tests
    * - 20261231
      - ``0641bf8``
      - one of 120 return maps (sample 612310001 at -40 C)
      - stays open as a listed miss
 
-Three return maps stay open. In one (sample 612310001) the coarse point at
-Vx = 2.150 V lies 1.5 mV off the start of the fine sweep, both at 1e15 Ohm,
-just over the 1 mV that the tool accepts. In one (sample 612300008) the
-coarse sweep at 1e12 Ohm with KLU and the fine sweep at 1e15 Ohm differ by
-41 mV at Vx = 2.390 V, and in one (sample 612300032) a closed-loop run meant
-to start 20 mV below its crossing starts on it. Each
+Two return maps of the review draws stay open. In one (sample 612310001)
+the coarse point at Vx = 2.150 V lies 1.5 mV off the start of the fine sweep,
+both at 1e15 Ohm, just over the 1 mV that the tool accepts. In the other
+(sample 612300008) the coarse sweep at 1e12 Ohm with KLU and the fine sweep
+at 1e15 Ohm differ by 41 mV at Vx = 2.390 V. Each
 is a case of the unit tests (the review samples), and they are left for the
 repair of the return map's dead regions and starts. The three draws at
 ``0641bf8`` ran side by side, each with ``-j 2``, and took 30 to 32 minutes of

@@ -1,16 +1,16 @@
 namespace eval gorgeloops::returnmap {
     namespace path {::gorgeloops ::gorgeloops::netlist ::gorgeloops::graph ::gorgeloops::feedback}
     # shunt to ground on every node, and then the same again without
-    # ngspice's first plain Newton step, in this order.  The sweeps, whose
-    # netlist has no capacitors, try ngspice's KLU solver first, which
-    # converged on a mismatch sample where the default solver did not.  The
-    # closed-loop transients keep the capacitors and try the default solver
-    # first, because with KLU a start set by .ic was lost on one sample.
+    # ngspice's first plain Newton step, in this order, first with ngspice's
+    # KLU solver and then with its default one.  The coupling capacitors of
+    # an extracted netlist gave the default solver a fill-in that made a
+    # closed-loop transient ten times slower, and KLU converged on a mismatch
+    # sample where the default solver did not.
     variable strategies [dict create \
         sweep {{1e15 klu} {1e12 klu} {1e15 {klu noopiter}} {1e12 {klu noopiter}}
             {1e15 {}} {1e12 {}} {1e15 noopiter} {1e12 noopiter}} \
-        transient {{1e15 {}} {1e12 {}} {1e15 noopiter} {1e12 noopiter}
-            {1e15 klu} {1e12 klu} {1e15 {klu noopiter}} {1e12 {klu noopiter}}} \
+        transient {{1e15 klu} {1e12 klu} {1e15 {klu noopiter}} {1e12 {klu noopiter}}
+            {1e15 {}} {1e12 {}} {1e15 noopiter} {1e12 noopiter}} \
     ]
 }
 
@@ -527,8 +527,28 @@ proc gorgeloops::returnmap::transients {folder header netlist cell ports holds n
         }
     }
     lappend lines ".endc" ".end"
-    set text [lindex [run_shunted $folder closed_x$scale.sp $lines 0 transient] 1]
 
+    # a run that converged but lost the start that .ic set tries the next
+    # strategy, as one that failed to converge does
+    variable strategies
+    set count [llength [dict get $strategies transient]]
+    set from 0
+    while {1} {
+        lassign [run_shunted $folder closed_x$scale.sp $lines $from transient] served text
+        if {![catch {closed_runs $text $crossings $vdd $wanted} results]} {
+            return $results
+        }
+        if {$served + 1 >= $count} {
+            fail $results
+        }
+        puts "closed_x$scale.sp: $results, so the next strategy runs"
+        set from [expr {$served + 1}]
+    }
+}
+
+# the {start end} pairs of the closed-loop runs, each checked against the
+# start that it was given
+proc gorgeloops::returnmap::closed_runs {text crossings vdd wanted} {
     set results {}
     set run 0
     foreach crossing $crossings {
