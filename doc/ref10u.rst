@@ -197,9 +197,10 @@ substrate. The PMOS devices stand in n-well rings tied to VDD.
        a column of PMOS rows in an n-well ring
      - 149.3 x 57.9
 
-The upper npn arrays sit three cell pitches above the lower ones, so the kit
-cells' rings coincide across the block and the side columns of each pair of
-arrays run on; the centre columns are bridged on Metal4. The groups are
+Each upper npn array sits three cell pitches above the lower one, so the
+kit cells' rings coincide from one to the other and the side columns run on
+from the lower array into the upper; the centre columns are bridged on
+Metal4. The left and right arrays stand 1 um apart. The groups are
 joined above the primitives. Each net leaves a group on a Metal4 drop of its
 own to a Metal5 bus in a band of ten 1 um tracks between the resistor array
 and the groups, and the ports are labelled on their buses at the left end of
@@ -684,7 +685,9 @@ wall time each.
 Not run
 -------
 
-No layout, extraction, LVS or DRC exists for ``ref10u`` yet. The crossing
-corners (slow and cold against fast and hot at 3.0 V, transistors against
-passives), the 300-sample mismatch run, the weak start-up and Trojan faults
-and the sequencer are not run. The return map runs on the schematic only.
+The crossing corners (slow and cold against fast and hot at 3.0 V,
+transistors against passives), the 300-sample mismatch run, the faults of the
+specification and the sequencer are not run. The project's own layout checks
+(guard rings, LU.b and the space beside wide metal) are not built, so the
+layout is judged by the kit's DRC deck alone, without its density and antenna
+rules. No LEF, symbol or Verilog-A view is written.

@@ -1,5 +1,12 @@
 namespace eval ref10u {
+    # ring is the width of every substrate and n-well ring, and a ring
+    # joins its bus on a drop ring_drop from its outer corner
     variable plan [dict create \
+        ring 0.78 \
+        ring_drop 1.0 \
+        via_pad 0.74 \
+        resistor_exit 1.0 \
+        resistor_band 3.0 \
         group_gap 2.0 \
         row_gap 1.0 \
         ring_margin 1.0 \
@@ -71,9 +78,12 @@ proc ref10u::tie_rows {rows net x} {
 proc ref10u::group {x y columns} {
     variable plan
     set margin [dict get $plan ring_margin]
-    set left [expr {$x + 0.78 + $margin}]
-    set bottom [expr {$y + 0.78 + $margin}]
+    set ring [dict get $plan ring]
+    set drop [dict get $plan ring_drop]
+    set left [expr {$x + $ring + $margin}]
+    set bottom [expr {$y + $ring + $margin}]
     set exit_margin [dict get $gorgebias::route_rules exit_margin]
+    set pitch [dict get $gorgebias::route_rules pitch]
     set boxes {}
     set tied {}
 
@@ -88,29 +98,30 @@ proc ref10u::group {x y columns} {
             }
         } elseif {$type eq "p"} {
             set well_margin [dict get $plan well_margin]
-            set offset [expr {$gorgebias::well_past_tap + 0.78 + $well_margin}]
+            set offset [expr {$gorgebias::well_past_tap + $ring + $well_margin}]
             set rows [stack [expr {$left + $offset}] [expr {$bottom + $offset}] $calls]
             set inner [grow [bounds [lmap row $rows {dict get $row box}]] $well_margin]
-            set box [gorgebias::ring_nwell {*}$inner]
-            tie_rows $rows VDD [expr {[lindex $inner 0] - 0.39}]
-            gorgebias::route_point VDD [gorgebias::route_next [expr {[lindex $box 0] + 1.0}]] \
-                [expr {[lindex $inner 1] - 0.39}] 1
+            set box [gorgebias::ring_nwell {*}$inner $ring]
+            tie_rows $rows VDD [expr {[lindex $inner 0] - $ring / 2.0}]
+            gorgebias::route_point VDD [gorgebias::route_next [expr {[lindex $box 0] + $drop}]] \
+                [expr {[lindex $inner 1] - $ring / 2.0}] 1
             set supply VDD
         } else {
             error "group: a column is n or p, not '$type'"
         }
         lappend boxes $box
         set last [exits $rows $supply [expr {[lindex $box 2] + $exit_margin}]]
-        lappend boxes [list [lindex $box 0] [lindex $box 1] [expr {$last - 1.0 + 0.37}] [lindex $box 3]]
+        set exits_right [expr {$last - $pitch + [dict get $plan via_pad] / 2.0}]
+        lappend boxes [list [lindex $box 0] [lindex $box 1] $exits_right [lindex $box 3]]
         set left [expr {[lindex [bounds $boxes] 2] + [dict get $plan column_gap]}]
     }
 
     lassign [bounds $boxes] x1 y1 x2 y2
-    set ring [gorgebias::ring_sub [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
-    tie_rows $tied VSS [expr {$x1 - $margin - 0.39}]
-    gorgebias::route_point VSS [gorgebias::route_next [expr {[lindex $ring 0] + 1.0}]] \
-        [expr {[lindex $ring 1] + 0.39}] 1
-    return $ring
+    set outer [gorgebias::ring_sub [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}] $ring]
+    tie_rows $tied VSS [expr {$x1 - $margin - $ring / 2.0}]
+    gorgebias::route_point VSS [gorgebias::route_next [expr {[lindex $outer 0] + $drop}]] \
+        [expr {[lindex $outer 1] + $ring / 2.0}] 1
+    return $outer
 }
 
 # Q1 and Q2 as the centres and rings of four 3x3 arrays in a 2x2 block.
@@ -124,8 +135,9 @@ proc ref10u::npn_block {x y} {
     lassign [gorgebias::trial {gorgebias::npn_array 0 0}] b1 b2 b3 b4
     set dx [expr {$b3 - $b1 + [dict get $plan npn_gap]}]
     set dy [expr {3 * $py}]
-    set x0 [expr {$x + 0.78 + $margin - $b1}]
-    set y0 [expr {$y + 0.78 + $margin - $b2}]
+    set ring [dict get $plan ring]
+    set x0 [expr {$x + $ring + $margin - $b1}]
+    set y0 [expr {$y + $ring + $margin - $b2}]
 
     set nets {C,1 va B,1 va E,1 VSS C,2 vb B,2 vb E,2 ve}
     while {1} {
@@ -160,22 +172,23 @@ proc ref10u::npn_block {x y} {
     set y1 [expr {$y0 + $b2}]
     set x2 [expr {$x0 + $dx + $b3}]
     set y2 [expr {$y0 + $dy + $b4}]
-    set ring [gorgebias::ring_sub [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
-    gorgebias::route_point VSS [gorgebias::route_next [expr {[lindex $ring 0] + 1.0}]] \
-        [expr {[lindex $ring 1] + 0.39}] 1
-    return $ring
+    set outer [gorgebias::ring_sub [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}] $ring]
+    gorgebias::route_point VSS [gorgebias::route_next [expr {[lindex $outer 0] + [dict get $plan ring_drop]}]] \
+        [expr {[lindex $outer 1] + $ring / 2.0}] 1
+    return $outer
 }
 
 # R1, R2A and R2B interleaved in one rppd array in a substrate ring.  The
 # end of each resistor at VSS joins the ring above it; the other end leaves
 # on a drop above the ring.
 proc ref10u::resistors {x y} {
+    variable plan
     set box [gorgebias::rppd_array $x $y 1 10.9 {10 100 80} {R1 R2A R2B} 1]
-    set ring [gorgebias::ring_sub {*}$box]
+    set ring [gorgebias::ring_sub {*}$box [dict get $plan ring]]
     set inner_top [lindex $box 3]
     set ring_top [lindex $ring 3]
     set middle [expr {($inner_top + $ring_top) / 2.0}]
-    set exit [expr {$ring_top + 1.0}]
+    set exit [expr {$ring_top + [dict get $plan resistor_exit]}]
     set nets {R11 ve R12 VSS R2A1 va R2A2 VSS R2B1 vb R2B2 VSS}
     foreach terminal $gorgebias::terminals {
         lassign $terminal name x1 y1 x2
@@ -193,7 +206,7 @@ proc ref10u::resistors {x y} {
         }
     }
     gorgebias::relabel $nets
-    gorgebias::route_point VSS [expr {[lindex $ring 0] + 0.39}] $middle 1
+    gorgebias::route_point VSS [expr {[lindex $ring 0] + [dict get $plan ring] / 2.0}] $middle 1
     return $ring
 }
 
@@ -204,7 +217,7 @@ proc ref10u::ports {x y} {
         set x [gorgebias::route_next $x]
         gorgebias::route_point $net $x $y
         lappend points $net
-        set x [expr {$x + 1.0}]
+        set x [expr {$x + [dict get $gorgebias::route_rules pitch]}]
     }
     return $points
 }
@@ -216,11 +229,11 @@ gorgebias::route_reset
 # resistors, the band above them, and the groups above the band
 set ring [ref10u::resistors 0 0]
 lassign $ring left bottom
-set band [expr {[lindex $ring 3] + 3.0}]
+set band [expr {[lindex $ring 3] + [dict get $ref10u::plan resistor_band]}]
 set tracks [dict get $ref10u::plan band_tracks]
-set floor [expr {$band + ($tracks - 1) + [dict get $ref10u::plan band_gap]}]
-set x [expr {$left}]
-set ports [ref10u::ports [expr {$left + 1.0}] $band]
+set floor [expr {$band + ($tracks - 1) * [dict get $gorgebias::route_rules bus_pitch] + [dict get $ref10u::plan band_gap]}]
+set x $left
+set ports [ref10u::ports [expr {$left + [dict get $ref10u::plan ring_drop]}] $band]
 
 set box [ref10u::npn_block $x $floor]
 set x [expr {[lindex $box 2] + [dict get $ref10u::plan group_gap]}]

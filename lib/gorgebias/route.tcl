@@ -143,7 +143,9 @@ proc gorgebias::route_buses {y count} {
             if {$name ne $net} {
                 continue
             }
-            rect m4 [expr {$x - $half}] [expr {min($py, $level)}] [expr {$x + $half}] [expr {max($py, $level)}]
+            if {abs($py - $level) > 1e-6} {
+                rect m4 [expr {$x - $half}] [expr {min($py, $level)}] [expr {$x + $half}] [expr {max($py, $level)}]
+            }
             via_stack $x $level 4 5
         }
         lappend buses [list $net $level $x1 $x2]
