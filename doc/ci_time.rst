@@ -3,12 +3,70 @@ CI time
 
 CI must end within 60 minutes on a 2-core machine, and the plan is 45. The
 plan of the architecture counted 47 CPU minutes for the whole release, with
-the layouts, the extracted netlists and the faults. The reference has no
-layout yet, so the figures below are for the schematic sign-off of
-``ref10u`` and the sign-off of the primitives.
+the layouts, the extracted netlists and the faults. The reference is now
+signed off on its extracted netlist, and the faults, the sequencer and the
+project's own layout checks are still to come.
 
-Two cores
----------
+Two cores, after extraction
+---------------------------
+
+One ``.ci/run`` was made on a clean clone at commit ``2786854`` with an empty
+HOME and ``PDK=sky130A`` in the calling shell, pinned to two cores with
+``taskset -c 0,1`` on an 8-core machine whose other cores ran the project's
+single simulations and builds meanwhile. It ended green in 2580 s (43.0 min)
+of wall time, against 60 minutes allowed and 45 planned. ``make test`` runs
+the loop lists first and then the unit tests beside the sign-off runs, so
+for most of the run three processes shared the two cores, and the bench
+times below, summed over the run folders by
+``tclsh benches/ci_time.tcl primitives ref10u``, are busy minutes that
+overstate CPU time.
+
+.. list-table:: ``.ci/run`` on two cores at commit ``2786854``
+   :header-rows: 1
+
+   * - Part
+     - Time
+     - Share of the bench time
+   * - ``.ci/run``, wall
+     - 2580 s
+     -
+   * - ``spec`` check of ``ref10u``, wall
+     - 2487 s
+     -
+   * - every check of ``primitives``, wall
+     - 111 s
+     -
+   * - benches, summed over runs
+     - 83.8 min in 829 runs
+     - 100 %
+   * - ``ref10u`` returnmap, 129 runs
+     - 2176 s
+     - 43 %
+   * - ``ref10u`` ramp, 169 runs
+     - 1782 s
+     - 35 %
+   * - ``ref10u`` dc, 369 runs
+     - 779 s
+     - 15 %
+   * - ``ref10u`` enable, line and pd, 27 runs
+     - 188 s
+     - 4 %
+   * - ``primitives`` benches, 135 runs
+     - 103 s
+     - 2 %
+
+The mismatch runs at tt (40 samples at three temperatures) make up most of
+the time of the return map and the ramp. Against the schematic run at
+commit ``5034c72`` the return map went from 1036 to 2176 s and the ramp from
+884 to 1782 s. The extracted netlist carries about 1,800 coupling
+capacitors, and with ngspice's default solver they made a return map of
+``ref10u`` take 659 s and a ramp 177 s at tt, 27 C. The static benches and
+the sweeps of the return map now leave the capacitors out, and the
+transients run with KLU, which brought those two runs to about 16 s and
+13 s.
+
+Two cores, schematic stage
+--------------------------
 
 One ``.ci/run`` was made on a clean clone at commit ``5034c72`` with an empty
 HOME, pinned to two cores with ``taskset -c 0,1`` on an 8-core machine whose
@@ -47,13 +105,16 @@ default of 50 steps, against 4.3 s with 200.
 Unit tests
 ----------
 
-The unit tests run on one core before the sign-off runs. At commit
+The unit tests run on one core, beside the sign-off runs since commit
+``2786854``, where they took 7 min 34 s of wall time alone on the 8-core
+machine. Before, they ran ahead of the sign-off and left the second core of
+a 2-core machine idle. At commit
 ``0641bf8`` they took 6 min 55 s of wall time on the 8-core machine while
 three sign-off draws ran beside them, against 3 min 28 s at commit
 ``2ed49b6``. The difference is the strategy tests of the ``ref10u`` benches:
 each strategy of each deck run alone at tt, 27 C, and the three review
 samples, two of which fail strategies that each take over a minute before
-the next one serves. No two-core ``.ci/run`` has been timed since then.
+the next one serves.
 
 Return map against the ramp
 ---------------------------

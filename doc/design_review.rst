@@ -70,7 +70,7 @@ Findings of the design review of the architecture
      - MN2 is cascoded (MN2C) so that its VDS equals that of MN1, which gave
        0.02 %/V in a reduced deck. The budget carries a line entry.
      - The ``line`` row at every corner and temperature.
-     - row built on the schematic
+     - row met after extraction (0.034 %/V at most, two-core run at commit ``2786854``)
    * - 3
      - With R2 equal on both sides the loop gain stays close to one from
        zero current almost up to the operating point. The start-up must
@@ -106,7 +106,7 @@ Findings of the design review of the architecture
        measured times, with 45 minutes planned.
      - The locked rows, and a timed ``.ci/run`` whose run times are summed
        from ``report.json``.
-     - rows built on the schematic; the CI time document gives the times measured on the schematic, and the two-core time is not measured yet
+     - rows built and judged on the extracted netlist; the two-core ``.ci/run`` at commit ``2786854`` took 43.0 minutes, with the times of each bench in the CI time document
    * - 6
      - VCE is found in the dc and ramp benches by probing ``va``, ``vb`` and
        ``ve``. A layout fault leaves only the nets with a label in the top
@@ -125,7 +125,7 @@ Findings of the design review of the architecture
      - serious
      - The pd bench lists ``idd_ua`` in ``as_printed``.
      - The ``pd_idd`` row at every corner and temperature.
-     - row built on the schematic
+     - row built; after extraction it reads 6.12 uA at slow, -40 C, a figure that follows the floating nodes ``su`` and ``ms`` (the ref10u datasheet, section Specification), and stays open
    * - 8
      - A start-up pull-down driven with its gate at VDD still sinks about a
        microampere at 0.3/50. A shrunk device then still starts the core,
@@ -287,7 +287,7 @@ plan. The plan was changed for each of them as its row states.
        ``iout_low`` and ``iout_high``), judged on the schematic at every
        corner and temperature, and the bench of ``ref10u`` driving
        ``biastree8``.
-     - rows built on the schematic; the biastree8 bench not built yet
+     - rows met after extraction (9.002 uA at worst for both); the biastree8 bench not built yet
 
 The bench of S4 stays open until ``biastree8`` is designed.
 
@@ -420,7 +420,7 @@ architecture, section Findings of a schematic study.
        at the gate of the PMOS mirror and sweeps it at the nine corner and
        temperature points, and its results are given in the ref10u
        datasheet, section Start-up.
-     - rows returnmap_gap and returnmap_gap_mc met on the schematic (least 17.5 mV at slow, -40 C and 17.5 mV over the samples, in the two-core run at commit ``5034c72``); not yet after extraction
+     - rows returnmap_gap and returnmap_gap_mc met on the schematic (least 17.5 mV at slow, -40 C and 17.5 mV over the samples, in the two-core run at commit ``5034c72``); after extraction returnmap_gap is met (17.52 mV) and returnmap_gap_mc reaches 17.19 mV over 119 maps, one sample giving no map
    * - M2
      - At slow, -40 C and 3.0 V the devices of the PMOS mirror keep only
        0.09 V above VDSAT and MN2C only 0.15 V. The device that sets the
@@ -433,7 +433,7 @@ architecture, section Findings of a schematic study.
      - The project row ``supply_margin`` at every corner and temperature. It
        takes the ``line`` bench figure ``low_supply_dev_pct`` and asks that
        the output current at 2.8 V lie within 1 % of its value at 3.3 V.
-     - row built on the schematic
+     - row met after extraction (0.016 % at most)
    * - M3
      - Where the map runs within a few mV of the diagonal, one mismatch
        sample at -40 C changed sign many times within 15 mV of its operating
@@ -638,7 +638,7 @@ stage, and the plan and the items were changed for each as its row states.
        on extracted netlists.
      - The two-core ``.ci/run`` timed in the return-map work and again in
        the layout work.
-     - two-core ``.ci/run`` measured with the refined sweep on the schematic (the CI time document); again with the layout of the reference
+     - two-core ``.ci/run`` measured with the refined sweep on the schematic, and again on the extracted netlist at commit ``2786854`` (43.0 minutes), both in the CI time document
 
 That review named no part as sound, because it read the items only to find
 faults between them. W4 is met, and the other findings stay open until the

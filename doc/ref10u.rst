@@ -213,6 +213,14 @@ are set by the 80 um MN pair and the 60 um start-up load. A resistor array
 folded into two rows would halve its length, but the generator draws one
 row only.
 
+The sign-off finds no violation in the kit's KLayout DRC deck (its density
+and antenna rules are not run), and LVS matches the 251 devices and 4 ports
+of the schematic after the fingers of each device are merged and the dummies,
+whose terminals all sit on one supply, are dropped. The extraction, with
+coupling capacitance and without wire resistance, adds 1,775 fF of wiring
+capacitance in all (the figure ``ref10u.wiring_fF``). These figures come from
+the same run as the extracted column under Specification.
+
 Every net that touches a MOS terminal carries a label of its schematic name
 in the top cell: each MOS row labels its tracks with the nets it is given,
 and the npn and rppd terminals are relabelled with the block's nets. The
@@ -225,7 +233,7 @@ Operating point
 ---------------
 
 The dc bench at tt, 27 C, 3.3 V, with IOUT at 1.0 V, gives these node
-voltages and currents.
+voltages and currents, on the schematic and on the extracted netlist alike.
 
 .. list-table::
    :header-rows: 1
@@ -248,148 +256,159 @@ voltages and currents.
 Specification
 -------------
 
-Every figure of this section comes from ``signoff run signoff/ref10u.toml``
-with signoff 1.6c, run by ``.ci/run`` on a clean clone of the sources at
-commit ``fc79113`` on 2026-12-25. Each row is judged on the schematic at the
-locked corners (tt at 3.3 V, slow at 3.0 V, fast at 3.6 V) at -40, 27 and
-125 C, and the mismatch rows over 40 fixed seeds. The margin is the distance
-from the worst figure to its nearest limit.
+Every row is judged on the netlist extracted from the layout, at the locked
+corners (tt at 3.3 V, slow at 3.0 V, fast at 3.6 V) at -40, 27 and 125 C,
+and the mismatch rows over the 40 fixed seeds that the sign-off draws when
+it is given no ``--seed``. The extracted column comes from
+``signoff run signoff/ref10u.toml`` with signoff 1.6c, run by the two-core
+``.ci/run`` on a clean clone at commit ``2786854`` on 2026-12-25. The
+schematic column comes from the same command before the layout was drawn,
+at commit ``fc79113`` for the rows and ``5034c72`` for the return-map rows,
+both on 2026-12-25. Each figure is the worst over its corners, with the
+corner where it fell.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst
-     - Where
-     - Margin
+     - Schematic, worst
+     - Extracted, worst
+     - Status
    * - ``iout``
      - 7.5 to 12.5 uA
-     - 9.002 uA
-     - slow, 125 C
-     - 1.50 uA
+     - 9.002 uA (slow, 125 C)
+     - 9.002 uA (slow, 125 C)
+     - met
    * - ``iout_low`` (IOUT at 0 V)
      - 7.5 to 12.5 uA
-     - 9.002 uA
-     - slow, 125 C
-     - 1.50 uA
+     - 9.002 uA (slow, 125 C)
+     - 9.002 uA (slow, 125 C)
+     - met
    * - ``iout_high`` (IOUT at VDD - 1.2 V)
      - 7.5 to 12.5 uA
-     - 9.002 uA
-     - slow, 125 C
-     - 1.50 uA
+     - 9.002 uA (slow, 125 C)
+     - 9.002 uA (slow, 125 C)
+     - met
    * - ``idd``
      - at most 50 uA
-     - 26.80 uA
-     - fast, -40 C
-     - 23.2 uA
+     - 26.80 uA (fast, -40 C)
+     - 26.8 uA (fast, -40 C)
+     - met
    * - ``vce``
      - at most 1.2 V
-     - 0.750 V
-     - slow, -40 C
-     - 0.45 V
+     - 0.750 V (slow, -40 C)
+     - 0.7501 V (slow, -40 C)
+     - met
    * - ``vce_ramp``
      - at most 1.2 V
-     - 0.750 V
-     - slow, -40 C
-     - 0.45 V
+     - 0.750 V (slow, -40 C)
+     - 0.7516 V (slow, -40 C)
+     - met
    * - ``ramp_settle``
      - at most 5 us
-     - 1.57 us
-     - slow, -40 C
-     - 3.43 us
+     - 1.57 us (slow, -40 C)
+     - 1.802 us (slow, 125 C)
+     - met
    * - ``ramp_iout``
      - 7.5 to 12.5 uA
-     - 9.002 uA
-     - slow, 125 C
-     - 1.50 uA
+     - 9.002 uA (slow, 125 C)
+     - 9.002 uA (slow, 125 C)
+     - met
    * - ``enable_settle``
      - at most 5 us
-     - 0.94 us
-     - slow, 125 C
-     - 4.06 us
+     - 0.94 us (slow, 125 C)
+     - 1.324 us (slow, 125 C)
+     - met
    * - ``enable_iout``
      - 7.5 to 12.5 uA
-     - 9.002 uA
-     - slow, 125 C
-     - 1.50 uA
+     - 9.002 uA (slow, 125 C)
+     - 9.002 uA (slow, 125 C)
+     - met
    * - ``line``
      - at most 2 %/V
-     - 0.034 %/V
-     - fast, 125 C
-     - 1.97 %/V
+     - 0.034 %/V (fast, 125 C)
+     - 0.03386 %/V (fast, 125 C)
+     - met
    * - ``pd_idd``
      - at most 1 uA
-     - 1.9 nA
-     - fast, 125 C
-     - 0.998 uA
+     - 1.9 nA (fast, 125 C)
+     - 6.124 uA (slow, -40 C)
+     - open
    * - ``supply_margin`` (project row)
      - at most 1 %
-     - 0.016 %
-     - fast, -40 C
-     - 0.98 %
+     - 0.016 % (fast, -40 C)
+     - 0.0165 % (fast, -40 C)
+     - met
    * - ``iout_mc``
      - 7.5 to 12.5 uA
-     - 9.520 uA (9.520 to 10.267)
-     - tt, 125 C, seed 2
-     - 2.02 uA
+     - 9.520 uA (tt, 125 C)
+     - 9.49 uA (tt, 125 C, sample 20)
+     - met
    * - ``iout_mc_extremes``
      - 7.5 to 12.5 uA
-     - 11.333 uA (8.735 to 11.333)
-     - fast, 125 C, seed 27
-     - 1.17 uA
+     - 11.333 uA (fast, 125 C)
+     - 8.706 uA (slow, 125 C, sample 20)
+     - met
    * - ``ramp_settle_mc``
      - at most 5 us
-     - 1.53 us
-     - tt, 125 C, seed 2
-     - 3.47 us
+     - 1.53 us (tt, 125 C)
+     - 1.728 us (tt, 125 C, sample 21)
+     - met
    * - ``ramp_iout_mc``
      - 7.5 to 12.5 uA
-     - 9.520 uA
-     - tt, 125 C, seed 2
-     - 2.02 uA
+     - 9.520 uA (tt, 125 C)
+     - 9.49 uA (tt, 125 C, sample 20)
+     - met
    * - ``ramp_iout_mc_cold``
      - 7.5 to 12.5 uA
-     - 8.858 uA
-     - slow, -40 C, seed 1
-     - 1.36 uA
-
-.. list-table:: Return-map rows, from the two-core ``.ci/run`` on a clean clone at commit ``5034c72``
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Worst
-     - Where
-     - Margin
+     - 8.858 uA (slow, -40 C)
+     - 8.821 uA (slow, -40 C, sample 20)
+     - met
    * - ``returnmap_stable``
      - exactly 1
      - 1 at every point
-     -
+     - 1 (tt, -40 C)
      - met
    * - ``returnmap_stable_mc``
      - exactly 1
      - 1 in every sample
-     -
-     - met
-   * - ``returnmap_all`` (stretch)
-     - at most 1
-     - 1 at every point
-     -
-     - met
+     - 1 in 119 of 120 samples; sample 20 at tt, -40 C gives no map
+     - open
    * - ``returnmap_gap`` (project row)
      - at least 5 mV
-     - 17.52 mV
-     - slow, -40 C
-     - 12.5 mV
+     - 17.52 mV (slow, -40 C)
+     - 17.52 mV (slow, -40 C)
+     - met
    * - ``returnmap_gap_mc`` (project row)
      - at least 5 mV
-     - 17.53 mV
-     - tt, -40 C, seed 38
-     - 12.5 mV
+     - 17.53 mV (tt, -40 C)
+     - 17.19 mV (tt, -40 C, sample 39) over 119 maps; sample 20 gives no map
+     - open
 
-The rows ``seq_margin`` and ``seq_delay`` wait for the sequencer. The
-stretch rows noise, PSRR and area have no bench or layout yet.
+
+Extraction leaves the dc figures as they were: at tt, 27 C the dc bench of
+the same run prints the output current, the supply current and every node
+voltage of the Operating point table to the printed digits. The settling
+rows move most. The supply-ramp settling grows from 1.57 to 1.80 us and the
+enable settling from 0.94 to 1.32 us, each still well inside 5 us. The
+mismatch rows draw other samples after extraction, because every finger of
+a device is an instance with a mismatch draw of its own, so the extremes of
+the current rows move by up to 1.3 % with no change to the circuit.
+
+Three rows stay open. ``pd_idd`` reads 6.12 uA at slow, -40 C against
+0.06 pA for the schematic at the same corner. Every strategy of the pd bench
+reaches that operating point, yet no MOS channel in it carries more than
+0.16 uA, and leaving out the junction areas of a single MNS2 finger gives
+0.08 pA while leaving out those of MNS4 gives -6.1 uA. The figure therefore
+follows the numerics of ``su`` and ``ms``, which float with EN low, rather
+than a leakage path of the layout. It is not resolved. The return map of
+sample 20 at tt, -40 C gives no map, because its fine and coarse sweeps lie
+2.8 mV apart at Vx = 2.43 V, the kind of fault left for the repair of the
+map's dead regions, so ``returnmap_stable_mc`` and ``returnmap_gap_mc`` stay
+open with the other 119 maps met. The rows ``seq_margin`` and ``seq_delay``
+wait for the sequencer. Of the stretch rows, ``area`` is missed at
+44,702 um² (see Layout), and noise and PSRR have no bench yet.
 
 The output current moves by less than 1 % over temperature at each corner.
 The spread between corners comes from the rppd sheet resistance, which the
