@@ -6,12 +6,10 @@ namespace eval gorgeloops::returnmap {
     # an extracted netlist gave the default solver a fill-in that made a
     # closed-loop transient ten times slower, and KLU converged on a mismatch
     # sample where the default solver did not.
-    variable strategies [dict create \
-        sweep {{1e15 klu} {1e12 klu} {1e15 {klu noopiter}} {1e12 {klu noopiter}}
-            {1e15 {}} {1e12 {}} {1e15 noopiter} {1e12 noopiter}} \
-        transient {{1e15 klu} {1e12 klu} {1e15 {klu noopiter}} {1e12 {klu noopiter}}
-            {1e15 {}} {1e12 {}} {1e15 noopiter} {1e12 noopiter}} \
-    ]
+    variable strategies {
+        {1e15 klu} {1e12 klu} {1e15 {klu noopiter}} {1e12 {klu noopiter}}
+        {1e15 {}} {1e12 {}} {1e15 noopiter} {1e12 noopiter}
+    }
 }
 
 # rows of numbers written by wrdata, each of the count given
@@ -448,10 +446,10 @@ proc gorgeloops::returnmap::write_file {path text} {
 # both run again without the first plain Newton step, which on some mismatch
 # samples leaves the operating point of the first sweep point unreachable.
 # Returns the number of the strategy that served, from first on, and the log.
-proc gorgeloops::returnmap::run_shunted {folder deck lines {first 0} {kind sweep}} {
+proc gorgeloops::returnmap::run_shunted {folder deck lines {first 0}} {
     variable strategies
     set control [lsearch -exact $lines .control]
-    foreach strategy [lrange [dict get $strategies $kind] $first end] {
+    foreach strategy [lrange $strategies $first end] {
         lassign $strategy shunt option
         set written $lines
         if {$option ne ""} {
@@ -531,14 +529,13 @@ proc gorgeloops::returnmap::transients {folder header netlist cell ports holds n
     # a run that converged but lost the start that .ic set tries the next
     # strategy, as one that failed to converge does
     variable strategies
-    set count [llength [dict get $strategies transient]]
     set from 0
     while {1} {
-        lassign [run_shunted $folder closed_x$scale.sp $lines $from transient] served text
+        lassign [run_shunted $folder closed_x$scale.sp $lines $from] served text
         if {![catch {closed_runs $text $crossings $vdd $wanted} results]} {
             return $results
         }
-        if {$served + 1 >= $count} {
+        if {$served + 1 >= [llength $strategies]} {
             fail $results
         }
         puts "closed_x$scale.sp: $results, so the next strategy runs"

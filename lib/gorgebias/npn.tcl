@@ -43,8 +43,6 @@ proc gorgebias::npn_array {x y {rows 3} {columns 3} {centre 1} {ring 2} {device 
     variable npn_pitch_x
     variable npn_pitch_y
     variable npn_track
-    variable npn_side
-    variable npn_middle
     variable npn_below
     variable npn_above
     check_number "npn_array: x" $x
@@ -69,9 +67,16 @@ proc gorgebias::npn_array {x y {rows 3} {columns 3} {centre 1} {ring 2} {device 
 
     foreach terminal {C B E} {
         set track($terminal) [dict get $npn_track $terminal]
-        set left($terminal) [expr {$x - [dict get $npn_side $terminal]}]
-        set right($terminal) [expr {$xright + [dict get $npn_side $terminal]}]
-        set middle($terminal) [expr {$xmid + [dict get $npn_middle $terminal]}]
+    }
+    foreach column [npn_columns $x $y $centre $ring] {
+        lassign $column terminal group cx
+        if {$group eq $centre} {
+            set middle($terminal) $cx
+        } elseif {$cx < $x} {
+            set left($terminal) $cx
+        } else {
+            set right($terminal) $cx
+        }
     }
 
     set bottom [expr {$y - $npn_below}]
