@@ -36,25 +36,25 @@ build/netlist/ref10u.spice: blocks/ref10u/ref10u.sch
 	@grep -q '^\.ends' $@ || { echo "$@ is cut off"; exit 1; }
 
 # magic exits 0 after a script error, so the log is searched as well
-build/gds/%.gds: layout/%.tcl layout/build.tcl $(LIBRARY) layout/extblock.py
+define draw_gds
 	@mkdir -p build/gds build/logs
 	@rm -f $@
 	CELL=$* $(MAGIC) layout/build.tcl < /dev/null > build/logs/$*.magic.log 2>&1
 	@if grep -q '^Error' build/logs/$*.magic.log; then grep '^Error' build/logs/$*.magic.log; exit 1; fi
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+endef
+
+build/gds/%.gds: layout/%.tcl layout/build.tcl $(LIBRARY) layout/extblock.py
+	$(draw_gds)
 
 # a block's GDS is kept only where its own extraction puts every MOS
 # terminal on a net that the schematic names
 $(BLOCK_GDS): build/gds/%.gds: layout/%.tcl layout/build.tcl $(LIBRARY) layout/extblock.py \
 		layout/extract.tcl layout/names.tcl build/netlist/%.spice
-	@mkdir -p build/gds build/logs
-	@rm -rf $@ build/names/$*
+	$(draw_gds)
+	@rm -rf build/names/$*
 	@mkdir -p build/names/$*
-	CELL=$* $(MAGIC) layout/build.tcl < /dev/null > build/logs/$*.magic.log 2>&1
-	@if grep -q '^Error' build/logs/$*.magic.log; then grep '^Error' build/logs/$*.magic.log; exit 1; fi
-	@test -s $@ || { echo "$@ was not written"; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $@
 	GDS=$@ CELL=$* OUT=build/names/$* $(MAGIC) layout/extract.tcl < /dev/null > build/logs/$*.names.log 2>&1
 	@if grep -q '^Error' build/logs/$*.names.log; then grep '^Error' build/logs/$*.names.log; rm -f $@; exit 1; fi
 	@tclsh layout/names.tcl build/names/$*/$*.spice build/netlist/$*.spice $* || { rm -f $@; exit 1; }
@@ -62,7 +62,8 @@ $(BLOCK_GDS): build/gds/%.gds: layout/%.tcl layout/build.tcl $(LIBRARY) layout/e
 netlist: layout schematics
 	signoff extract signoff/primitives.toml
 
-unit: layout schematics
+# the unit tests read the extracted netlist that the loop lists are made from
+unit: layout schematics loops
 	tclsh tests/all.tcl
 
 # the loop lists of ref10u, as drawn and as extracted with and without
@@ -98,9 +99,9 @@ latch:
 	cd build/latch && ngspice -b diode_latch_op.sp > latch.log 2>&1 || { tail -5 latch.log; exit 1; }
 	@grep -E '^(state1_stable|state2_stable|state_split_b_v) = ' build/latch/latch.log
 
-# the unit tests run beside the sign-off, so that the second core of a small
-# machine is not left idle while they run
-test: loops
+# the loop lists and the unit tests run beside the sign-off, so that the
+# second core of a small machine is not left idle while they run
+test:
 	$(MAKE) --no-print-directory -j2 --output-sync=target unit signoff
 
 signoff: layout schematics

@@ -14,8 +14,9 @@ One ``.ci/run`` was made on a clean clone at commit ``2786854`` with an empty
 HOME and ``PDK=sky130A`` in the calling shell, pinned to two cores with
 ``taskset -c 0,1`` on an 8-core machine whose other cores ran the project's
 single simulations and builds meanwhile. It ended green in 2580 s (43.0 min)
-of wall time, against 60 minutes allowed and 45 planned. ``make test`` runs
-the loop lists first and then the unit tests beside the sign-off runs, so
+of wall time, against 60 minutes allowed and 45 planned. At that commit
+``make test`` ran the loop lists first and then the unit tests beside the
+sign-off runs (since then the loop lists run beside the sign-off too), so
 for most of the run three processes shared the two cores, and the bench
 times below, summed over the run folders by
 ``tclsh benches/ci_time.tcl primitives ref10u``, are busy minutes that

@@ -135,7 +135,7 @@ proc extracted_counts {gds cell} {
     set out [file join $build extract_$cell]
     file delete -force $out
     file mkdir $out
-    magic_run [file join $root tests extract.tcl] [list GORGEBIAS_GDS $gds GORGEBIAS_CELL $cell GORGEBIAS_OUT $out]
+    magic_run [file join $root layout extract.tcl] [list GDS $gds CELL $cell OUT $out]
     return [device_counts [file join $out $cell.spice]]
 }
 

@@ -323,9 +323,7 @@ proc loop_nets {text} {
 # diffusion nets) swapped in turn, since parallel fingers are the same case
 test orient_each_mos_of_extracted_ref10u {
     set netlist [file join $root build netlist ref10u.spice]
-    exec sh -c "cd '$root' && signoff extract signoff/ref10u.toml" 2>@1
-    set extracted [file join $build ref10u_extracted.spice]
-    file copy -force [file join $root build extracted ref10u.spice] $extracted
+    set extracted [file join $root build loops ref10u_c.spice]
     set handle [open $extracted]
     set lines [split [string trimright [read $handle] \n] \n]
     close $handle

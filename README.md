@@ -170,7 +170,7 @@ On a fresh machine with the tools below:
 
 ```
 make          # layouts, schematic netlists, extracted netlists and the sign-off runs
-make test     # loop lists, then the unit tests beside the sign-off runs
+make test     # loop lists and unit tests beside the sign-off runs
 make picture  # the layout picture of the ref10u datasheet, outside CI
 make study    # ref10u without its start-up, outside CI: the ramp and the return map at nine points
 make plots    # return maps of ref10u at tt, 27 C and slow, -40 C, outside CI (needs gnuplot)
@@ -180,7 +180,8 @@ bash loops/cost.sh   # cost of the return map against one ramp transient, outsid
 ```
 
 `.ci/run` installs what is missing, checks every tool, and calls `make test`,
-which runs `make loops` and then the unit tests beside the sign-off runs. The Makefile
+which runs `make loops` and the unit tests, which read its extracted
+netlist, beside the sign-off runs. The Makefile
 and `.ci/run` set `PDK=ihp-sg13g2`, because the kit's `.spiceinit` builds its
 model path and OSDI files from `$PDK` and a shell may name another kit.
 `make latch` runs the two-state bench of the diode-connected latch case, and
