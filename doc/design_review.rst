@@ -699,7 +699,7 @@ and the plan was changed for each as its row states.
      - Cases of the return-map repair: a dead span with several sign
        changes, a slow crossing of slope near 1, and a map that grazes the
        diagonal at marked points.
-     - not built yet, due with the return-map repair
+     - built: ``returnmap_dead_span_with_sign_changes_counts_once`` (nine sign changes in one dead span, 2 states), ``returnmap_slow_crossing_counts_once`` (slope 0.99, one state), ``returnmap_marked_point_sets_the_gap`` (a marked point 2 mV off the diagonal gives ``gap_mv`` 2.00), ``returnmap_multivalued_span_without_crossing`` and ``returnmap_dead_square_of_two_nodes``, on maps of a fake simulator; without the start-up at slow, -40 C the map holds eight crossings in its dead span and counts 2 states (``make study``, the ``ref10u`` datasheet); at tt, -40 C two dead spans 80 mV apart count 3 states where the circuit holds 2, a listed miss
    * - D3
      - The closed-loop starts set only the break node, and every other net
        comes from ngspice's operating point, which is the very thing that is
@@ -710,7 +710,7 @@ and the plan was changed for each as its row states.
      - A span start sets ``.ic`` on every net from its sweep point, once for
        each branch that flagged the span.
      - The map without start-up at slow, -40 C.
-     - not built yet, due with the return-map repair
+     - built: every span start sets ``.ic`` on every net of the subcircuit from its branch's sweep point, taken from the sweep itself, once for each branch that flagged the span; without the start-up at slow, -40 C the span 2.273 to 2.530 V is dead from both branches' starts (``make study``); at fast, -40 C the span 2.968 to 3.148 V is live from the sweep's states, while a loop from other states drifts for 20 ms, a listed miss
    * - D4
      - A deck that fails at 1e15 Ohm runs again at 1e12 Ohm, which leaks
        2.8 pA at 2.8 V and moves a 1 pF break node by about 1.4 mV in
@@ -721,7 +721,7 @@ and the plan was changed for each as its row states.
        span whose largest branch current is under 30 pA, ten times that
        leak, counts as dead.
      - A case whose span converges only at 1e12 Ohm.
-     - not built yet, due with the return-map repair
+     - built: span transients run at 1e15 Ohm with every solver and option before any 1e12 Ohm strategy; ``returnmap_span_only_at_1e12_with_29e-12`` counts such a span dead and ``returnmap_span_only_at_1e12_with_31e-12`` stops the tool; a span that converges at no shunt stops it (``returnmap_undecided_span_stops``)
    * - D5
      - A downward sweep for every map adds one or two ngspice runs, each
        loading the models, to 129 maps that already took 1036 s of the
@@ -732,7 +732,7 @@ and the plan was changed for each as its row states.
        1 mV, and all span starts of one length share one deck. The cost is
        measured on the extracted netlist before the rule is committed.
      - ``loops/cost.sh`` and the CI time table.
-     - not built yet, due with the return-map repair
+     - built, with one change: the downward sweep continues from the top point of the upward one in the same ``dc`` analysis, through a behavioural source, because a second ``dc`` from the top failed at slow, -40 C where the continuation did not; the downward branch is not refined. The coarse sweep takes a strategy that needs no transient operating point before one that does. ``bash loops/cost.sh``, with the loop tool's unit tests on another core: the map of ``ref10u`` at tt, 27 C 4.65 s against 4.50 s at ``e43ae61`` (+3 %), the S1 latch 16.06 s against 7.34 s; on the extracted ``ref10u`` (C only) the maps at tt, -40 C, slow, -40 C and tt, 27 C took 17.4, 13.7 and 20.6 s against 18.0, 13.5 and 19.7 s (six runs at once on eight cores), with the same figures; the CI time document gives the two-core run
 
 That review also found that the COUNT = 4 fault of the sequencer changes the
 Verilog, so its ``[[fault]]`` entry needs a ``build`` step that rebuilds the

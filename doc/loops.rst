@@ -332,32 +332,57 @@ also allow 200 Newton steps a point (``itl2``), where the default of 50 sent
 20 mV steps through a dead region to gmin stepping and made the coarse sweep
 of ``ref10u`` at slow, -40 C take 49 s in place of 4.3 s.
 
-One break node is swept in 20 mV steps, and again in 1 mV steps over every
-span between two coarse points where V1 - Vx changes sign or lies within
-20 mV of zero, and around every coarse point nearer the diagonal than both
-its neighbours, where the least distance may fall between points. The fine
-points replace the coarse ones inside their spans. A span whose fine sweep
-does not meet the coarse points at its ends within 1 mV stops the tool,
-because one of the two sweeps has followed a false branch. A first form of
-the case ``rm_dead_core``, opened at its NMOS gate with VB at 0.3 V, did
-this: its fine sweep jumped to 0.18 V at Vx = 10 mV, where the coarse sweep
-and an operating point from either side gave 4 mV, and before this check the
-tool stopped on a crossing with no points around it. With ``--sweep full``
-the whole range is swept in 1 mV steps.
+One break node is swept in 20 mV steps up from the low limit to the high one
+and straight back down, in one dc analysis: a behavioural source sets Vx
+from a swept voltage that rises and then falls, so the way down continues
+from the top point of the way up. A second ``dc`` from the top would start
+there from nothing, and on ``ref10u`` at slow, -40 C that start failed where
+the continuation did not. The upward branch is swept again in 1 mV steps
+over every span between two coarse points where V1 - Vx changes sign or lies
+within 20 mV of zero, and around every coarse point nearer the diagonal than
+both its neighbours, where the least distance may fall between points. The
+fine points replace the coarse ones inside their spans. A span whose fine
+sweep stops, or does not meet the coarse points at its ends within 1 mV, is
+not used: its coarse points stay, and it goes to the span check below. A
+span whose coarse points are all marked (below) is not refined. The
+downward branch is not refined. Where it differs from the upward one, the
+span check decides. With ``--sweep full`` both branches are swept in 1 mV
+steps and nothing is refined.
 
-A crossing is a sign change of V1 - Vx between two points, placed by linear
-interpolation, or an end of the sweep within 1 mV of the diagonal. Sign
+Every sweep deck holds a witness: 1000 V through 1 kOhm onto 1 mF, a circuit
+of its own. At a dc solution the capacitor sits at its source, less the
+1 nV that gmin and the shunt take. ngspice's last fallback for a point that
+neither Newton's method nor gmin or source stepping solves is a transient of
+a few microseconds from the state where source stepping gave up, and it
+takes the end of that transient as the point. The witness then lies far
+below its source, because its time constant is 1 s. Each point whose
+witness is under 999.999 V is marked, and the tool prints how many points of
+each branch are marked and where. The coarse sweep is run first with that
+fallback off at every strategy (below), and only where each of them stops on
+the way up, again with it on: a marked point costs several seconds on the
+extracted netlist, the next shunt often solves it as a dc point, and a
+marked point starts a span check. A downward branch that stops keeps its
+points, and the place where it stopped is checked as a span.
+
+A crossing is a sign change of V1 - Vx between two unmarked points of the
+upward branch, placed by linear interpolation, or an end of the sweep within
+1 mV of the diagonal. Sign changes of the downward branch inside a span, and
+20 mV or more from every crossing of the upward one, are crossings too. Sign
 changes within 5 mV of each other are one crossing, whose slope is fitted
 over the group and 5 mV beyond it, and it is stable where the slope is below
-1. ``gap_mv`` is the least distance of V1 from Vx outside 50 mV of every
-crossing, with the map taken between points at the edges of each 50 mV
-window. A map whose slope stays under 0.01 over the whole sweep is no error:
+1. Its slope is fitted over at least the points on either side, where the map
+there is coarse. ``gap_mv`` is the least distance of V1 from Vx over both
+branches, marked points included, outside 50 mV of every counted crossing and
+of every dead span (below), with the map taken between points at the edges of
+each 50 mV window. A marked point can so lower the gap, and never raise it. A map whose slope stays under 0.01 over the whole sweep is no error:
 a held net switches off every loop through the break node (a latch whose
 clock holds it transparent), the map crosses the diagonal once at its level,
 and that crossing is confirmed like any other. The tool notes such a map.
 
 Two break nodes are swept together in 20 mV steps on both (``full``: 2 mV
-steps on the first). Along each row the zeros of V1 - Vx1 are found, and
+steps on the first), the first node up and back down in each row. Along
+each row of the upward grid the zeros of V1 - Vx1 are found among unmarked
+points, and
 where V2 - Vx2 changes sign between rows along a zero, a crossing lies
 between them. A second sweep of 1 mV steps over 20 mV around it places the
 crossing on the grid point nearest to returning both inputs (the larger of
@@ -366,8 +391,9 @@ differences of one step. A crossing is stable for any node capacitance where
 J11 < 1, J22 < 1 and det(I - J) > 0, a saddle where det(I - J) < 0, and
 otherwise it is decided by the closed loop below. A flat map of one node and
 the crossings of the other are counted together. ``gap_mv`` is the least of
-max(abs(V1 - Vx1), abs(V2 - Vx2)) over the coarse grid, outside 50 mV of every
-crossing on both axes, so it is read on 20 mV steps.
+max(abs(V1 - Vx1), abs(V2 - Vx2)) over both coarse grids, outside 50 mV of
+every crossing on both axes and of every dead span, so it is read on 20 mV
+steps.
 
 Closed loop
 ~~~~~~~~~~~
@@ -426,26 +452,100 @@ gap to the printed digits, and so did the default solver without the
 capacitors. Of the review samples of the reference, one (seed
 612300028) passes only since KLU was added to the sweeps, one (612300032)
 since a lost start goes on to the next strategy, and the two that stay
-listed misses fail as they did with the default solver alone. A fine sweep that converged
-with another shunt or option than its coarse sweep, and does not meet it, is
-run again with the coarse sweep's, because at -40 C the 1e12 Ohm shunt alone
-moved one map (seed 612290002) by 4.8 mV against its 1e15 Ohm fine sweep. A shunt of R
+listed misses fail as they did with the default solver alone. The fine sweep
+starts from the strategy that served the coarse one, because at -40 C the
+1e12 Ohm shunt alone moved one map (seed 612290002) by 4.8 mV against its
+1e15 Ohm fine sweep. A shunt of R
 leaks V/R from every node (3 pA at 3 V for 1e12 Ohm), which moves a map whose
 currents are that small: without its start-up, the dead state of ``ref10u``
 carries currents of that order.
 
+Spans and dead regions
+~~~~~~~~~~~~~~~~~~~~~~
+
+A dead state that no operating point shows can still sit on the map, held by
+picoamperes, within a fraction of a millivolt of the diagonal and crossing it
+nowhere, or crossing it several times with slopes near 1. Without its
+start-up, ``ref10u`` at tt, -40 C gives such a map. So the closed loop also
+checks every span of the map where:
+
+- the upward and downward branches differ by more than 1 mV,
+- a branch lies within 1 mV of the diagonal over 20 mV or more,
+- a branch has marked points, or a fine window or the downward branch
+  stopped.
+
+Flagged places one coarse step apart form one span, and each span is widened
+by a coarse step on either side. A span is cut at every crossing inside it
+whose own closed-loop pair moved nearer. In each part the first, the middle
+and the last coarse point that lie 20 mV or more from every crossing are the
+starts, once on each branch that flagged the span. A start sets ``.ic`` on
+every net of the subcircuit from the branch's sweep point, with the break
+node at Vx, because the operating point that ngspice would find there is the
+very thing that is not unique. Nets whose names hold characters other than
+letters, digits, ``_`` and ``.`` (the extractor's generated names) are left
+to the operating point. With two break nodes a span is a set of flagged grid
+points joined side by side, its starts are the first and last in sweep order
+and the one nearest its centre, and the state of a start comes from a sweep
+of its row alone, which follows the branch without the rows before it.
+
+Every start runs the closed loop for 5 us, and one that moved under 1 mV for
+50 us and then 500 us. All starts of one length share one deck. A start is
+slow where no break node moved 1 mV, contrary where one moved 1 mV or more
+against the sign of its map at that point, and with the map otherwise. A
+part is a dead region where a start is slow or contrary, or where the two end
+starts of one branch moved toward each other. It then counts as one stable
+state, and each crossing inside it that did not move nearer belongs to it
+and is not counted on its own. Otherwise the part is live, and its crossings
+count by the rules above. The tool prints for each part its range, its
+verdict, the largest branch current in it (the largest current of the held
+ports' sources and of the break source, over the part's points on its
+branches) and the motion of each start.
+
+The span transients run at 1e15 Ohm with every solver and option first, and
+at 1e12 Ohm only after those fail. A shunt of 1e12 Ohm leaks 3 pA at 3 V,
+which moves a picoampere state in the map's own direction. So where only
+1e12 Ohm converges, a part whose largest branch current is under 30 pA counts
+as dead, and one at or above it stops the tool, naming the span. A span
+whose closed loop converges at no shunt stops the tool too. No map takes
+more than 40 ngspice runs: the tool stops with a message past that.
+
+Without its start-up, ``ref10u`` shows its dead state this way at every point
+of ``make study`` (the ``ref10u`` datasheet, section Start-up). A dead state
+whose flagged places are split by 40 mV or more of unflagged map becomes two
+spans, and if both are dead it counts twice. At tt, -40 C the core without
+start-up so counts three stable states, the operating point and two dead
+spans (2.39 to 3.03 V, and 3.11 to 3.15 V where the downward branch
+stopped), where the circuit holds two.
+
+The two figures that the span check adds were compared once each with a
+simulation of the tests' own, in the unit tests
+``returnmap_dead_current_against_a_sweep`` and
+``returnmap_dead_span_against_transients`` on ``ref10u`` without its
+start-up at tt, -40 C. A dc sweep over the dead span of the opened netlist,
+up from 2.0 V with a plain source, gives a largest supply or output current
+within 1.5 times the tool's. A closed-loop transient from the middle of the
+span, with only ``pg``, ``ng`` and ``nc`` set, leaves the core dead after
+500 us (under 1 nA of output), and one from 200 mV below ``op_v`` reaches
+``op_v`` within 10 mV.
+
 Output and errors
 ~~~~~~~~~~~~~~~~~
 
-The tool prints the break nodes with their moved devices, each crossing, and
-then ``crossings``, ``stable_crossings``, ``op_v`` (the stable crossing
-nearest ``--design``, for the first break node) and ``gap_mv``. It exits
-non-zero, with no figures, where the netlist has no positive loop, a break
-node moves nothing, a loop is left that no break node opens, three or more
-break nodes are needed, ngspice fails at both shunts, a ``wrdata`` line is
-garbled, a fine sweep departs from the coarse one, a closed loop does not
-start where it was set, a stable crossing's closed loop moves away, or an
-undecided crossing is slow.
+The tool prints the break nodes with their moved devices, each crossing with
+its slope, stable or unstable, and its branch, the marked points, each span
+and part with its verdict, the closed-loop verdict of every confirmed crossing
+(nearer, slow, or dead where it belongs to a dead region), and then
+``crossings`` (crossings counted on their own and dead regions),
+``stable_crossings`` (stable crossings that moved nearer or were slow, and
+dead regions), ``op_v`` (the stable state nearest ``--design``, for the first
+break node; a dead region counts at its middle), ``gap_mv`` and the number of
+ngspice runs. It exits non-zero, with no figures, where the netlist has no
+positive loop, a break node moves nothing, a loop is left that no break node
+opens, three or more break nodes are needed, ngspice fails at every strategy,
+no strategy sweeps the map up to its end, a ``wrdata`` line is garbled, a
+closed loop does not start where it was set, a stable crossing's closed loop
+moves away outside a dead region, an undecided crossing is slow, a span
+cannot be decided, or the map needs more than 40 ngspice runs.
 
 As the ``returnmap`` bench of ``signoff/ref10u.toml`` it runs with
 ``--schematic build/netlist/ref10u.spice``, EN held at vdd, IOUT at 1.0 V and
@@ -485,11 +585,41 @@ Cases
    * - ``loops_diode_latch``
      - none
      - 3 crossings, 2 stable
+   * - ``ref10u_nostartup``
+     - EN at vdd, IOUT at 1.0 V, tt, -40 C
+     - the operating point and a dead span, at least 2 stable
+   * - ``rm_fake_dead_span``
+     - fake simulator
+     - a dead span holding nine sign changes counts once: 2 crossings, 2 stable
+   * - ``rm_fake_slow_crossing``
+     - fake simulator
+     - a crossing of slope 0.99 that moves 0.1 mV in 500 us counts once, as a
+       dead region
+   * - ``rm_fake_multivalued``
+     - fake simulator
+     - branches 300 mV apart from 2.8 to 3.35 V, both far below the diagonal:
+       the span is live, 1 crossing
+   * - ``rm_fake_grazing``
+     - fake simulator
+     - a marked point 2 mV from the diagonal sets ``gap_mv`` to 2.00
+   * - ``rm_fake_leaky``
+     - fake simulator
+     - a span whose closed loop converges only at 1e12 Ohm is dead at 29 pA and
+       stops the tool at 31 pA
+   * - ``rm_fake_undecided``
+     - fake simulator
+     - a span whose closed loop converges at no shunt stops the tool
+   * - ``rm_fake_dead_grid``
+     - fake simulator, two break nodes
+     - a dead square of 0.6 V by 0.6 V counts once: 2 crossings, 2 stable
 
 The unit tests run each case at tt, 27 C, and each fails on a garbled copy
 of its netlist and on a missing one. They also run ``ref10u`` and the S1
 latch with both sweeps, which give the same crossings, stable crossings and
-``op_v``, and ``gap_mv`` within 1 mV.
+``op_v``, and ``gap_mv`` within 1 mV. The fake simulator
+(``tests/fake_ngspice.tcl``) answers the tool's decks from a map, marked
+points, currents and closed-loop motions that a case file gives, so that the
+span rules are tested on maps that no small circuit gives on demand.
 
 Benchmark
 ---------

@@ -514,29 +514,70 @@ point by the unit test ``returnmap_ref10u_against_dc_bench``: both give
 
 Without its start-up (MPS1, MPS2 and MNS1 to MNS4 removed) the reference is
 studied outside CI by ``make study``, which runs the supply-ramp bench and the
-return map at the nine points. The figures come from its run on the sources of
-commit ``f4f1b1c``. The supply ramp leaves the core dead at every point, with
-0.01 to 4.9 nA of output after 20 us.
+return map at the nine points. The table comes from its run on the sources
+of the commit that added the return map's span check (the one after
+``e43ae61``), 74 s on eight cores. The supply ramp leaves the core dead at
+every point, with 0.01 to 4.9 nA of output after 20 us.
 
-At eight points the return map still shows a single stable crossing, at the
-operating point, but in the dead region it runs within 0.09 to 2.1 mV of the
-diagonal, below it. A map that close to the diagonal moves so slowly that the
-core does not leave the dead state within the run, and a small error of the
-models or of mismatch can turn it into a second stable state. The gap row,
-which asks for 5 mV, fails every one of these maps.
+.. list-table:: ``make study``: ``ref10u`` without its start-up
+   :header-rows: 1
 
-At slow, -40 C the sweep converged in the dead region only through ngspice's
-fallbacks at each point (gmin stepping, source stepping and a transient
-operating point), and the map crosses the diagonal five more times between
-2.73 and 2.86 V, three of them with slopes below 1. The dead state is then a
-second stable state, as the ramp shows. The closed-loop check of those
-crossings could not start one transient at its set point (2.927 V against
-2.813 V), so the tool stopped with an error rather than count them, and this
-point has no figures of its own. The refined sweep of commit ``cc0639c``,
-run on ``tests/cases/ref10u_nostartup.spice`` at the same point, stops
-earlier and more plainly: its 1 mV sweep near 2.71 V gives 2.892 V where the
-coarse sweep gave 2.683 V, so the map is not one curve there, and the tool
-ends after 464 s without figures.
+   * - Point
+     - Stable states
+     - Dead span, largest branch current
+     - Closed loop from ``pg`` at 3.2 V, 20 ms
+   * - tt, -40 C
+     - 3
+     - 2.390 to 3.030 V, 6.76 uA; 3.110 to 3.150 V, 498 fA
+     - dead, 2.6 fA
+   * - tt, 27 C
+     - 2
+     - 2.723 to 3.011 V, 81.1 nA
+     - dead, 0.4 pA
+   * - tt, 125 C
+     - 1
+     - none
+     - runs
+   * - slow, -40 C
+     - 2
+     - 2.273 to 2.530 V, 88.2 nA
+     - dead, 1.3 fA
+   * - slow, 27 C
+     - 2
+     - 2.377 to 2.758 V, 74.6 nA
+     - dead, 10 fA
+   * - slow, 125 C
+     - 1
+     - none
+     - runs
+   * - fast, -40 C
+     - 1
+     - none (2.968 to 3.148 V checked, live)
+     - dead, 6.5 pA, ``pg`` still rising
+   * - fast, 27 C
+     - 1
+     - none
+     - runs
+   * - fast, 125 C
+     - 1
+     - none
+     - runs
+
+The last column is a closed-loop transient of 20 ms with ``pg`` at 3.2 V and
+``ng`` and ``nc`` at 10 mV, outside the study (deck of the form of the unit
+test ``returnmap_dead_span_against_transients``). At the three points of
+125 C and at fast, 27 C the core leaves the dead state by its own leakage
+within 20 ms, so a single stable state is the right count there, and the
+ramp bench, which ends at 20 us, calls it dead only because it starts
+slowly. At slow, 125 C it was still at 1 to 4 nA after 2 ms, and running at
+20 ms. At the other four points the map counts the dead state. At tt, -40 C
+it counts it twice, as two dead spans 80 mV apart, which the Loop tool manual
+gives as a known weakness. At fast, -40 C the map misses it: the span where
+the map lies within 1 mV of the diagonal is checked, and from the sweep's own
+states every start moves down with the map, while from ``pg`` at 3.2 V with
+``ng`` and ``nc`` at 10 mV the loop drifts up by 39 mV in 20 ms at 6.5 pA. The
+unit test ``returnmap_ref10u_without_startup_fast_cold`` asks for two stable
+states there and is a listed miss.
 
 Hand calculations
 -----------------

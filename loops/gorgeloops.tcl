@@ -9,7 +9,7 @@ proc gorgeloops::fail {message} {
     return -code error -errorcode GORGELOOPS $message
 }
 
-foreach part {netlist graph cycles feedback ngspice returnmap} {
+foreach part {netlist graph cycles feedback ngspice returnmap spans} {
     source [file join $gorgeloops::home $part.tcl]
 }
 namespace eval gorgeloops {
@@ -66,8 +66,10 @@ $reading" \
 Prints the edges of the circuit graph of FILE, one a line.
 $reading" \
         returnmap "usage: gorgeloops.tcl returnmap FILE --subckt NAME --header FILE \[options\]
-Breaks every positive loop of the subcircuit, sweeps the break in ngspice and
-prints crossings, stable_crossings, op_v and gap_mv.
+Breaks every positive loop of the subcircuit, sweeps the break in ngspice up
+and down, checks every doubtful span and each stable crossing by the closed
+loop, and prints crossings, stable_crossings, op_v and gap_mv, a dead span
+counting as one stable state.
   --header FILE      .lib lines, .temp and .param vdd of the corner
                      (default: \$SIGNOFF_HEADER)
   --hold NET=VALUE   a port held at VALUE (a number or an expression of vdd),

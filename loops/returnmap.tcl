@@ -72,7 +72,27 @@ proc gorgeloops::returnmap::map_slope {points x width} {
 # flat map is no error: a held net switches off every loop through the break
 # node, and the map crosses the diagonal once, at its level.
 proc gorgeloops::returnmap::map_judge {points} {
-    set points [lsort -real -index 0 $points]
+    lassign [map_crossings $points] crossings steepest
+    set stable 0
+    foreach crossing $crossings {
+        if {[lindex $crossing 1] < 1} {
+            incr stable
+        }
+    }
+    set gap [map_gap $points [lmap crossing $crossings {lindex $crossing 0}] {}]
+    if {$gap eq ""} {
+        fail "every point lies within 50 mV of a crossing"
+    }
+    return [dict create crossings $crossings stable $stable gap_mv [expr {$gap * 1000}] flat [expr {$steepest < 0.01}]]
+}
+
+# crossings {{vx slope} ...} of a branch and its steepest slope, from its
+# unmarked points {vx v1 ?marked?} alone
+proc gorgeloops::returnmap::map_crossings {points} {
+    set points [lsort -real -index 0 [unmarked $points]]
+    if {[llength $points] < 2} {
+        return [list {} 0.0]
+    }
     set steepest 0.0
     set previous {}
     foreach point $points {
@@ -116,24 +136,46 @@ proc gorgeloops::returnmap::map_judge {points} {
             lappend groups [list $x]
         }
     }
+    # each slope fitted over its group and 5 mV beyond, and at least over
+    # the points on either side, where the map there is coarse
     set crossings {}
-    set stable 0
     foreach group $groups {
         set low [lindex $group 0]
         set high [lindex $group end]
         set centre [expr {($low + $high) / 2.0}]
-        set slope [map_slope $points $centre [expr {($high - $low) / 2.0 + 5e-3}]]
-        lappend crossings [list $centre $slope]
-        if {$slope < 1} {
-            incr stable
+        set width [expr {($high - $low) / 2.0 + 5e-3}]
+        set below ""
+        set above ""
+        foreach point $points {
+            if {[lindex $point 0] < $low} {
+                set below [lindex $point 0]
+            } elseif {[lindex $point 0] > $high && $above eq ""} {
+                set above [lindex $point 0]
+            }
         }
+        foreach side [list $below $above] {
+            if {$side ne ""} {
+                set width [expr {max($width, abs($side - $centre) + 1e-9)}]
+            }
+        }
+        lappend crossings [list $centre [map_slope $points $centre $width]]
     }
+    return [list $crossings $steepest]
+}
 
-    # the least distance from the diagonal outside 50 mV of every crossing,
-    # with the map taken between points at the edges of each window
+# the least distance from the diagonal outside 50 mV of every crossing and
+# of every range {low high} excluded, over every point, marked or not, with
+# the map taken between points at the edges of each window; empty where no
+# point lies outside
+proc gorgeloops::returnmap::map_gap {points places excluded} {
+    set points [lsort -real -index 0 [lmap point $points {lrange $point 0 1}]]
+    set ranges $excluded
+    foreach place $places {
+        lappend ranges [list $place $place]
+    }
     set candidates $points
-    foreach crossing $crossings {
-        foreach edge [list [expr {[lindex $crossing 0] - 0.05 - 1e-9}] [expr {[lindex $crossing 0] + 0.05 + 1e-9}]] {
+    foreach range $ranges {
+        foreach edge [list [expr {[lindex $range 0] - 0.05 - 1e-9}] [expr {[lindex $range 1] + 0.05 + 1e-9}]] {
             set below {}
             foreach point $points {
                 if {[lindex $point 0] <= $edge} {
@@ -151,8 +193,8 @@ proc gorgeloops::returnmap::map_judge {points} {
     foreach point $candidates {
         lassign $point vx v1
         set near 0
-        foreach crossing $crossings {
-            if {abs($vx - [lindex $crossing 0]) <= 0.05} {
+        foreach range $ranges {
+            if {$vx >= [lindex $range 0] - 0.05 && $vx <= [lindex $range 1] + 0.05} {
                 set near 1
             }
         }
@@ -160,10 +202,7 @@ proc gorgeloops::returnmap::map_judge {points} {
             set gap [expr {abs($v1 - $vx)}]
         }
     }
-    if {$gap eq ""} {
-        fail "every point lies within 50 mV of a crossing"
-    }
-    return [dict create crossings $crossings stable $stable gap_mv [expr {$gap * 1000}] flat [expr {$steepest < 0.01}]]
+    return $gap
 }
 
 # stable for any node capacitance, a saddle, or left to the transients
@@ -292,11 +331,26 @@ proc gorgeloops::returnmap::instance_lines {cell ports holds} {
     return [list "XDUT [join $nets { }] $cell" {*}$sources]
 }
 
-proc gorgeloops::returnmap::run_ngspice {folder deck} {
-    if {[catch {::gorgeloops::ngspice::run $folder $deck} text]} {
-        fail $text
-    }
-    return $text
+# the sweep source of break node number: Vx follows the swept voltage s up
+# from the low limit to the high one and back down, so that one dc analysis
+# sweeps up and then down, the way down continuing from the top point
+proc gorgeloops::returnmap::sweep_source {number limit} {
+    lassign $limit low high
+    set span [format %.4f [expr {$high - $low}]]
+    set turn [format %.4f [expr {2 * $high - $low}]]
+    return [list "VSWEEP$number gorge_sweep$number 0 0" \
+        "BX$number gorge_bx$number 0 V = v(gorge_sweep$number) <= $span ? v(gorge_sweep$number) + ($low) : $turn - v(gorge_sweep$number)" \
+        "VX$number gorge_x$number gorge_bx$number 0"]
+}
+
+# the swept voltage that sets Vx to place on the way up
+proc gorgeloops::returnmap::sweep_place {limit place} {
+    return [format %.4f [expr {$place - [lindex $limit 0]}]]
+}
+
+# grid points with the swept voltage of the first node turned into Vx
+proc gorgeloops::returnmap::grid_shift {points low} {
+    return [lmap point $points {lset point 0 [expr {[lindex $point 0] + $low}]}]
 }
 
 # points {x1 row v1 v2} of a nested sweep, the row counted where x1 starts again
@@ -446,17 +500,28 @@ proc gorgeloops::returnmap::write_file {path text} {
 # both run again without the first plain Newton step, which on some mismatch
 # samples leaves the operating point of the first sweep point unreachable.
 # Returns the number of the strategy that served, from first on, and the log.
-proc gorgeloops::returnmap::run_shunted {folder deck lines {first 0}} {
+# With aborts, a dc sweep that stops at a point it cannot solve is no error.
+proc gorgeloops::returnmap::run_shunted {folder deck lines {first 0} {aborts 0} {order ""}} {
     variable strategies
+    variable runs_taken
+    variable run_limit
+    if {$order eq ""} {
+        set order $strategies
+    }
     set control [lsearch -exact $lines .control]
-    foreach strategy [lrange $strategies $first end] {
+    foreach strategy [lrange $order $first end] {
         lassign $strategy shunt option
+        if {[incr runs_taken] > $run_limit} {
+            fail "the map needs more than $run_limit ngspice runs, the most that one map may take"
+        }
         set written $lines
         if {$option ne ""} {
             set written [linsert $lines $control ".option $option"]
         }
-        write_file [file join $folder $deck] [string map [list @SHUNT@ $shunt] [join $written \n]]
-        if {![catch {run_ngspice $folder $deck} text]} {
+        # the optran command sets the first Newton step again, so it follows the strategy
+        set iteration [expr {"noopiter" in $option ? 0 : 1}]
+        write_file [file join $folder $deck] [string map [list @SHUNT@ $shunt @OPITER@ $iteration] [join $written \n]]
+        if {![catch {::gorgeloops::ngspice::run $folder $deck $aborts} text]} {
             puts "$deck converged with rshunt $shunt ohm[expr {$option eq "" ? "" : " and $option"}]"
             return [list $first $text]
         }
@@ -491,82 +556,109 @@ proc gorgeloops::returnmap::starts {crossing vdd} {
 # closed-loop transients of 5 us times $scale from the starts of each
 # crossing: for each crossing, its runs as {start end} of every node
 proc gorgeloops::returnmap::transients {folder header netlist cell ports holds nodes crossings vdd scale} {
-    set lines [list "* closed loop of $cell from both sides of each crossing, written by gorgeloops.tcl" \
-        ".include $header" ".include $netlist" {*}[instance_lines $cell $ports $holds]]
-    set probes {}
-    set number 0
-    foreach node $nodes {
-        incr number
-        set probe [expr {$node in [lmap port $ports {string tolower $port}] ? "gorge_port_$node" : "xdut.$node"}]
-        lappend probes "v($probe)"
-        lappend lines ".param start$number=0" ".ic v($probe)={start$number}"
-    }
-    lappend lines ".option method=gear reltol=1e-5 vntol=1e-8 abstol=1e-16 rshunt=@SHUNT@" ".control"
-    set run 0
-    set wanted [dict create]
+    set runs {}
     foreach crossing $crossings {
         foreach start [starts $crossing $vdd] {
-            incr run
-            set index 0
-            foreach level $start {
-                incr index
-                dict set wanted $run $index $level
-                lappend lines "alterparam start$index = $level"
+            set levels [dict create]
+            foreach level $start probe [node_probes $nodes $ports] {
+                dict set levels $probe $level
             }
-            # the step limit of 50 ns resolves settling of tens of ns and keeps a run to 100 steps
-            lappend lines "reset" "tran [expr {10 * $scale}]n [expr {5 * $scale}]u 0 [expr {50 * $scale}]n"
-            set index 0
-            foreach probe $probes {
-                incr index
-                lappend lines "let first = $probe\[0\]" "echo \"start_${run}_$index = \$&first\"" \
-                    "let last = $probe\[length($probe) - 1\]" "echo \"end_${run}_$index = \$&last\""
-            }
-            lappend lines "destroy all"
+            lappend runs $levels
         }
+    }
+    set results [lindex [closed_loop $folder closed_x$scale.sp $header $netlist $cell $ports $holds $nodes $runs $scale] 1]
+    set grouped {}
+    foreach crossing $crossings {
+        set count [llength [starts $crossing $vdd]]
+        lappend grouped [lrange $results 0 $count-1]
+        set results [lrange $results $count end]
+    }
+    return $grouped
+}
+
+# the closed-loop probes of the break nodes
+proc gorgeloops::returnmap::node_probes {nodes ports} {
+    set lower [lmap port $ports {string tolower $port}]
+    return [lmap node $nodes {expr {$node in $lower ? "gorge_port_$node" : "xdut.$node"}}]
+}
+
+# closed-loop transients of 5 us times $scale, one a run, each started by
+# .ic on every net that its dict {probe level} names; returns the strategy
+# that served and, for each run, {start end} of every break node
+proc gorgeloops::returnmap::closed_loop {folder deck header netlist cell ports holds nodes runs scale {order ""}} {
+    set lines [list "* closed loop of $cell from its starts, written by gorgeloops.tcl" \
+        ".include $header" ".include $netlist" {*}[instance_lines $cell $ports $holds]]
+    set probes [lsort [dict keys [lindex $runs 0]]]
+    set index 0
+    foreach probe $probes {
+        incr index
+        lappend lines ".param start$index=0" ".ic v($probe)={start$index}"
+    }
+    set watched [node_probes $nodes $ports]
+    lappend lines ".option method=gear reltol=1e-5 vntol=1e-8 abstol=1e-16 rshunt=@SHUNT@" ".control"
+    set run 0
+    foreach levels $runs {
+        incr run
+        set index 0
+        foreach probe $probes {
+            incr index
+            lappend lines "alterparam start$index = [dict get $levels $probe]"
+        }
+        # the step limit of 50 ns resolves settling of tens of ns and keeps a run to 100 steps
+        lappend lines "reset" "tran [expr {10 * $scale}]n [expr {5 * $scale}]u 0 [expr {50 * $scale}]n"
+        set index 0
+        foreach probe $watched {
+            incr index
+            lappend lines "let first = v($probe)\[0\]" "echo \"start_${run}_$index = \$&first\"" \
+                "let last = v($probe)\[length(v($probe)) - 1\]" "echo \"end_${run}_$index = \$&last\""
+        }
+        lappend lines "destroy all"
     }
     lappend lines ".endc" ".end"
 
     # a run that converged but lost the start that .ic set tries the next
     # strategy, as one that failed to converge does
     variable strategies
+    if {$order eq ""} {
+        set order $strategies
+    }
     set from 0
     while {1} {
-        lassign [run_shunted $folder closed_x$scale.sp $lines $from] served text
-        if {![catch {closed_runs $text $crossings $vdd $wanted} results]} {
-            return $results
+        lassign [run_shunted $folder $deck $lines $from 0 $order] served text
+        if {![catch {closed_runs $text $runs $watched} results]} {
+            return [list [lindex $order $served] $results]
         }
-        if {$served + 1 >= [llength $strategies]} {
+        if {$served + 1 >= [llength $order]} {
             fail $results
         }
-        puts "closed_x$scale.sp: $results, so the next strategy runs"
+        puts "$deck: $results, so the next strategy runs"
         set from [expr {$served + 1}]
     }
 }
 
 # the {start end} pairs of the closed-loop runs, each checked against the
 # start that it was given
-proc gorgeloops::returnmap::closed_runs {text crossings vdd wanted} {
+proc gorgeloops::returnmap::closed_runs {text runs watched} {
     set results {}
     set run 0
-    foreach crossing $crossings {
-        set runs {}
-        foreach start [starts $crossing $vdd] {
-            incr run
-            set pairs {}
-            for {set index 1} {$index <= [llength $crossing]} {incr index} {
-                foreach name {start end} {
-                    if {![regexp -line "^${name}_${run}_$index = (\\S+)" $text -> value($name)] || ![string is double -strict $value($name)]} {
-                        fail "the closed-loop run $run printed no $name value"
-                    }
+    foreach levels $runs {
+        incr run
+        set pairs {}
+        set index 0
+        foreach probe $watched {
+            incr index
+            foreach name {start end} {
+                if {![regexp -line "^${name}_${run}_$index = (\\S+)" $text -> value($name)] || ![string is double -strict $value($name)]} {
+                    fail "the closed-loop run $run printed no $name value"
                 }
-                if {abs($value(start) - [dict get $wanted $run $index]) > 0.002} {
-                    fail "the closed-loop run $run started at $value(start) V, not at [dict get $wanted $run $index] V"
-                }
-                lappend pairs [list $value(start) $value(end)]
             }
-            lappend runs $pairs
+            set wanted [dict get $levels $probe]
+            if {abs($value(start) - $wanted) > 0.002} {
+                fail "the closed-loop run $run started at $value(start) V, not at $wanted V"
+            }
+            lappend pairs [list $value(start) $value(end)]
         }
-        lappend results $runs
+        lappend results $pairs
     }
     return $results
 }
@@ -710,63 +802,136 @@ proc gorgeloops::returnmap::merge_points {coarse windows fine} {
     return [lsort -real -index 0 $points]
 }
 
-# points of a one-node map: 20 mV steps, then 1 mV steps wherever the map
-# comes within 20 mV of the diagonal or changes sign; all at 1 mV for "full"
-proc gorgeloops::returnmap::one_node_map {folder base probes limits sweep} {
+# branches of a one-node map, swept up and then down in one ngspice run at
+# 20 mV (1 mV for "full"), the upward branch refined at 1 mV wherever it
+# comes within 20 mV of the diagonal or changes sign.  Returns a dict of
+# up, down, the fine windows that could not be used, the sweep places, the
+# step and the strategy that served.
+proc gorgeloops::returnmap::one_node_map {folder base probes currents nets limits sweep} {
     lassign [lindex $limits 0] low high
+    set step [expr {$sweep eq "full" ? 0.001 : 0.02}]
+    set probes [list v(gorge_x1) {*}$probes {*}[lmap item $nets {format v(%s) [lindex $item 0]}]]
+    set count [llength $probes]
+    set span [sweep_place [lindex $limits 0] $high]
+    set wanted [expr {int(round($span / $step)) + 1}]
+
+    # Every strategy is tried first with ngspice's transient operating point
+    # off, and only where each stops on the way up, again with it on.  A
+    # point that only the transient operating point reaches costs seconds on
+    # an extracted netlist and is marked, where the next shunt often solves
+    # it.  A sweep that stops on the way down keeps what it has.
+    variable strategies
+    set rows {}
+    foreach optran [list "optran @OPITER@ 1 1 0 1u 0" ""] {
+        set lines [list {*}$base ".control" "set wr_singlescale" {*}[expr {$optran eq "" ? {} : [list $optran]}] \
+            "dc vsweep1 0 [expr {2 * $span}] $step" "wrdata map.txt [join $probes { }]" ".endc" ".end"]
+        set from 0
+        while {$from < [llength $strategies]} {
+            file delete [file join $folder map.txt]
+            if {[catch {run_shunted $folder map.sp $lines $from 1} result]} {
+                break
+            }
+            set served [lindex $result 0]
+            set rows {}
+            if {[file exists [file join $folder map.txt]]} {
+                set rows [lmap row [sweep_read [file join $folder map.txt] $count 1] {lrange $row 1 end}]
+            }
+            if {[llength $rows] >= $wanted} {
+                break
+            }
+            puts "map.sp stopped after [llength $rows] points on the way up, so the next strategy runs"
+            set from [expr {$served + 1}]
+        }
+        if {[llength $rows] >= $wanted} {
+            break
+        }
+    }
+    if {[llength $rows] < $wanted} {
+        fail "no strategy sweeps the map up to its end: $result"
+    }
+    set up [branch_points [lrange $rows 0 $wanted-1] $currents]
+    set down [branch_points [lrange $rows $wanted-1 end] $currents]
+    set extra {}
+    if {[llength $rows] < 2 * $wanted - 1} {
+        set stop [lindex [lsort -real -index 0 $down] 0 0]
+        puts [format "the downward sweep stopped at %.3f V, at a point that it could not solve" $stop]
+        lappend extra [list $stop $stop up "the downward sweep stopped"]
+    }
+    set map [dict create up $up down $down failed {} extra $extra places [lmap point $up {lindex $point 0}] step $step nets $nets]
     if {$sweep eq "full"} {
-        run_shunted $folder map.sp [list {*}$base ".control" "dc vx1 $low $high 0.001" "wrdata map.txt $probes" ".endc" ".end"]
-        return [map_read [file join $folder map.txt]]
+        return $map
     }
-    set coarse_strategy [lindex [run_shunted $folder map.sp \
-        [list {*}$base ".control" "dc vx1 $low $high 0.02" "wrdata map.txt $probes" ".endc" ".end"]] 0]
-    set coarse [map_read [file join $folder map.txt]]
-    set windows [refine_windows $coarse 0.02]
+
+    # windows of marked points alone go to the span check unrefined
+    set windows {}
+    foreach window [refine_windows $up 0.02] {
+        lassign $window from to
+        foreach point $up {
+            if {[lindex $point 0] >= $from - 1e-9 && [lindex $point 0] <= $to + 1e-9 && ![marked $point]} {
+                lappend windows $window
+                break
+            }
+        }
+    }
     if {![llength $windows]} {
-        return $coarse
+        return $map
     }
-    set lines [list {*}$base ".control"]
+
+    set lines [list {*}$base ".control" "set wr_singlescale"]
     set number 0
     foreach window $windows {
         incr number
-        lappend lines "dc vx1 [lindex $window 0] [lindex $window 1] 0.001" "wrdata fine$number.txt $probes"
+        file delete [file join $folder fine$number.txt]
+        lappend lines "dc vsweep1 [sweep_place [lindex $limits 0] [lindex $window 0]] [sweep_place [lindex $limits 0] [lindex $window 1]] 0.001"\
+            "wrdata fine$number.txt [join $probes { }]"
     }
     lappend lines ".endc" ".end"
-
-    # a fine sweep that converged with another shunt or option than the
-    # coarse one and does not meet it runs again from the coarse one's
-    set fine_strategy [lindex [run_shunted $folder fine.sp $lines] 0]
-    if {[catch {fine_points $folder $windows $coarse} fine]} {
-        if {$fine_strategy == $coarse_strategy} {
-            fail $fine
-        }
-        run_shunted $folder fine.sp $lines $coarse_strategy
-        set fine [fine_points $folder $windows $coarse]
-    }
-    return [merge_points $coarse $windows $fine]
+    run_shunted $folder fine.sp $lines $served 1
+    lassign [fine_points $folder $windows $up $count $currents] fine good failed
+    dict set map up [merge_points $up $good $fine]
+    dict set map failed $failed
+    return $map
 }
 
-# the points of the fine windows.  A window must meet the coarse map at its
-# ends, or one of the sweeps has followed a false branch where the currents
-# are femtoamperes.
-proc gorgeloops::returnmap::fine_points {folder windows coarse} {
+# points of the fine windows that ran through and meet the upward coarse
+# points at both ends, those windows, and the windows that did not
+proc gorgeloops::returnmap::fine_points {folder windows coarse count currents} {
+    variable band
     set fine {}
+    set good {}
+    set failed {}
     set index 0
     foreach window $windows {
         incr index
-        set points [map_read [file join $folder fine$index.txt]]
-        foreach end [list [lindex $points 0] [lindex $points end]] {
-            lassign $end x v1
-            foreach point $coarse {
-                if {abs([lindex $point 0] - $x) < 1e-6 && abs([lindex $point 1] - $v1) > 0.001} {
-                    fail [format "the fine sweep gives %.4f V and the coarse sweep %.4f V at %.3f V, so the map is not one curve" \
-                        $v1 [lindex $point 1] $x]
+        lassign $window from to
+        set path [file join $folder fine$index.txt]
+        set wanted [expr {int(round(($to - $from) / 0.001)) + 1}]
+        set points {}
+        if {[file exists $path]} {
+            set points [branch_points [lmap row [sweep_read $path $count 1] {lrange $row 1 end}] $currents]
+        }
+        set problem ""
+        if {[llength $points] < $wanted} {
+            set problem "stopped after [llength $points] of $wanted points"
+        } else {
+            foreach end [list [lindex $points 0] [lindex $points end]] {
+                lassign $end x v1
+                foreach point $coarse {
+                    if {abs([lindex $point 0] - $x) < 1e-6 && abs([lindex $point 1] - $v1) > $band} {
+                        set problem [format "gives %.4f V where the coarse sweep gives %.4f V at %.3f V" $v1 [lindex $point 1] $x]
+                    }
                 }
             }
         }
-        lappend fine {*}$points
+        if {$problem ne ""} {
+            puts [format "fine window %.3f to %.3f V %s, so it goes to the span check" $from $to $problem]
+            lappend failed $window
+        } else {
+            lappend good $window
+            lappend fine {*}$points
+        }
     }
-    return $fine
+    return [list $fine $good $failed]
 }
 
 proc gorgeloops::returnmap::run {options} {
@@ -843,62 +1008,35 @@ proc gorgeloops::returnmap::run {options} {
     set base [list "* return map of $cell opened at [join $nodes { and }], written by gorgeloops.tcl" \
         ".include $header" ".include [file join $folder open.spice]" {*}$instance]
     set number 0
+    set currents {}
     foreach node $nodes {
         incr number
-        lappend base "VX$number gorge_x$number 0 0" "FX$number gorge_port_$node 0 VX$number -1"
+        lappend base {*}[sweep_source $number [lindex $limits $number-1]] "FX$number gorge_port_$node 0 VX$number -1"
+        lappend currents i(vx$number)
     }
+    foreach line $instance {
+        if {[regexp {^(VHOLD_\S+)} $line -> source]} {
+            lappend currents "i([string tolower $source])"
+        }
+    }
+    lappend base {*}[witness_lines]
     # 200 Newton steps a point, where the default 50 sent a 20 mV step in the
     # dead region to gmin stepping and made the coarse sweep ten times slower
     lappend base ".option reltol=1e-5 vntol=1e-8 abstol=1e-16 itl2=200 rshunt=@SHUNT@"
+    set context [dict create folder $folder header $header netlist $netlist cell $cell ports $ports \
+        holds $holds nodes $nodes vdd $vdd base $base limits $limits]
 
+    variable runs_taken
+    set runs_taken 0
     if {[llength $nodes] == 1} {
-        set judged [map_judge [one_node_map $folder $base [join $probes { }] $limits $sweep]]
-        if {[dict get $judged flat]} {
-            puts "map of $nodes flat, slope under 0.01 over the whole sweep"
-        }
-        set crossings {}
-        set kinds {}
-        foreach crossing [dict get $judged crossings] {
-            lassign $crossing place slope
-            lappend crossings [list $place]
-            lappend kinds [expr {$slope < 1 ? "stable" : "unstable"}]
-            puts [format "crossing %.4f V, slope %.3f" $place $slope]
-        }
-        set gap [dict get $judged gap_mv]
+        set nets [start_nets $netlist $cell $ports $holds $nodes]
+        set map [one_node_map $folder $base [list {*}$probes v(gorge_witness) {*}$currents] [llength $currents] $nets $limits $sweep]
+        lassign [one_node_verdict $map $context] crossings stable gap
     } else {
-        lassign [two_node_map $folder $base [join $probes { }] $limits $sweep] crossings kinds gap
+        lassign [two_node_verdict $context [list {*}$probes v(gorge_witness) {*}$currents] [llength $currents] $sweep] crossings stable gap
     }
 
-    # stable crossings are confirmed, undecided ones decided, by the closed loop
-    set checked {}
-    set checked_kinds {}
-    foreach crossing $crossings kind $kinds {
-        if {$kind in {stable undecided}} {
-            lappend checked $crossing
-            lappend checked_kinds $kind
-        }
-    }
-    set stable {}
-    if {[llength $checked]} {
-        set verdicts [confirm $folder $header $netlist $cell $ports $holds $nodes $checked $vdd]
-        foreach crossing $checked kind $checked_kinds verdict $verdicts {
-            set place [join [lmap value $crossing {format %.4f $value}] {, }]
-            if {$kind eq "stable" && $verdict eq "away"} {
-                fail "the map and the closed loop disagree at $place V: the slope says stable, and the closed loop moves away"
-            }
-            if {$kind eq "undecided" && $verdict eq "slow"} {
-                fail "the crossing at $place V is undecided, and the closed loop moves less than 1 mV in 500 us"
-            }
-            if {$verdict eq "slow"} {
-                puts "crossing $place V slow: under 1 mV in 500 us, stable by its slope"
-            }
-            if {$verdict in {nearer slow}} {
-                lappend stable [lindex $crossing 0]
-            }
-        }
-    }
-
-    puts "crossings = [llength $crossings]"
+    puts "crossings = $crossings"
     puts "stable_crossings = [llength $stable]"
     if {[llength $stable]} {
         set design ""
@@ -908,23 +1046,52 @@ proc gorgeloops::returnmap::run {options} {
         puts [format "op_v = %.4f" [nearest $stable $design]]
     }
     puts [format "gap_mv = %.2f" $gap]
+    puts "ngspice runs = $runs_taken"
 }
 
-# crossings, their kinds and gap_mv of a map with two break nodes: 20 mV
-# steps on both (2 mV on the first for "full"), then a local sweep of 1 mV
-# steps around each approximate crossing
-proc gorgeloops::returnmap::two_node_map {folder base probes limits sweep} {
+# the map with two break nodes: 20 mV steps on both (2 mV on the first for
+# "full"), the first node swept up and back down in each row, then a local
+# sweep of 1 mV steps around each approximate crossing.  Returns a dict of
+# the upward and downward grids, points {x1 row v1 v2 marked current
+# levels}, and the crossings with their kinds.
+proc gorgeloops::returnmap::two_node_map {folder base probes currents nets limits sweep} {
     lassign $limits first second
     lassign $first low1 high1
     lassign $second low2 high2
     set step1 [expr {$sweep eq "full" ? 0.002 : 0.02}]
-    run_shunted $folder map.sp [list {*}$base ".control" \
-        "dc vx1 $low1 $high1 $step1 vx2 $low2 $high2 0.02" "wrdata map.txt $probes" ".endc" ".end"]
-    set coarse [grid_read [file join $folder map.txt]]
+    set span1 [sweep_place $first $high1]
+    set pair [lrange $probes 0 1]
+    set probes [list v(gorge_x1) {*}$probes]
+    set served [lindex [run_shunted $folder map.sp [list {*}$base ".control" "set wr_singlescale" \
+        "dc vsweep1 0 [expr {2 * $span1}] $step1 vsweep2 0 [sweep_place $second $high2] 0.02" \
+        "wrdata map.txt [join $probes { }]" ".endc" ".end"]] 0]
+    set up {}
+    set down {}
+    set row 0
+    set last ""
+    foreach item [sweep_read [file join $folder map.txt] [llength $probes] 9] {
+        set rest [lassign $item swept x1 v1 v2 witness]
+        if {$last ne "" && $swept < $last} {
+            incr row
+        }
+        set last $swept
+        set largest 0.0
+        foreach current [lrange $rest 0 $currents-1] {
+            set largest [expr {max($largest, abs($current))}]
+        }
+        set point [list $x1 $row $v1 $v2 [expr {$witness < $gorgeloops::returnmap::witness_least}] $largest]
+        if {$swept <= $span1 + 1e-9} {
+            lappend up $point
+        }
+        if {$swept >= $span1 - 1e-9} {
+            lappend down $point
+        }
+    }
+    set coarse [lmap point $up {lrange $point 0 3}]
     foreach node [grid_flat $coarse 0.02] {
         puts "map of break node $node flat, slope under 0.01 over the whole sweep"
     }
-    set guesses [grid_crossings $coarse $low2 0.02]
+    set guesses [grid_crossings [lmap point $up {expr {[lindex $point 4] ? [continue] : [lrange $point 0 3]}}] $low2 0.02]
 
     # each guess placed by a local sweep of 1 mV steps
     set lines [list {*}$base ".control"]
@@ -940,7 +1107,8 @@ proc gorgeloops::returnmap::two_node_map {folder base probes limits sweep} {
         }
         lassign $window from1 to1 from2 to2
         lappend windows $from2
-        lappend lines "dc vx1 $from1 $to1 0.001 vx2 $from2 $to2 0.001" "wrdata local$number.txt $probes"
+        lappend lines "dc vsweep1 [sweep_place $first $from1] [sweep_place $first $to1] 0.001\
+            vsweep2 [sweep_place $second $from2] [sweep_place $second $to2] 0.001" "wrdata local$number.txt [join $pair { }]"
     }
     lappend lines ".endc" ".end"
     set crossings {}
@@ -950,33 +1118,15 @@ proc gorgeloops::returnmap::two_node_map {folder base probes limits sweep} {
         set number 0
         foreach from2 $windows {
             incr number
-            lassign [grid_place [grid_read [file join $folder local$number.txt]] $from2 0.001] c1 c2 j11 j12 j21 j22
+            lassign [grid_place [grid_shift [grid_read [file join $folder local$number.txt]] $low1] $from2 0.001] c1 c2 j11 j12 j21 j22
             set place [list [expr {round($c1 * 1000) / 1000.0}] [expr {round($c2 * 1000) / 1000.0}]]
             set kind [classify $j11 $j12 $j21 $j22]
-            puts [format "crossing %.3f V, %.3f V, slopes %.3f %.3f %.3f %.3f, %s" {*}$place $j11 $j12 $j21 $j22 $kind]
+            puts [format "crossing %.3f V, %.3f V, slopes %.3f %.3f %.3f %.3f, %s" {*}$place $j11 $j12 $j21 $j22 \
+                [dict get {stable stable saddle "unstable (a saddle)" undecided "undecided by its slopes"} $kind]]
             lappend crossings $place
             lappend kinds $kind
         }
     }
 
-    # least distance from the diagonal outside 50 mV of every crossing
-    set gap ""
-    foreach point $coarse {
-        lassign $point x1 row v1 v2
-        set x2 [expr {$low2 + $row * 0.02}]
-        set near 0
-        foreach crossing $crossings {
-            if {abs($x1 - [lindex $crossing 0]) <= 0.05 && abs($x2 - [lindex $crossing 1]) <= 0.05} {
-                set near 1
-            }
-        }
-        set distance [expr {max(abs($v1 - $x1), abs($v2 - $x2))}]
-        if {!$near && ($gap eq "" || $distance < $gap)} {
-            set gap $distance
-        }
-    }
-    if {$gap eq ""} {
-        fail "every point lies within 50 mV of a crossing"
-    }
-    return [list $crossings $kinds [expr {$gap * 1000}]]
+    return [dict create up $up down $down crossings $crossings kinds $kinds step $step1 nets $nets strategy $served]
 }

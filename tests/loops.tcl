@@ -1007,11 +1007,291 @@ test returnmap_simulator_exit_fails {
 test returnmap_garbled_wrdata_fails {
     if {![with_fake_ngspice {printf '0.0 0.5\n0.001 O.5\n0.002 0.5\n' > map.txt} {returnmap_exit}]} {error "exit status 0"}
 }
-test returnmap_ref10u_without_startup_near_miss {
-    # one stable crossing, but the dead region runs within a millivolt of the diagonal
-    set figures [returnmap_run [file join $cases ref10u_nostartup.spice] ref10u --hold EN=vdd --hold IOUT=1.0 --design vdd-1.1]
-    expect_crossings $figures 1 1
-    if {[dict get $figures gap_mv] >= 5} {error "gap_mv [dict get $figures gap_mv] meets the gap row"}
+test returnmap_ref10u_without_startup_dead_span {
+    # at tt, -40 C the dead state runs within a millivolt of the diagonal and
+    # counts as a stable state of its own
+    write_header tt -40 [file join $build header_tt_-40.spice]
+    set folder [file join $build returnmap_nostartup]
+    file delete -force $folder
+    set output [exec tclsh $tool returnmap [file join $cases ref10u_nostartup.spice] --subckt ref10u \
+        --header [file join $build header_tt_-40.spice] --dir $folder --hold EN=vdd --hold IOUT=1.0 --design vdd-1.1 2>@1]
+    if {![regexp -line {^stable_crossings = (\d+)$} $output -> stable] || $stable < 2} {error "not two stable states: $output"}
+    if {![regexp -line {^dead (\S+) to (\S+) V, largest branch current (\S+) (\S+),} $output -> low high current unit]} {
+        error "no dead line: $output"
+    }
+    set ::nostartup_current [expr {$current * [dict get {uA 1e-6 nA 1e-9 pA 1e-12 fA 1e-15} $unit]}]
+    regexp -line {^op_v = (\S+)$} $output -> op
+    set ::nostartup_dead [list $low $high $op]
+    set ::nostartup_output $output
+}
+# the dead state is one state, which the map splits in two spans at tt, -40 C
+test returnmap_ref10u_without_startup_counts_one_dead_state {
+    if {![info exists ::nostartup_output]} {error "no map from returnmap_ref10u_without_startup_dead_span"}
+    if {[regexp -all -line {^dead } $::nostartup_output] != 1 || ![regexp -line {^stable_crossings = 2$} $::nostartup_output]} {
+        error "[regexp -all -line {^dead } $::nostartup_output] dead spans: [join [regexp -all -inline -line {^(?:dead|stable_crossings) .*$} $::nostartup_output] {; }]"
+    }
+}
+# at fast, -40 C a closed loop with ng and nc at 10 mV stays dead for 20 ms
+test returnmap_ref10u_without_startup_fast_cold {
+    write_header fast -40 [file join $build header_fast_-40.spice]
+    set folder [file join $build returnmap_nostartup_fast_cold]
+    file delete -force $folder
+    set output [exec tclsh $tool returnmap [file join $cases ref10u_nostartup.spice] --subckt ref10u \
+        --header [file join $build header_fast_-40.spice] --dir $folder --hold EN=vdd --hold IOUT=1.0 --design vdd-1.1 2>@1]
+    if {![regexp -line {^stable_crossings = (\d+)$} $output -> stable] || $stable < 2} {error "stable_crossings $stable"}
+}
+test returnmap_ref10u_tt_cold_one_state {
+    set netlist [file join $root build netlist ref10u.spice]
+    set folder [file join $build returnmap_startup_cold]
+    file delete -force $folder
+    set output [exec tclsh $tool returnmap $netlist --subckt ref10u --schematic $netlist \
+        --header [file join $build header_tt_-40.spice] --dir $folder --hold EN=vdd --hold IOUT=1.0 --design vdd-1.1 2>@1]
+    if {![regexp -line {^stable_crossings = 1$} $output] || ![regexp -line {^crossings = 1$} $output] || [regexp -line {^dead } $output]} {
+        error "not one state: $output"
+    }
+}
+# the dead span against closed-loop transients of a deck of the test's own,
+# with only pg, ng and nc set at the start: from the middle of the span the
+# core is still dead after 500 us, and from 200 mV below the operating point
+# it runs
+test returnmap_dead_span_against_transients {
+    if {![info exists ::nostartup_dead]} {error "no dead span from returnmap_ref10u_without_startup_dead_span"}
+    lassign $::nostartup_dead low high op
+    set folder [file join $build dead_span_transients]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set middle [format %.3f [expr {($low + $high) / 2}]]
+    set below [format %.3f [expr {$op - 0.2}]]
+    set lines [list "* ref10u without start-up, closed loop from two starts" ".include [file join $build header_tt_-40.spice]" \
+        ".include [file join $cases ref10u_nostartup.spice]" "XDUT vdd 0 vdd iout ref10u" "VDD vdd 0 {vdd}" "VOUT iout 0 1.0" \
+        ".param start=0" ".ic v(xdut.pg)={start} v(xdut.ng)=0.01 v(xdut.nc)=0.01" ".option method=gear reltol=1e-5 vntol=1e-8 abstol=1e-16 klu" ".control"]
+    foreach {name level} [list middle $middle below $below] {
+        lappend lines "alterparam start = $level" "reset" "tran 100n 500u 0 500n" "let last = v(xdut.pg)\[length(v(xdut.pg)) - 1\]" \
+            "let current = -i(vout)\[length(v(xdut.pg)) - 1\]" "echo \"${name}_end = \$&last\"" "echo \"${name}_current = \$&current\"" "destroy all"
+    }
+    lappend lines ".endc" ".end"
+    set handle [open [file join $folder run.sp] w]
+    puts $handle [join $lines \n]
+    close $handle
+    set log [exec sh -c "cd '$folder' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp 2>&1"]
+    foreach name {middle below} {
+        if {![regexp -line "^${name}_end = (\\S+)" $log -> pg_end($name)] || ![regexp -line "^${name}_current = (\\S+)" $log -> pg_current($name)]} {
+            error "no $name figures: [string range $log end-400 end]"
+        }
+    }
+    puts "      dead span $low to $high V: from $middle V pg ends at $pg_end(middle) V ($pg_current(middle) A),\
+        from $below V at $pg_end(below) V ($pg_current(below) A)"
+    if {abs($pg_current(middle)) > 1e-9} {error "the core runs at $pg_current(middle) A from $middle V, inside the dead span"}
+    if {abs($pg_current(below)) < 5e-6 || abs($pg_end(below) - $op) > 0.01} {
+        error "the core did not reach its operating point from $below V: $pg_end(below) V, $pg_current(below) A"
+    }
+}
+# the largest branch current of the dead span against a sweep of the
+# test's own over it, on the opened netlist that the tool wrote, upward
+# from 2.0 V where the core runs, with a plain source at the gates
+test returnmap_dead_current_against_a_sweep {
+    if {![info exists ::nostartup_dead]} {error "no dead span from returnmap_ref10u_without_startup_dead_span"}
+    lassign $::nostartup_dead low high
+    set folder [file join $build dead_span_sweep]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set deck [list "* ref10u without start-up opened at pg, supply and output current over the dead span" \
+        ".include [file join $build header_tt_-40.spice]" ".include [file join $build returnmap_nostartup open.spice]" \
+        "XDUT vdd 0 vdd iout gates pg ref10u" "VDD vdd 0 {vdd}" "VOUT iout 0 1.0" "VG gates 0 2.0" "FPG pg 0 VG -1" \
+        ".option reltol=1e-5 vntol=1e-8 abstol=1e-16 itl2=200 klu" ".control" "dc vg 2.0 $high 0.001" \
+        "let inside = (v(gates) ge $low - 1e-6)" "let supply = abs(i(vdd)) * inside" "let output = abs(i(vout)) * inside" \
+        "let top_supply = vecmax(supply)" "let top_output = vecmax(output)" \
+        "echo \"supply = \$&top_supply\"" "echo \"output = \$&top_output\"" ".endc" ".end"]
+    set handle [open [file join $folder run.sp] w]
+    puts $handle [join $deck \n]
+    close $handle
+    set log [exec sh -c "cd '$folder' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp 2>&1"]
+    if {![regexp -line {^supply = (\S+)} $log -> supply] || ![regexp -line {^output = (\S+)} $log -> output]
+            || ![string is double -strict $supply] || ![string is double -strict $output]} {
+        error "no current: [string range $log end-400 end]"
+    }
+    set largest [expr {max($supply, $output)}]
+    puts "      largest branch current over $low to $high V: $::nostartup_current A by the tool, $largest A by the sweep"
+    if {$largest <= 0 || $::nostartup_current / $largest > 1.5 || $largest / $::nostartup_current > 1.5} {
+        error "the tool gives $::nostartup_current A and the sweep $largest A"
+    }
+}
+# the span rules on maps that a fake simulator answers from a case file
+proc fake_map {case args} {
+    global root build cases
+    set folder [file join $build returnmap_[file rootname [file tail $case]]]
+    file delete -force $folder
+    set script "exec tclsh [file join $root tests fake_ngspice.tcl] [file join $cases $case] \"\$@\""
+    return [with_fake_ngspice $script {
+        set code [catch {exec tclsh [file join $root loops gorgeloops.tcl] returnmap [file join $cases loops_diode_latch.spice] \
+            --subckt diode_latch --header [file join $build header_tt_27.spice] --dir $folder {*}$args 2>@1} output]
+        list $code $output
+    }]
+}
+proc fake_figure {output name} {
+    if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+        error "no $name: $output"
+    }
+    return $value
+}
+test returnmap_dead_span_with_sign_changes_counts_once {
+    lassign [fake_map rm_fake_dead_span.tcl] code output
+    if {$code} {error $output}
+    if {[fake_figure $output crossings] != 2 || [fake_figure $output stable_crossings] != 2} {error $output}
+    if {[regexp -all -line {^dead } $output] != 1 || [regexp -all -line {^crossing \S+ V dead:} $output] != 9} {error $output}
+}
+test returnmap_slow_crossing_counts_once {
+    lassign [fake_map rm_fake_slow_crossing.tcl] code output
+    if {$code} {error $output}
+    if {[fake_figure $output crossings] != 1 || [fake_figure $output stable_crossings] != 1} {error $output}
+    if {![regexp -line {^dead 1\.8\d+ to 2\.1\d+ V} $output]} {error $output}
+}
+test returnmap_multivalued_span_without_crossing {
+    lassign [fake_map rm_fake_multivalued.tcl] code output
+    if {$code} {error $output}
+    if {[fake_figure $output crossings] != 1 || [fake_figure $output stable_crossings] != 1} {error $output}
+    if {[regexp -line {^dead } $output] || ![regexp -line {^span part 2\.790 to 3\.350 V live} $output]} {error $output}
+}
+test returnmap_marked_point_sets_the_gap {
+    lassign [fake_map rm_fake_grazing.tcl] code output
+    if {$code} {error $output}
+    if {[fake_figure $output gap_mv] != 2.00 || [fake_figure $output stable_crossings] != 1} {error $output}
+    if {![regexp -line {^marked 1 points of the up sweep} $output]} {error $output}
+}
+# the 1e12 ohm rule just under and just past 30 pA
+foreach {leak dead} {29e-12 1 31e-12 0} {
+    test returnmap_span_only_at_1e12_with_$leak {
+        set handle [open [file join $cases rm_fake_leaky.tcl]]
+        set text [read $handle]
+        close $handle
+        set handle [open [file join $build rm_fake_leak_$leak.tcl] w]
+        puts $handle [string map [list "set leak 29e-12" "set leak $leak"] $text]
+        close $handle
+        lassign [fake_map [file join $build rm_fake_leak_$leak.tcl]] code output
+        if {$dead} {
+            if {$code || [fake_figure $output stable_crossings] != 2 || ![regexp -line {^dead .*only the 1e12 ohm shunt} $output]} {error $output}
+        } elseif {!$code || ![string match "*span 1.980 to 2.527 V cannot be decided*" $output]} {
+            error "exit $code: $output"
+        }
+    }
+}
+test returnmap_undecided_span_stops {
+    lassign [fake_map rm_fake_undecided.tcl] code output
+    if {!$code || ![string match "*cannot decide the span 1.980 to 2.527 V*" $output] || [regexp -line {^stable_crossings} $output]} {
+        error "exit $code: $output"
+    }
+}
+test returnmap_dead_square_of_two_nodes {
+    global root build cases
+    set folder [file join $build returnmap_fake_grid]
+    file delete -force $folder
+    set script "exec tclsh [file join $root tests fake_ngspice.tcl] [file join $cases rm_fake_dead_grid.tcl] \"\$@\""
+    set output [with_fake_ngspice $script {
+        exec tclsh [file join $root loops gorgeloops.tcl] returnmap [file join $cases loops_s1_latch.spice] --subckt s1_latch \
+            --header [file join $build header_tt_27.spice] --hold IOUT=1.0 --dir $folder 2>@1
+    }]
+    if {[fake_figure $output crossings] != 2 || [fake_figure $output stable_crossings] != 2} {error $output}
+    if {![regexp -line {^dead 1\.990 to 2\.610 V by 1\.990 to 2\.610 V} $output] || [fake_figure $output gap_mv] != 30.00} {error $output}
+}
+test returnmap_run_limit {
+    set saved $gorgeloops::returnmap::run_limit
+    set gorgeloops::returnmap::run_limit 3
+    set gorgeloops::returnmap::runs_taken 0
+    set folder [file join $build returnmap_run_limit]
+    file mkdir $folder
+    set code [with_fake_ngspice {echo "Error: fake failure" >&2; exit 1} {
+        catch {gorgeloops::returnmap::run_shunted $folder limit.sp {"* deck" ".control" ".endc" ".end"}} message
+    }]
+    set gorgeloops::returnmap::run_limit $saved
+    if {!$code || ![string match "*more than 3 ngspice runs*" $message] || $gorgeloops::returnmap::runs_taken != 4} {
+        error "runs $gorgeloops::returnmap::runs_taken: $message"
+    }
+}
+
+# the span rules one by one
+test witness_marks_just_past_its_limit {
+    set points [gorgeloops::returnmap::branch_points {{1.0 1.0 999.9991 0 0} {1.02 1.0 999.9989 0 0}} 2]
+    if {[lmap point $points {lindex $point 2}] ne {0 1}} {error $points}
+}
+test branch_current_is_the_largest_either_order {
+    foreach row {{1.0 1.0 1000 -3e-12 2e-12} {1.0 1.0 1000 2e-12 -3e-12}} {
+        set point [lindex [gorgeloops::returnmap::branch_points [list $row] 2] 0]
+        if {[lindex $point 3] != 3e-12} {error "[lindex $point 3] from $row"}
+    }
+}
+test near_runs_at_20_mv_and_1_mv {
+    set run [lmap x {1.00 1.01 1.02} {list $x [expr {$x - 0.00099}]}]
+    if {[gorgeloops::returnmap::near_runs $run] ne {{1.00 1.02}}} {error "20 mV run not found"}
+    set short [lmap x {1.000 1.009 1.019} {list $x [expr {$x - 0.00099}]}]
+    if {[gorgeloops::returnmap::near_runs $short] ne {}} {error "19 mV run found"}
+    set outside [lmap x {1.00 1.01 1.02} {list $x [expr {$x - 0.00101}]}]
+    if {[gorgeloops::returnmap::near_runs $outside] ne {}} {error "a run 1.01 mV off the diagonal found"}
+    if {[gorgeloops::returnmap::near_runs [lreverse $run]] ne {{1.00 1.02}}} {error "reversed run not found"}
+}
+test branch_differences_just_past_1_mv {
+    set up {{1.0 0.5} {1.02 0.5}}
+    set places [gorgeloops::returnmap::branch_differences $up {{1.0 0.50099} {1.02 0.50101}}]
+    if {$places ne {1.02}} {error $places}
+    if {[gorgeloops::returnmap::branch_differences {{1.0 0.50099} {1.02 0.50101}} $up] ne {1.02}} {error "other order"}
+}
+test marked_runs_unsorted {
+    set runs [gorgeloops::returnmap::marked_runs {{1.04 0 1} {1.0 0 1} {1.02 0 0} {1.06 0 1}}]
+    if {$runs ne {{1.0 1.0} {1.04 1.06}}} {error $runs}
+}
+test merge_spans_join_and_clamp {
+    set spans [gorgeloops::returnmap::merge_spans {{1.0 1.0 up a} {1.04 1.04 down b} {1.10 1.10 up c}} 0.99 2.0]
+    if {[llength $spans] != 2} {error $spans}
+    lassign $spans first second
+    if {[dict get $first low] != 0.99 || abs([dict get $first high] - 1.06) > 1e-9 || [dict get $first branches] ne {down up}} {error $first}
+    if {abs([dict get $second low] - 1.08) > 1e-9 || abs([dict get $second high] - 1.12) > 1e-9} {error $second}
+}
+test span_parts_cut_inside_only {
+    set parts [gorgeloops::returnmap::span_parts [dict create low 1.0 high 2.0] {0.5 1.5 1.0 2.0}]
+    if {$parts ne {{1.0 1.5} {1.5 2.0}}} {error $parts}
+}
+test part_starts_keep_the_clearance {
+    set places {1.00 1.02 1.04 1.06 1.08 1.10}
+    set starts [gorgeloops::returnmap::part_starts {1.0 1.1} $places {1.02}]
+    if {$starts ne {1.00 1.06 1.10}} {error $starts}
+    set starts [gorgeloops::returnmap::part_starts {1.0 1.1} $places {1.0199}]
+    if {$starts ne {1.04 1.08 1.10}} {error "1.0199: $starts"}
+    if {[gorgeloops::returnmap::part_starts {1.0 1.03} $places {1.015}] ne {}} {error "starts inside the clearance"}
+}
+test start_motion_at_1_mv {
+    foreach {deltas signs want} {
+        {0.000999} {-1} slow {0.001001} {1} with {-0.001001} {1} contrary
+        {0.0005 -0.002} {1 -1} with {0.0005 -0.002} {1 1} contrary
+    } {
+        if {[set found [gorgeloops::returnmap::start_motion $deltas $signs]] ne $want} {error "$deltas $signs: $found"}
+    }
+}
+test part_verdict_ends_either_way {
+    set toward {{1.0 up 0.002 0.01} {1.2 up -0.002 -0.01}}
+    if {[lindex [gorgeloops::returnmap::part_verdict $toward] 0] ne "dead"} {error "ends toward each other live"}
+    set apart {{1.0 up -0.002 -0.01} {1.2 up 0.002 0.01}}
+    if {[lindex [gorgeloops::returnmap::part_verdict $apart] 0] ne "live"} {error "ends apart dead"}
+    set slow {{1.0 up -0.002 -0.01} {1.1 down 0.0 -0.01} {1.2 up -0.002 -0.01}}
+    if {[lindex [gorgeloops::returnmap::part_verdict $slow] 0] ne "dead"} {error "a slow start live"}
+}
+test marked_points_add_no_sign_change_and_lower_the_gap {
+    set points {}
+    foreach x {0.90 0.92 0.94 0.96 0.98 1.00 1.02 1.04 1.06 1.08 1.10 1.20 1.30 1.40 1.50} {
+        lappend points [list $x [expr {1.0 + 0.5 * ($x - 1.0)}] 0]
+    }
+    lappend points {1.45 1.451 1}
+    lassign [gorgeloops::returnmap::map_crossings $points] crossings
+    if {[llength $crossings] != 1} {error "crossings $crossings"}
+    set gap [gorgeloops::returnmap::map_gap $points {1.0} {}]
+    if {abs($gap - 0.001) > 1e-9} {error "gap $gap"}
+    set gap [gorgeloops::returnmap::map_gap $points {1.0} {{1.40 1.45}}]
+    if {abs($gap - 0.025) > 1e-6} {error "gap outside the excluded range $gap"}
+}
+test sweep_read_garbled_and_missing {
+    set path [write_case sweep_garbled.txt "0 1.0 2.0\n0.02 1.0 x\n"]
+    if {![catch {gorgeloops::returnmap::sweep_read $path 2 1} message] || ![string match *unparsed* $message]} {error "no error: $message"}
+    if {![catch {gorgeloops::returnmap::sweep_read [file join $build no_such_sweep.txt] 2 1}]} {error "no error"}
 }
 test grid_flat_either_node {
     foreach {expression2 want} {{0.5 * $x2} {} {1.0 + 0.009 * $x2} 2} {

@@ -26,7 +26,7 @@ for point in "tt 27" "slow -40"; do
         --hold EN=vdd --hold IOUT=1.0 --design vdd-1.1 --sweep full --dir "$folder" | tee "$folder/returnmap.txt"
 
     # figures for the plot
-    # map.txt holds Vx and V1 in 1 mV steps only when the loops open at one node, so a second break node stops the plot
+    # map.txt holds the swept voltage, Vx and V1 in 1 mV steps, up and back down, only when the loops open at one node, so a second break node stops the plot
     [ "$(grep -c '^break node ' "$folder/returnmap.txt" || true)" -eq 1 ] || fail "$corner at $temperature C needs more than one break node"
     node=$(sed -n 's/^break node \([^:]*\):.*/\1/p' "$folder/returnmap.txt")
     op=$(sed -n 's/^op_v = //p' "$folder/returnmap.txt")

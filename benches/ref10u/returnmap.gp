@@ -23,7 +23,7 @@ do for [i = 1:panels] {
     op = word(ops, i) + 0.0
     set title sprintf("ref10u, %s, %s C, break node %s", word(corners, i), word(temperatures, i), word(nodes, i))
     set label 1 sprintf("op_v = %.4f V", op) at op,op right offset -0.5,2 point pointtype 7 pointsize 1.2 lc "red"
-    plot word(maps, i) using 1:2 with lines lw 2 lc "blue" title "V1", \
+    plot word(maps, i) using 2:3 with lines lw 2 lc "blue" title "V1, up and down", \
         x with lines dashtype 2 lc "gray40" title "V1 = Vx", \
         keyentry with points pointtype 7 pointsize 1.2 lc "red" title "stable crossing"
     unset label 2

@@ -77,13 +77,15 @@ foreach point $points {
     if {![regexp -line {^settle_us = (\S+)} $log -> settle] || ![regexp -line {^iout_end_ua = (\S+)} $log -> final]} {
         set line "$corner $temperature C: the ramp printed no figures"
         set status 1
-    } elseif {![regexp -line {^stable_crossings = (\S+)} $map -> stable] || ![regexp -line {^gap_mv = (\S+)} $map -> gap]} {
+    } elseif {![regexp -line {^stable_crossings = (\S+)} $map -> stable] || ![regexp -line {^crossings = (\S+)} $map -> crossings]
+            || ![regexp -line {^gap_mv = (\S+)} $map -> gap] || ![regexp -line {^ngspice runs = (\S+)} $map -> runs]} {
         set line "$corner $temperature C: the return map failed: [string trim $map]"
         set status 1
     } else {
         set state [expr {$final < 1 ? "stays dead" : "starts"}]
-        set places [join [regexp -all -inline -line {^crossing .*$} $map] {; }]
-        set line "$corner $temperature C: ramp iout_end_ua $final ($state); map $places, stable $stable, gap_mv $gap"
+        set dead [join [lmap item [regexp -all -inline -line {^dead [^,]*, largest branch current [^,]*} $map] {string range $item 5 end}] {; }]
+        set line "$corner $temperature C: ramp iout_end_ua $final ($state); map crossings $crossings, stable $stable,\
+            dead [expr {$dead eq "" ? "none" : $dead}], gap_mv $gap, $runs ngspice runs"
     }
     puts $line
     puts $summary $line

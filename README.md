@@ -70,7 +70,8 @@ tclsh loops/gorgeloops.tcl loops build/netlist/ref10u.spice
 ```
 
 Its `returnmap` command breaks the loops at the node that the rules allow,
-sweeps the break in ngspice and counts the stable crossings of the return map.
+sweeps the break in ngspice up and down and counts the stable crossings of the
+return map, with each dead span that the closed loop finds as one state.
 It is the `returnmap` bench of `signoff/ref10u.toml`. Each command prints its
 options with `--help`. Its output, errors and the rules that go beyond the
 thesis are in the loop tool manual. `make loops` compares the lists of `ref10u`, of its
@@ -88,6 +89,7 @@ with networkx's `simple_cycles` on the same edge list.
 | `loops/feedback.tcl` | positive loops, loop lists and break nodes (`gorgeloops::feedback`) |
 | `loops/ngspice.tcl` | one ngspice run and its error lines (`gorgeloops::ngspice`), shared with the bench strategies |
 | `loops/returnmap.tcl` | sweeps, map judgement and closed-loop runs (`gorgeloops::returnmap`) |
+| `loops/spans.tcl` | marked points, spans, dead regions and the counts (`gorgeloops::returnmap`) |
 
 ## Primitives
 
