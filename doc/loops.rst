@@ -509,13 +509,14 @@ as dead, and one at or above it stops the tool, naming the span. A span
 whose closed loop converges at no shunt stops the tool too. No map takes
 more than 40 ngspice runs: the tool stops with a message past that.
 
-Without its start-up, ``ref10u`` shows its dead state this way at every point
-of ``make study`` (the ``ref10u`` datasheet, section Start-up). A dead state
-whose flagged places are split by 40 mV or more of unflagged map becomes two
-spans, and if both are dead it counts twice. At tt, -40 C the core without
-start-up so counts three stable states, the operating point and two dead
-spans (2.39 to 3.03 V, and 3.11 to 3.15 V where the downward branch
-stopped), where the circuit holds two.
+On one break node two stable states need an unstable crossing between them,
+so two dead parts with no crossing between them, nor on their facing ends,
+count as one state, and the tool says so. Without its start-up, ``ref10u`` at
+tt, -40 C gives two dead spans, 2.39 to 3.03 V and 3.11 to 3.15 V where the
+downward branch stopped, with the map 34 to 105 mV below the diagonal between
+them, and counts one dead state. With two break nodes dead parts are not
+merged. The nine points of ``make study`` and the one where the map misses
+the dead state are in the ``ref10u`` datasheet, section Start-up.
 
 The two figures that the span check adds were compared once each with a
 simulation of the tests' own, in the unit tests
@@ -609,6 +610,10 @@ Cases
    * - ``rm_fake_undecided``
      - fake simulator
      - a span whose closed loop converges at no shunt stops the tool
+   * - ``rm_fake_two_dead``
+     - fake simulator
+     - two dead spans 400 mV apart count once, and twice with an unstable
+       crossing between them
    * - ``rm_fake_dead_grid``
      - fake simulator, two break nodes
      - a dead square of 0.6 V by 0.6 V counts once: 2 crossings, 2 stable

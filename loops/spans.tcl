@@ -497,6 +497,26 @@ proc gorgeloops::returnmap::one_node_verdict {map context} {
         }
     }
 
+    # Two dead parts with no crossing between them are one state: on one
+    # node, two stable states need an unstable crossing between them.
+    set states {}
+    foreach range [lsort -real -index 0 $dead] {
+        if {[llength $states]} {
+            set between 0
+            foreach place $places {
+                if {$place >= [lindex $states end end 1] - 1e-9 && $place <= [lindex $range 0] + 1e-9} {
+                    set between 1
+                }
+            }
+            if {!$between} {
+                puts "one state: the dead spans [show_range {*}[lindex $states end end]] and [show_range {*}$range] hold no crossing between them"
+                lset states end end+1 $range
+                continue
+            }
+        }
+        lappend states [list $range]
+    }
+
     # slow crossings inside a dead part belong to its state
     set counted {}
     set stable {}
@@ -527,14 +547,16 @@ proc gorgeloops::returnmap::one_node_verdict {map context} {
             }
         }
     }
-    foreach range $dead {
-        lappend stable [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}]
+    foreach state $states {
+        lassign [lindex $state 0] from
+        lassign [lindex $state end] - to
+        lappend stable [expr {($from + $to) / 2.0}]
     }
     set gap [map_gap [concat $up $down] $counted $dead]
     if {$gap eq ""} {
         fail "every point lies within 50 mV of a crossing or a dead span"
     }
-    return [list [expr {[llength $counted] + [llength $dead]}] $stable [expr {$gap * 1000}]]
+    return [list [expr {[llength $counted] + [llength $states]}] $stable [expr {$gap * 1000}]]
 }
 
 # crossings, stable places and gap of a two-node map, after the closed loop

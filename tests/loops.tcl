@@ -1024,11 +1024,11 @@ test returnmap_ref10u_without_startup_dead_span {
     set ::nostartup_dead [list $low $high $op]
     set ::nostartup_output $output
 }
-# the dead state is one state, which the map splits in two spans at tt, -40 C
+# the dead state is one state, though the map may split it in two spans
 test returnmap_ref10u_without_startup_counts_one_dead_state {
     if {![info exists ::nostartup_output]} {error "no map from returnmap_ref10u_without_startup_dead_span"}
-    if {[regexp -all -line {^dead } $::nostartup_output] != 1 || ![regexp -line {^stable_crossings = 2$} $::nostartup_output]} {
-        error "[regexp -all -line {^dead } $::nostartup_output] dead spans: [join [regexp -all -inline -line {^(?:dead|stable_crossings) .*$} $::nostartup_output] {; }]"
+    if {![regexp -line {^stable_crossings = 2$} $::nostartup_output] || ![regexp -line {^crossings = 2$} $::nostartup_output]} {
+        error [join [regexp -all -inline -line {^(?:dead|one state|crossings|stable_crossings) .*$} $::nostartup_output] {; }]
     }
 }
 # at fast, -40 C a closed loop with ng and nc at 10 mV stays dead for 20 ms
@@ -1173,6 +1173,22 @@ foreach {leak dead} {29e-12 1 31e-12 0} {
         if {$dead} {
             if {$code || [fake_figure $output stable_crossings] != 2 || ![regexp -line {^dead .*only the 1e12 ohm shunt} $output]} {error $output}
         } elseif {!$code || ![string match "*span 1.980 to 2.527 V cannot be decided*" $output]} {
+            error "exit $code: $output"
+        }
+    }
+}
+# two dead spans are one state unless a crossing lies between them
+foreach {between crossings stable} {0 2 2 1 4 3} {
+    test returnmap_two_dead_spans_with_between_$between {
+        set handle [open [file join $cases rm_fake_two_dead.tcl]]
+        set text [read $handle]
+        close $handle
+        set handle [open [file join $build rm_fake_two_dead_$between.tcl] w]
+        puts $handle [string map [list "set between 0" "set between $between"] $text]
+        close $handle
+        lassign [fake_map [file join $build rm_fake_two_dead_$between.tcl]] code output
+        if {$code || [fake_figure $output crossings] != $crossings || [fake_figure $output stable_crossings] != $stable
+                || [regexp -all -line {^dead } $output] != 2} {
             error "exit $code: $output"
         }
     }
