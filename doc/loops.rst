@@ -616,7 +616,8 @@ Cases
        crossing between them
    * - ``rm_fake_dead_grid``
      - fake simulator, two break nodes
-     - a dead square of 0.6 V by 0.6 V counts once: 2 crossings, 2 stable
+     - a dead square of 0.6 V by 0.6 V counts once: 2 crossings, 2 stable,
+       and so with its points marked, which the tool places
 
 The unit tests run each case at tt, 27 C, and each fails on a garbled copy
 of its netlist and on a missing one. They also run ``ref10u`` and the S1

@@ -574,15 +574,18 @@ proc gorgeloops::returnmap::two_node_verdict {context probes currents sweep} {
     set map [two_node_map $folder $base $probes $currents $nets $limits $sweep]
     set step1 [dict get $map step]
     foreach branch {up down} {
-        set marked_count 0
+        set marked_keys {}
         foreach point [dict get $map $branch] {
             lassign $point x1 row
             set key [list [expr {int(round(($x1 - $low1) / $step1))}] $row]
             set grid($branch,$key) $point
-            incr marked_count [lindex $point 4]
+            if {[lindex $point 4]} {
+                lappend marked_keys $key
+            }
         }
-        if {$marked_count} {
-            puts "marked $marked_count points of the $branch sweep, reached only through ngspice's transient operating point"
+        if {[llength $marked_keys]} {
+            puts "marked [llength $marked_keys] points of the $branch sweep, reached only through ngspice's transient operating point:\
+                [join [lmap group [grid_components $marked_keys $marked_keys] {grid_box $group $low1 $step1 $low2}] {, }]"
         }
     }
 

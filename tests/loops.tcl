@@ -1199,17 +1199,27 @@ test returnmap_undecided_span_stops {
         error "exit $code: $output"
     }
 }
-test returnmap_dead_square_of_two_nodes {
-    global root build cases
-    set folder [file join $build returnmap_fake_grid]
-    file delete -force $folder
-    set script "exec tclsh [file join $root tests fake_ngspice.tcl] [file join $cases rm_fake_dead_grid.tcl] \"\$@\""
-    set output [with_fake_ngspice $script {
-        exec tclsh [file join $root loops gorgeloops.tcl] returnmap [file join $cases loops_s1_latch.spice] --subckt s1_latch \
-            --header [file join $build header_tt_27.spice] --hold IOUT=1.0 --dir $folder 2>@1
-    }]
-    if {[fake_figure $output crossings] != 2 || [fake_figure $output stable_crossings] != 2} {error $output}
-    if {![regexp -line {^dead 1\.990 to 2\.610 V by 1\.990 to 2\.610 V} $output] || [fake_figure $output gap_mv] != 30.00} {error $output}
+foreach marked {0 1} {
+    test returnmap_dead_square_of_two_nodes_marked_$marked {
+        global root build cases
+        set folder [file join $build returnmap_fake_grid]
+        file delete -force $folder
+        set handle [open [file join $cases rm_fake_dead_grid.tcl]]
+        set text [read $handle]
+        close $handle
+        set case [file join $build rm_fake_dead_grid_$marked.tcl]
+        set handle [open $case w]
+        puts $handle [string map [list "set marked 0" "set marked $marked"] $text]
+        close $handle
+        set script "exec tclsh [file join $root tests fake_ngspice.tcl] $case \"\$@\""
+        set output [with_fake_ngspice $script {
+            exec tclsh [file join $root loops gorgeloops.tcl] returnmap [file join $cases loops_s1_latch.spice] --subckt s1_latch \
+                --header [file join $build header_tt_27.spice] --hold IOUT=1.0 --dir $folder 2>@1
+        }]
+        if {[fake_figure $output crossings] != 2 || [fake_figure $output stable_crossings] != 2} {error $output}
+        if {![regexp -line {^dead 1\.990 to 2\.610 V by 1\.990 to 2\.610 V} $output] || [fake_figure $output gap_mv] != 30.00} {error $output}
+        if {$marked != [regexp -line {^marked 900 points of the up sweep, .*: 2\.010 to 2\.590 V by 2\.010 to 2\.590 V$} $output]} {error $output}
+    }
 }
 test returnmap_run_limit {
     set saved $gorgeloops::returnmap::run_limit
