@@ -474,8 +474,8 @@ checks every span of the map where:
 - a branch has marked points, or a fine window or the downward branch
   stopped.
 
-Flagged places one coarse step apart form one span, and each span is widened
-by a coarse step on either side. A span is cut at every crossing inside it
+Each flagged place or range is widened by a coarse step on either side, and
+those that then overlap or touch form one span. A span is cut at every crossing inside it
 whose own closed-loop pair moved nearer. In each part the first, the middle
 and the last coarse point that lie 20 mV or more from every crossing are the
 starts, once on each branch that flagged the span. A start sets ``.ic`` on
