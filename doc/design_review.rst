@@ -699,7 +699,7 @@ and the plan was changed for each as its row states.
      - Cases of the return-map repair: a dead span with several sign
        changes, a slow crossing of slope near 1, and a map that grazes the
        diagonal at marked points.
-     - built: ``returnmap_dead_span_with_sign_changes_counts_once`` (nine sign changes in one dead span, 2 states), ``returnmap_slow_crossing_counts_once`` (slope 0.99, one state), ``returnmap_marked_point_sets_the_gap`` (a marked point 2 mV off the diagonal gives ``gap_mv`` 2.00), ``returnmap_multivalued_span_without_crossing`` and ``returnmap_dead_square_of_two_nodes``, on maps of a fake simulator; without the start-up at slow, -40 C the map holds eight crossings in its dead span and counts 2 states (``make study``, the ``ref10u`` datasheet); two dead parts with no crossing between them count as one state (``returnmap_two_dead_spans_with_between_0`` and ``_1``), so at tt, -40 C two dead spans 80 mV apart count 2 states
+     - built: ``returnmap_dead_span_with_sign_changes_counts_once`` (nine sign changes in one dead span, 2 states), ``returnmap_slow_crossing_counts_once`` (slope 0.99, one state), ``returnmap_marked_point_sets_the_gap`` (a marked point 2 mV off the diagonal gives ``gap_mv`` 2.00), ``returnmap_multivalued_span_without_crossing`` and ``returnmap_dead_square_of_two_nodes``, on maps of a fake simulator; without the start-up at slow, -40 C the map holds eight crossings in its dead span and counts 2 states (``make study``, the ``ref10u`` datasheet); two dead parts with no crossing between them count as one state (``returnmap_two_dead_spans_with_between_0`` and ``_1``)
    * - D3
      - The closed-loop starts set only the break node, and every other net
        comes from ngspice's operating point, which is the very thing that is

@@ -362,7 +362,10 @@ fallback off at every strategy (below), and only where each of them stops on
 the way up, again with it on: a marked point costs several seconds on the
 extracted netlist, the next shunt often solves it as a dc point, and a
 marked point starts a span check. A downward branch that stops keeps its
-points, and the place where it stopped is checked as a span.
+points down to there, and below it the upward branch stands alone. A stop
+adds no point to the map, so it starts no span check: in the two-core CI
+run that measured this rule, 20 of 28 span checks of the extracted
+``ref10u`` came from such stops, and each cost about a third of its map.
 
 A crossing is a sign change of V1 - Vx between two unmarked points of the
 upward branch, placed by linear interpolation, or an end of the sweep within
@@ -471,8 +474,8 @@ checks every span of the map where:
 
 - the upward and downward branches differ by more than 1 mV,
 - a branch lies within 1 mV of the diagonal over 20 mV or more,
-- a branch has marked points, or a fine window or the downward branch
-  stopped.
+- a branch has marked points, or a fine window stopped or did not meet the
+  coarse sweep.
 
 Each flagged place or range is widened by a coarse step on either side, and
 those that then overlap or touch form one span. A span is cut at every crossing inside it
@@ -511,12 +514,9 @@ more than 40 ngspice runs: the tool stops with a message past that.
 
 On one break node two stable states need an unstable crossing between them,
 so two dead parts with no crossing between them, nor on their facing ends,
-count as one state, and the tool says so. Without its start-up, ``ref10u`` at
-tt, -40 C gives two dead spans, 2.39 to 3.03 V and 3.11 to 3.15 V where the
-downward branch stopped, with the map 34 to 105 mV below the diagonal between
-them, and counts one dead state. With two break nodes dead parts are not
-merged. The nine points of ``make study`` and the one where the map misses
-the dead state are in the ``ref10u`` datasheet, section Start-up.
+count as one state, and the tool says so. With two break nodes dead parts
+are not merged. The nine points of ``make study`` and the one where the map
+misses the dead state are in the ``ref10u`` datasheet, section Start-up.
 
 The two figures that the span check adds were compared once each with a
 simulation of the tests' own, in the unit tests

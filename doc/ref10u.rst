@@ -515,8 +515,8 @@ point by the unit test ``returnmap_ref10u_against_dc_bench``: both give
 Without its start-up (MPS1, MPS2 and MNS1 to MNS4 removed) the reference is
 studied outside CI by ``make study``, which runs the supply-ramp bench and the
 return map at the nine points. The table comes from its run on the sources
-of the commit that merges dead spans with no crossing between them, 160 s on
-six cores. The supply ramp leaves the core dead at
+of the commit that stops taking a halt of the downward sweep for a span,
+155 s on six cores. The supply ramp leaves the core dead at
 every point, with 0.01 to 4.9 nA of output after 20 us.
 
 .. list-table:: ``make study``: ``ref10u`` without its start-up
@@ -528,7 +528,7 @@ every point, with 0.01 to 4.9 nA of output after 20 us.
      - Closed loop from ``pg`` at 3.2 V, 20 ms
    * - tt, -40 C
      - 2
-     - 2.390 to 3.030 V, 6.76 uA, and 3.110 to 3.150 V, 498 fA, one state
+     - 2.390 to 3.030 V, 6.76 uA
      - dead, 2.6 fA
    * - tt, 27 C
      - 2
@@ -570,9 +570,8 @@ test ``returnmap_dead_span_against_transients``). At the three points of
 within 20 ms, so a single stable state is the right count there, and the
 ramp bench, which ends at 20 us, calls it dead only because it starts
 slowly. At slow, 125 C it was still at 1 to 4 nA after 2 ms, and running at
-20 ms. At the other four points the map counts the dead state. At tt, -40 C it
-finds it as two dead spans 80 mV apart with no crossing between them, which
-count as one state. At fast, -40 C the map misses it: the span where
+20 ms. At the other four points the map counts the dead state. At fast, -40 C the
+map misses it: the span where
 the map lies within 1 mV of the diagonal is checked, and from the sweep's own
 states every start moves down with the map, while from ``pg`` at 3.2 V with
 ``ng`` and ``nc`` at 10 mV the loop drifts up by 39 mV in 20 ms at 6.5 pA. The

@@ -851,13 +851,11 @@ proc gorgeloops::returnmap::one_node_map {folder base probes currents nets limit
     }
     set up [branch_points [lrange $rows 0 $wanted-1] $currents]
     set down [branch_points [lrange $rows $wanted-1 end] $currents]
-    set extra {}
     if {[llength $rows] < 2 * $wanted - 1} {
         set stop [lindex [lsort -real -index 0 $down] 0 0]
-        puts [format "the downward sweep stopped at %.3f V, at a point that it could not solve" $stop]
-        lappend extra [list $stop $stop up "the downward sweep stopped"]
+        puts [format "the downward sweep stopped at %.3f V, at a point that it could not solve, and is taken down to there" $stop]
     }
-    set map [dict create up $up down $down failed {} extra $extra places [lmap point $up {lindex $point 0}] step $step nets $nets]
+    set map [dict create up $up down $down failed {} places [lmap point $up {lindex $point 0}] step $step nets $nets]
     if {$sweep eq "full"} {
         return $map
     }

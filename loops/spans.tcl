@@ -158,8 +158,8 @@ proc gorgeloops::returnmap::merge_spans {flags low high} {
 
 # spans of a one-node map from its upward and downward branches and the
 # fine windows that could not be used
-proc gorgeloops::returnmap::one_node_spans {up down failed low high {extra {}}} {
-    set flags $extra
+proc gorgeloops::returnmap::one_node_spans {up down failed low high} {
+    set flags {}
     foreach place [branch_differences $up $down] {
         lappend flags [list $place $place {up down} "the branches differ"]
     }
@@ -358,7 +358,7 @@ proc gorgeloops::returnmap::one_node_verdict {map context} {
                 [join [lmap run $runs {show_range {*}$run}] {, }]"
         }
     }
-    set spans [one_node_spans $up $down [dict get $map failed] $low $high [dict get $map extra]]
+    set spans [one_node_spans $up $down [dict get $map failed] $low $high]
 
     # crossings of the upward branch, and of the downward one inside a span
     lassign [map_crossings $up] found steepest
