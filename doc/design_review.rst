@@ -420,7 +420,7 @@ architecture, section Findings of a schematic study.
        at the gate of the PMOS mirror and sweeps it at the nine corner and
        temperature points, and its results are given in the ref10u
        datasheet, section Start-up.
-     - rows returnmap_gap and returnmap_gap_mc met on the schematic (least 17.5 mV at slow, -40 C and 17.5 mV over the samples, in the two-core run at commit ``5034c72``); after extraction returnmap_gap is met (17.52 mV) and returnmap_gap_mc reaches 17.19 mV over 119 maps, one sample giving no map
+     - rows returnmap_gap and returnmap_gap_mc met on the schematic (least 17.5 mV at slow, -40 C and 17.5 mV over the samples, in the two-core run at commit ``5034c72``); after extraction returnmap_gap is met (17.52 mV) and, since the span check, returnmap_gap_mc too (16.27 mV over all 120 maps, the two-core run at commit ``d7b2807``)
    * - M2
      - At slow, -40 C and 3.0 V the devices of the PMOS mirror keep only
        0.09 V above VDSAT and MN2C only 0.15 V. The device that sets the

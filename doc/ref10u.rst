@@ -261,7 +261,9 @@ corners (tt at 3.3 V, slow at 3.0 V, fast at 3.6 V) at -40, 27 and 125 C,
 and the mismatch rows over the 40 fixed seeds that the sign-off draws when
 it is given no ``--seed``. The extracted column comes from
 ``signoff run signoff/ref10u.toml`` with signoff 1.6c, run by the two-core
-``.ci/run`` on a clean clone at commit ``2786854`` on 2026-12-25. The
+``.ci/run`` on a clean clone at commit ``2786854`` on 2026-12-25, except
+the three rows of the return map, which come from the two-core run at
+commit ``d7b2807`` on 2026-12-26, the first with the span check. The
 schematic column comes from the same command before the layout was drawn,
 at commit ``fc79113`` for the rows and ``5034c72`` for the return-map rows,
 both on 2026-12-25. Each figure is the worst over its corners, with the
@@ -373,8 +375,8 @@ corner where it fell.
    * - ``returnmap_stable_mc``
      - exactly 1
      - 1 in every sample
-     - 1 in 119 of 120 samples; sample 20 at tt, -40 C gives no map
-     - open
+     - 1 in every sample
+     - met
    * - ``returnmap_gap`` (project row)
      - at least 5 mV
      - 17.52 mV (slow, -40 C)
@@ -383,8 +385,8 @@ corner where it fell.
    * - ``returnmap_gap_mc`` (project row)
      - at least 5 mV
      - 17.53 mV (tt, -40 C)
-     - 17.19 mV (tt, -40 C, sample 39) over 119 maps; sample 20 gives no map
-     - open
+     - 16.27 mV (tt, 27 C, sample 4), at a marked point
+     - met
 
 
 Extraction leaves the dc figures as they were: at tt, 27 C the dc bench of
@@ -402,13 +404,19 @@ reaches that operating point, yet no MOS channel in it carries more than
 0.16 uA, and leaving out the junction areas of a single MNS2 finger gives
 0.08 pA while leaving out those of MNS4 gives -6.1 uA. The figure therefore
 follows the numerics of ``su`` and ``ms``, which float with EN low, rather
-than a leakage path of the layout. It is not resolved. The return map of
-sample 20 at tt, -40 C gives no map, because its fine and coarse sweeps lie
-2.8 mV apart at Vx = 2.43 V, the kind of fault left for the repair of the
-map's dead regions, so ``returnmap_stable_mc`` and ``returnmap_gap_mc`` stay
-open with the other 119 maps met. The rows ``seq_margin`` and ``seq_delay``
-wait for the sequencer. Of the stretch rows, ``area`` is missed at
-44,702 um² (see Layout), and noise and PSRR have no bench yet.
+than a leakage path of the layout. It is not resolved. The rows
+``seq_margin`` and ``seq_delay`` wait for the sequencer. Of the stretch rows,
+``area`` is missed at 44,702 um² (see Layout), and noise and PSRR have no
+bench yet.
+
+The return map of sample 20 at tt, -40 C gave no map before the span check,
+its fine and coarse sweeps 2.8 mV apart at Vx = 2.43 V. With the span check
+its coarse sweep is taken at the first strategy that needs no transient
+operating point, and it gives one stable crossing at 2.2053 V with a gap of
+17.66 mV. The least gap over the samples, 16.27 mV at tt, 27 C, sample 4,
+lies at Vx = 2.464 V, a point of a fine window reached only through ngspice's
+transient operating point, which the map counts toward the gap. The closed
+loop found that span live.
 
 The output current moves by less than 1 % over temperature at each corner.
 The spread between corners comes from the rppd sheet resistance, which the
