@@ -39,11 +39,6 @@ proc gorgeloops::returnmap::read_columns {path count least} {
     return $rows
 }
 
-# points {vx v1} of a map
-proc gorgeloops::returnmap::map_read {path} {
-    return [read_columns $path 2 3]
-}
-
 # slope of V1 over Vx by least squares on the points within width of x
 proc gorgeloops::returnmap::map_slope {points x width} {
     set n 0
@@ -66,24 +61,6 @@ proc gorgeloops::returnmap::map_slope {points x width} {
         fail "no slope at $x"
     }
     return [expr {($n * $sxy - $sx * $sy) / $denominator}]
-}
-
-# crossings {{vx slope} ...}, stable count and gap_mv of a one-node map.  A
-# flat map is no error: a held net switches off every loop through the break
-# node, and the map crosses the diagonal once, at its level.
-proc gorgeloops::returnmap::map_judge {points} {
-    lassign [map_crossings $points] crossings steepest
-    set stable 0
-    foreach crossing $crossings {
-        if {[lindex $crossing 1] < 1} {
-            incr stable
-        }
-    }
-    set gap [map_gap $points [lmap crossing $crossings {lindex $crossing 0}] {}]
-    if {$gap eq ""} {
-        fail "every point lies within 50 mV of a crossing"
-    }
-    return [dict create crossings $crossings stable $stable gap_mv [expr {$gap * 1000}] flat [expr {$steepest < 0.01}]]
 }
 
 # crossings {{vx slope} ...} of a branch and its steepest slope, from its

@@ -559,15 +559,16 @@ proc synthetic_map {expression {low 0.0} {high 2.0}} {
 }
 
 proc expect_map {points crossings stable {gap_low ""} {gap_high ""}} {
-    set result [gorgeloops::returnmap::map_judge $points]
-    set found [llength [dict get $result crossings]]
-    if {$found != $crossings || [dict get $result stable] != $stable} {
-        error "$found crossings, [dict get $result stable] stable: [dict get $result crossings]"
+    lassign [gorgeloops::returnmap::map_crossings $points] found steepest
+    set stable_found [llength [lmap crossing $found {expr {[lindex $crossing 1] < 1 ? 1 : [continue]}}]]
+    if {[llength $found] != $crossings || $stable_found != $stable} {
+        error "[llength $found] crossings, $stable_found stable: $found"
     }
-    if {$gap_low ne "" && ([dict get $result gap_mv] < $gap_low || [dict get $result gap_mv] > $gap_high)} {
-        error "gap_mv [dict get $result gap_mv], expected $gap_low to $gap_high"
+    set gap [gorgeloops::returnmap::map_gap $points [lmap crossing $found {lindex $crossing 0}] {}]
+    if {$gap_low ne "" && ($gap * 1000 < $gap_low || $gap * 1000 > $gap_high)} {
+        error "gap_mv [expr {$gap * 1000}], expected $gap_low to $gap_high"
     }
-    return $result
+    return [dict create crossings $found flat [expr {$steepest < 0.01}]]
 }
 
 test map_one_stable_crossing {
@@ -726,13 +727,6 @@ test grid_place_flat_first_node {
     }
     lassign [gorgeloops::returnmap::grid_place $points 0.0 0.001] c1 c2
     if {abs($c1 - 0.005) > 1e-9 || abs($c2 - 0.012) > 1e-9} {error "placed at $c1, $c2"}
-}
-test map_missing_file {
-    if {![catch {gorgeloops::returnmap::map_read [file join $build no_such_map.txt]}]} {error "no error"}
-}
-test map_garbled_line {
-    set path [write_case garbled_map.txt "0.0 0.5\n0.001 0.5005\n0.002 O.501\n0.003 0.5015\n"]
-    if {![catch {gorgeloops::returnmap::map_read $path} message] || ![string match *unparsed* $message]} {error "no error: $message"}
 }
 test grid_garbled_line {
     set path [write_case garbled_grid.txt "0.0 0.5 0.0 0.4\n0.002 0.5 0.002 O.4\n"]
