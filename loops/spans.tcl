@@ -269,6 +269,29 @@ proc gorgeloops::returnmap::part_verdict {starts} {
     return [list [expr {$dead ? "dead" : "live"}] $seen]
 }
 
+# the verdict on a span part, printed; 1 where it is dead.  A part whose
+# closed loop ran only with the 1e12 ohm shunt is dead under the current
+# limit and cannot be decided above it.
+proc gorgeloops::returnmap::part_judgement {where starts leaky largest} {
+    variable dead_current
+    if {$leaky} {
+        if {$largest >= $dead_current} {
+            fail "the span $where cannot be decided: its closed loop converges only with the 1e12 ohm shunt,\
+                and its largest branch current is [show_current $largest], not under [show_current $dead_current]"
+        }
+        set verdict dead
+        set seen [list "only the 1e12 ohm shunt lets its closed loop run"]
+    } else {
+        lassign [part_verdict $starts] verdict seen
+    }
+    if {$verdict eq "dead"} {
+        puts "dead $where, largest branch current [show_current $largest], [join $seen {; }]"
+        return 1
+    }
+    puts "span part $where live, [join $seen {; }]"
+    return 0
+}
+
 proc gorgeloops::returnmap::show_range {low high} {
     return [format "%.3f to %.3f V" $low $high]
 }
@@ -344,7 +367,6 @@ proc gorgeloops::returnmap::span_runs {context starts} {
 # has confirmed each stable crossing and checked each span
 proc gorgeloops::returnmap::one_node_verdict {map context} {
     variable clearance
-    variable dead_current
     dict with context {}
     lassign [lindex $limits 0] low high
     set up [dict get $map up]
@@ -478,21 +500,8 @@ proc gorgeloops::returnmap::one_node_verdict {map context} {
                     lappend starts [list $place $branch $deltas $sign]
                 }
             }
-            if {$leaky} {
-                if {$largest >= $dead_current} {
-                    fail "the span [show_range $from $to] cannot be decided: its closed loop converges only with the 1e12 ohm shunt,\
-                        and its largest branch current is [show_current $largest], not under [show_current $dead_current]"
-                }
-                set verdict dead
-                set seen [list "only the 1e12 ohm shunt lets its closed loop run"]
-            } else {
-                lassign [part_verdict [lsort -real -index 0 $starts]] verdict seen
-            }
-            if {$verdict eq "dead"} {
-                puts "dead [show_range $from $to], largest branch current [show_current $largest], [join $seen {; }]"
+            if {[part_judgement [show_range $from $to] [lsort -real -index 0 $starts] $leaky $largest]} {
                 lappend dead [list $from $to]
-            } else {
-                puts "span part [show_range $from $to] live, [join $seen {; }]"
             }
         }
     }
@@ -565,7 +574,6 @@ proc gorgeloops::returnmap::one_node_verdict {map context} {
 proc gorgeloops::returnmap::two_node_verdict {context probes currents sweep} {
     variable band
     variable clearance
-    variable dead_current
     dict with context {}
     lassign $limits first second
     set low1 [lindex $first 0]
@@ -755,22 +763,8 @@ proc gorgeloops::returnmap::two_node_verdict {context probes currents sweep} {
                 }
             }
             set where [grid_box [dict get $part keys] $low1 $step1 $low2]
-            if {$leaky} {
-                if {$largest >= $dead_current} {
-                    fail "the span $where cannot be decided: its closed loop converges only with the 1e12 ohm shunt,\
-                        and its largest branch current is [show_current $largest], not under [show_current $dead_current]"
-                }
-                set verdict dead
-                set seen [list "only the 1e12 ohm shunt lets its closed loop run"]
-            } else {
-                lassign [part_verdict $starts] verdict seen
-            }
-            if {$verdict eq "dead"} {
-                puts "dead $where, largest branch current [show_current $largest],\
-                    [join $seen {; }]"
+            if {[part_judgement $where $starts $leaky $largest]} {
                 lappend dead [dict get $part keys]
-            } else {
-                puts "span part $where live, [join $seen {; }]"
             }
         }
     }

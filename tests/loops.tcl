@@ -1001,14 +1001,19 @@ test returnmap_simulator_exit_fails {
 test returnmap_garbled_wrdata_fails {
     if {![with_fake_ngspice {printf '0.0 0.5\n0.001 O.5\n0.002 0.5\n' > map.txt} {returnmap_exit}]} {error "exit status 0"}
 }
+# the map of ref10u without its start-up at a corner and temperature
+proc nostartup_map {corner temp name} {
+    global build cases tool
+    write_header $corner $temp [file join $build header_${corner}_$temp.spice]
+    set folder [file join $build $name]
+    file delete -force $folder
+    return [exec tclsh $tool returnmap [file join $cases ref10u_nostartup.spice] --subckt ref10u \
+        --header [file join $build header_${corner}_$temp.spice] --dir $folder --hold EN=vdd --hold IOUT=1.0 --design vdd-1.1 2>@1]
+}
 test returnmap_ref10u_without_startup_dead_span {
     # at tt, -40 C the dead state runs within a millivolt of the diagonal and
     # counts as a stable state of its own
-    write_header tt -40 [file join $build header_tt_-40.spice]
-    set folder [file join $build returnmap_nostartup]
-    file delete -force $folder
-    set output [exec tclsh $tool returnmap [file join $cases ref10u_nostartup.spice] --subckt ref10u \
-        --header [file join $build header_tt_-40.spice] --dir $folder --hold EN=vdd --hold IOUT=1.0 --design vdd-1.1 2>@1]
+    set output [nostartup_map tt -40 returnmap_nostartup]
     if {![regexp -line {^stable_crossings = (\d+)$} $output -> stable] || $stable < 2} {error "not two stable states: $output"}
     if {![regexp -line {^dead (\S+) to (\S+) V, largest branch current (\S+) (\S+),} $output -> low high current unit]} {
         error "no dead line: $output"
@@ -1027,11 +1032,7 @@ test returnmap_ref10u_without_startup_counts_one_dead_state {
 }
 # at fast, -40 C a closed loop with ng and nc at 10 mV stays dead for 20 ms
 test returnmap_ref10u_without_startup_fast_cold {
-    write_header fast -40 [file join $build header_fast_-40.spice]
-    set folder [file join $build returnmap_nostartup_fast_cold]
-    file delete -force $folder
-    set output [exec tclsh $tool returnmap [file join $cases ref10u_nostartup.spice] --subckt ref10u \
-        --header [file join $build header_fast_-40.spice] --dir $folder --hold EN=vdd --hold IOUT=1.0 --design vdd-1.1 2>@1]
+    set output [nostartup_map fast -40 returnmap_nostartup_fast_cold]
     if {![regexp -line {^stable_crossings = (\d+)$} $output -> stable] || $stable < 2} {error "stable_crossings $stable"}
 }
 test returnmap_ref10u_tt_cold_one_state {
@@ -1124,6 +1125,21 @@ proc fake_map {case args} {
         list $code $output
     }]
 }
+# a copy of a fake case in build/ with one line changed
+proc case_variant {case from to} {
+    global build cases
+    set handle [open [file join $cases $case]]
+    set text [read $handle]
+    close $handle
+    if {[string first $from $text] < 0} {
+        error "$case holds no line '$from'"
+    }
+    set path [file join $build [file rootname $case]_[string map {" " _} $to].tcl]
+    set handle [open $path w]
+    puts $handle [string map [list $from $to] $text]
+    close $handle
+    return $path
+}
 proc fake_figure {output name} {
     if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
         error "no $name: $output"
@@ -1157,13 +1173,7 @@ test returnmap_marked_point_sets_the_gap {
 # the 1e12 ohm rule just under and just past 30 pA
 foreach {leak dead} {29e-12 1 31e-12 0} {
     test returnmap_span_only_at_1e12_with_$leak {
-        set handle [open [file join $cases rm_fake_leaky.tcl]]
-        set text [read $handle]
-        close $handle
-        set handle [open [file join $build rm_fake_leak_$leak.tcl] w]
-        puts $handle [string map [list "set leak 29e-12" "set leak $leak"] $text]
-        close $handle
-        lassign [fake_map [file join $build rm_fake_leak_$leak.tcl]] code output
+        lassign [fake_map [case_variant rm_fake_leaky.tcl "set leak 29e-12" "set leak $leak"]] code output
         if {$dead} {
             if {$code || [fake_figure $output stable_crossings] != 2 || ![regexp -line {^dead .*only the 1e12 ohm shunt} $output]} {error $output}
         } elseif {!$code || ![string match "*span 1.980 to 2.527 V cannot be decided*" $output]} {
@@ -1174,13 +1184,7 @@ foreach {leak dead} {29e-12 1 31e-12 0} {
 # two dead spans are one state unless a crossing lies between them
 foreach {between crossings stable} {0 2 2 1 4 3} {
     test returnmap_two_dead_spans_with_between_$between {
-        set handle [open [file join $cases rm_fake_two_dead.tcl]]
-        set text [read $handle]
-        close $handle
-        set handle [open [file join $build rm_fake_two_dead_$between.tcl] w]
-        puts $handle [string map [list "set between 0" "set between $between"] $text]
-        close $handle
-        lassign [fake_map [file join $build rm_fake_two_dead_$between.tcl]] code output
+        lassign [fake_map [case_variant rm_fake_two_dead.tcl "set between 0" "set between $between"]] code output
         if {$code || [fake_figure $output crossings] != $crossings || [fake_figure $output stable_crossings] != $stable
                 || [regexp -all -line {^dead } $output] != 2} {
             error "exit $code: $output"
@@ -1198,13 +1202,7 @@ foreach marked {0 1} {
         global root build cases
         set folder [file join $build returnmap_fake_grid]
         file delete -force $folder
-        set handle [open [file join $cases rm_fake_dead_grid.tcl]]
-        set text [read $handle]
-        close $handle
-        set case [file join $build rm_fake_dead_grid_$marked.tcl]
-        set handle [open $case w]
-        puts $handle [string map [list "set marked 0" "set marked $marked"] $text]
-        close $handle
+        set case [case_variant rm_fake_dead_grid.tcl "set marked 0" "set marked $marked"]
         set script "exec tclsh [file join $root tests fake_ngspice.tcl] $case \"\$@\""
         set output [with_fake_ngspice $script {
             exec tclsh [file join $root loops gorgeloops.tcl] returnmap [file join $cases loops_s1_latch.spice] --subckt s1_latch \
