@@ -2,10 +2,50 @@ CI time
 =======
 
 CI must end within 60 minutes on a 2-core machine, and the plan is 45. The
+last two-core run, below, took 45.3 minutes. The
 plan of the architecture counted 47 CPU minutes for the whole release, with
 the layouts, the extracted netlists and the faults. The reference is now
 signed off on its extracted netlist, and the faults, the sequencer and the
 project's own layout checks are still to come.
+
+Two cores, after the span check of the return map
+--------------------------------------------------
+
+One ``.ci/run`` was made on a clean clone at commit ``67f0faf`` with an empty
+HOME and ``PDK=sky130A`` in the calling shell, pinned to two cores with
+``taskset -c 0,1`` on an 8-core machine whose other cores ran the loop tool's
+unit tests and ``make study`` meanwhile. It ended green in 2717 s (45.3 min)
+of wall time, 0.3 min over the 45 planned and within the 60 allowed. The
+return map now sweeps up and down in one dc analysis and checks doubtful
+spans by the closed loop, and its 129 runs took 2426 s against 2176 s at
+commit ``2786854`` (+11 %). In 8 of them a span was checked (7 for a fine
+window that did not meet the coarse sweep, 1 for a marked point), and each
+of the 129 maps gave one stable crossing. An earlier run at commit
+``d7b2807``, which still checked the place where the downward sweep stopped
+as a span, took 3027 s (the return map 2943 s, with 28 span checks, 20 of
+them for such stops).
+
+.. list-table:: ``.ci/run`` on two cores at commit ``67f0faf``
+   :header-rows: 1
+
+   * - Part
+     - Time
+   * - ``.ci/run``, wall
+     - 2717 s
+   * - ``spec`` check of ``ref10u``, wall
+     - 2649 s
+   * - benches, summed over runs
+     - 88.7 min in 829 runs
+   * - ``ref10u`` returnmap, 129 runs
+     - 2426 s
+   * - ``ref10u`` ramp, 169 runs
+     - 1829 s
+   * - ``ref10u`` dc, 369 runs
+     - 797 s
+   * - ``ref10u`` enable, line and pd, 27 runs
+     - 181 s
+   * - ``primitives`` benches, 135 runs
+     - 86 s
 
 Two cores, after extraction
 ---------------------------
@@ -116,6 +156,9 @@ three sign-off draws ran beside them, against 3 min 28 s at commit
 each strategy of each deck run alone at tt, 27 C, and the three review
 samples, two of which fail strategies that each take over a minute before
 the next one serves.
+The loop tool's tests alone took 5 min 29 s on the 8-core machine at commit
+``4feed96``, of which the S1 latch swept up and down in 2 mV steps
+(``returnmap_refined_as_full_two_nodes``) took 135 s.
 
 Return map against the ramp
 ---------------------------
