@@ -1050,11 +1050,7 @@ proc gorgeloops::returnmap::two_node_map {folder base probes currents nets limit
             incr row
         }
         set last $swept
-        set largest 0.0
-        foreach current [lrange $rest 0 $currents-1] {
-            set largest [expr {max($largest, abs($current))}]
-        }
-        set point [list $x1 $row $v1 $v2 [expr {$witness < $gorgeloops::returnmap::witness_least}] $largest]
+        set point [list $x1 $row $v1 $v2 [expr {$witness < $gorgeloops::returnmap::witness_least}] [largest [lrange $rest 0 $currents-1]]]
         if {$swept <= $span1 + 1e-9} {
             lappend up $point
         }

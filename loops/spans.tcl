@@ -44,13 +44,45 @@ proc gorgeloops::returnmap::branch_points {rows currents} {
     set points {}
     foreach row $rows {
         set rest [lassign $row vx v1 witness]
-        set largest 0.0
-        foreach current [lrange $rest 0 $currents-1] {
-            set largest [expr {max($largest, abs($current))}]
-        }
-        lappend points [list $vx $v1 [expr {$witness < $witness_least}] $largest [lrange $rest $currents end]]
+        lappend points [list $vx $v1 [expr {$witness < $witness_least}] [largest [lrange $rest 0 $currents-1]] [lrange $rest $currents end]]
     }
     return [lsort -real -index 0 $points]
+}
+
+# the largest magnitude of a list of currents
+proc gorgeloops::returnmap::largest {values} {
+    set top 0.0
+    foreach value $values {
+        set top [expr {max($top, abs($value))}]
+    }
+    return $top
+}
+
+# the point of a branch at a sweep place, or nothing
+proc gorgeloops::returnmap::point_at {points place} {
+    foreach point $points {
+        if {abs([lindex $point 0] - $place) < 1e-6} {
+            return $point
+        }
+    }
+    return ""
+}
+
+# the closed-loop verdict of a crossing counted on its own, printed; 1
+# where it is a stable state
+proc gorgeloops::returnmap::crossing_verdict {place kind verdict} {
+    if {$kind eq "stable" && $verdict eq "away"} {
+        fail "the map and the closed loop disagree at $place V: the slope says stable, and the closed loop moves away"
+    }
+    if {$kind eq "undecided" && $verdict eq "slow"} {
+        fail "the crossing at $place V is undecided, and the closed loop moves less than 1 mV in 500 us"
+    }
+    if {$verdict eq "slow"} {
+        puts "crossing $place V slow: under 1 mV in 500 us, stable by its slope"
+    } elseif {$verdict eq "nearer"} {
+        puts "crossing $place V nearer: the closed loop returns from both sides"
+    }
+    return [expr {$verdict in {nearer slow}}]
 }
 
 proc gorgeloops::returnmap::marked {point} {
@@ -459,16 +491,12 @@ proc gorgeloops::returnmap::one_node_verdict {map context} {
         set runs {}
         foreach request [lsort -unique $requests] {
             lassign $request place branch
-            foreach point [set $branch] {
-                if {abs([lindex $point 0] - $place) < 1e-6} {
-                    set state [dict create]
-                    foreach item [dict get $map nets] level [lindex $point 4] {
-                        dict set state [lindex $item 1] $level
-                    }
-                    dict set state [lindex [node_probes $nodes $ports] 0] $place
-                    lappend runs [list $request $state]
-                }
+            set state [dict create]
+            foreach item [dict get $map nets] level [lindex [point_at [set $branch] $place] 4] {
+                dict set state [lindex $item 1] $level
             }
+            dict set state [lindex [node_probes $nodes $ports] 0] $place
+            lappend runs [list $request $state]
         }
         if {[catch {span_runs $context $runs} results]} {
             fail "the closed loop cannot decide the span [join [lmap part $parts {show_range {*}[dict get $part range]}] {, }]: $results"
@@ -491,12 +519,7 @@ proc gorgeloops::returnmap::one_node_verdict {map context} {
                     if {"1e12" in $shunts} {
                         set leaky 1
                     }
-                    set sign ""
-                    foreach point [set $branch] {
-                        if {abs([lindex $point 0] - $place) < 1e-6} {
-                            set sign [expr {[lindex $point 1] - $place}]
-                        }
-                    }
+                    set sign [expr {[lindex [point_at [set $branch] $place] 1] - $place}]
                     lappend starts [list $place $branch $deltas $sign]
                 }
             }
@@ -542,18 +565,8 @@ proc gorgeloops::returnmap::one_node_verdict {map context} {
             continue
         }
         lappend counted $place
-        switch -- $verdict {
-            away {
-                fail [format "the map and the closed loop disagree at %.4f V: the slope says stable, and the closed loop moves away" $place]
-            }
-            slow {
-                puts [format "crossing %.4f V slow: under 1 mV in 500 us, stable by its slope" $place]
-                lappend stable $place
-            }
-            nearer {
-                puts [format "crossing %.4f V nearer: the closed loop returns from both sides" $place]
-                lappend stable $place
-            }
+        if {[crossing_verdict [format %.4f $place] [expr {$slope < 1 ? "stable" : "unstable"}] $verdict]} {
+            lappend stable $place
         }
     }
     foreach state $states {
@@ -789,18 +802,7 @@ proc gorgeloops::returnmap::two_node_verdict {context probes currents sweep} {
             continue
         }
         lappend counted $crossing
-        if {$kind eq "stable" && $verdict eq "away"} {
-            fail "the map and the closed loop disagree at $place V: the slope says stable, and the closed loop moves away"
-        }
-        if {$kind eq "undecided" && $verdict eq "slow"} {
-            fail "the crossing at $place V is undecided, and the closed loop moves less than 1 mV in 500 us"
-        }
-        if {$verdict eq "slow"} {
-            puts "crossing $place V slow: under 1 mV in 500 us, stable by its slope"
-        } elseif {$verdict eq "nearer"} {
-            puts "crossing $place V nearer: the closed loop returns from both sides"
-        }
-        if {$verdict in {nearer slow}} {
+        if {[crossing_verdict $place $kind $verdict]} {
             lappend stable [lindex $crossing 0]
         }
     }
