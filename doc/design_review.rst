@@ -125,7 +125,7 @@ Findings of the design review of the architecture
      - serious
      - The pd bench lists ``idd_ua`` in ``as_printed``.
      - The ``pd_idd`` row at every corner and temperature.
-     - row built; after extraction it reads 6.12 uA at slow, -40 C, a figure that follows the floating nodes ``su`` and ``ms`` (the ref10u datasheet, section Specification), and stays open
+     - row built; after extraction ngspice finds no DC solution at slow, -40 C, and 6.12 uA is its transient operating point, not the block's current (the ref10u datasheet, section Specification); open until a bench measures it
    * - 8
      - A start-up pull-down driven with its gate at VDD still sinks about a
        microampere at 0.3/50. A shrunk device then still starts the core,

@@ -29,7 +29,7 @@ Ports
      - ground and the only substrate net
    * - EN
      - input
-     - active high, 3.3 V logic, low turns the block off
+     - active high, driven to VDD when high; low turns the block off
    * - IOUT
      - output
      - sources 10 uA into a load between 0 V and VDD - 1.2 V
@@ -62,7 +62,9 @@ its W/L by a factor of 800.
 
 EN low drives ``enb`` high through the inverter MPI and MNI. MPD1 then pulls
 ``pg`` to VDD, MND1 pulls ``ng`` to VSS, and MPS1 and MPS2 turn off, so no
-branch carries current.
+branch carries current. EN high must reach VDD, because MPD1 and MPI take their
+gates from EN, and a high level about a PMOS threshold below VDD turns MPD1 on,
+which at the fast corner, 125 C makes the output current fail its row.
 
 .. list-table:: Devices (every MOS is sg13_hv_nmos or sg13_hv_pmos, W and L in um)
    :header-rows: 1
@@ -335,7 +337,8 @@ corner where it fell.
    * - ``pd_idd``
      - at most 1 uA
      - 1.9 nA (fast, 125 C)
-     - 6.124 uA (slow, -40 C)
+     - no DC solution at slow, -40 C (6.124 uA is ngspice's transient
+       operating point)
      - open
    * - ``supply_margin`` (project row)
      - at most 1 %
@@ -404,10 +407,11 @@ reaches that operating point, yet no MOS channel in it carries more than
 0.16 uA, and leaving out the junction areas of a single MNS2 finger gives
 0.08 pA while leaving out those of MNS4 gives -6.1 uA. The figure therefore
 follows the numerics of ``su`` and ``ms``, which float with EN low, rather
-than a leakage path of the layout. It is not resolved. The rows
-``seq_margin`` and ``seq_delay`` wait for the sequencer. Of the stretch rows,
-``area`` is missed at 44,702 um² (see Layout), and noise and PSRR have no
-bench yet.
+than a leakage path of the layout. The pd bench does not measure the block's
+power-down current at that point, and the row stays open until a bench does.
+The rows ``seq_margin`` and ``seq_delay`` wait for the sequencer. Of the
+stretch rows, ``area`` is missed at 44,702 um² (see Layout), and noise and
+PSRR have no bench yet.
 
 The return map of sample 20 at tt, -40 C gave no map before the span check,
 its fine and coarse sweeps 2.8 mV apart at Vx = 2.43 V. With the span check

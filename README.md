@@ -24,7 +24,7 @@ start-up study are in the ref10u datasheet.
 |---|---|---|
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | supply | ground and the only substrate net |
-| EN | input | active high, low turns every branch off |
+| EN | input | active high, driven to VDD when high; low turns the block off |
 | IOUT | output | sources 10 uA into 0 V to VDD - 1.2 V |
 
 The benches in `benches/ref10u/` are plain ngspice decks fed from `{vdd}`:
